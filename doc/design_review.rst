@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reviewers who had only the
+specification and the plan. Each finding below was worked by hand or with a
+short model of the signal path. The table keeps the failing case, its
+severity, what was changed, and the test or run that now covers it. "Not yet
+built" means that the part the test needs comes later, and the item is listed
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The PMOS unit source cannot be biased at ss_cold. pfet_01v8 at 8 uA
+       needs V_SG = 1.46 V at W/L = 2, so vbp would have to be negative. A
+       gain-and-offset fit hides the starved current.
+     - Serious
+     - The source is 64 devices of 0.86/1.1 um (W/L 50) with 0.17 V on its
+       res_high_po, so V_SG is about 1.13 V and vbp about 0.30 V at ss_cold.
+       The bias pull-down of the source replica is an undegenerated NMOS with
+       L = 4 um.
+     - ``headroom`` bench at every corner (vbp and one unit's currents), and
+       ``fullscale_ua`` printed by the ``dac`` bench at every corner.
+   * - 2
+     - A DIFF-DAC drawn with a summed-width device has a different threshold
+       and effective width from the main unit, so its gain is about 10 %
+       high and the OBN rows fail. A schematic with one wide device per bit
+       would not show it.
+     - Serious
+     - Every main source and every DIFF-DAC bit is the kit device at the unit
+       geometry with ``m = N mult = N``. The MSB has 64 of them on its own
+       resistor, like a main unit.
+     - ``mismatch`` bench, ``msb_ratio_a`` and ``msb_ratio_b`` on the
+       schematic at tt. On the extracted array: not yet built.
+   * - 3
+     - The kit's nfet flicker noise is strong. A 10 um2 sink with g_m R of 3
+       gives 0.54 nA at the output, and 32 of them exceed 1.9 nA.
+     - Serious
+     - Sink gate area 102 um2 (64 devices of 1.0/1.6 um) with 0.35 V on
+       44 kOhm, source gate area 61 um2 with 0.17 V on 21 kOhm.
+     - ``noise`` bench at every corner, which also prints the flicker noise
+       of one sink and one source.
+   * - 4
+     - A unit sink drawn at a quarter length raises its mismatch, but the
+       unit figure stays under 0.5 %, so that planted fault could never be
+       caught.
+     - Serious
+     - The planted circuit fault shorts the unit's degeneration resistor,
+       which moves the output noise row.
+     - ``[[fault]]`` entry aimed at the ``output_noise`` row, planted only
+       once that row is met (see ``signoff/pending``).
+   * - 5
+     - The correction integrator peaks near 1.3 LSB, beyond the element
+       range of 0.99 LSB, so some samples clip.
+     - Minor
+     - D saturates at 0 and 127. The model prints the peak integrated error
+       and the clipped-sample count.
+     - The record run prints ``peak_s`` and ``clipped_samples``. The OBN
+       terms per seed and corner: not yet built.
+   * - 6
+     - A -3 dBFS record never reaches the end codes, so the end units never
+       toggle and the full output swing is never sampled.
+     - Minor
+     - The record is driven at -0.4 dBFS, the level nearest -0.5 dBFS at
+       which it contains m = 0 and m = 32. The bench prints the lowest and
+       highest m and the largest step of D.
+     - ``dac`` bench (``record_m_min``, ``record_m_max``,
+       ``record_max_step_d``) and the model record test. The run with one
+       thermometer bit tied off at ss_cold: not yet run.
+   * - 7
+     - At a 60 % crossing point both switches are off for most of each edge
+       and node A rises toward the source's saturation limit.
+     - Minor
+     - The driver is specified as make-before-break at the switch's real
+       threshold.
+     - ``switching`` bench, run once at ss_cold and at ss, 1.62 V, 85 C
+       outside CI.
+   * - 8
+     - The CPU estimate was for a netlist CI never runs. With the array
+       extracted, the dac transient has about 2,100 devices.
+     - Minor
+     - The budget is 15 minutes a corner on one thread.
+     - CPU time of the ``dac`` bench and of the whole CI run, recorded in the
+       README. With the extracted array: not yet built.
+   * - 9
+     - Without element rotation in the main path, THD+N at -6 dBFS misses
+       its -80 dB stretch row.
+     - Minor
+     - None within the specification, which gives the logic one job. The
+       row is a stretch row.
+     - Model THD+N per seed: not yet built.

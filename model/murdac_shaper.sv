@@ -1,0 +1,94 @@
+// Murdac noise shaper model
+
+module murdac_shaper (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  real        x,
+    output logic [5:0] m,
+    output logic [6:0] d,
+    output real        e,
+    output real        s
+);
+
+    `include "murdac_ntf.svh"
+
+    localparam int M_TOP = 32;
+    localparam int D_TOP = 127;
+
+    // Quantizer error and feedback history
+    real q1, q2, q3;
+    real v1, v2, v3;
+
+    // Statistics
+    int  clipped;
+    real peak_s;
+
+    real v, u, y, q, e_next, s_next;
+    int  m_next, d_level, d_next;
+
+    function automatic int round_half_up(input real level);
+        return int'($floor(level + 0.5));
+    endfunction
+
+    function automatic int clamp(input int code, input int top);
+        return code < 0 ? 0 : (code > top ? top : code);
+    endfunction
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    // Icarus warns on real variables in always_comb and always_ff, so the
+    // equations are continuous assignments and the registers a plain always.
+    // The generator guarantees B0 = A0 = 1, so NTF - 1 has no direct term.
+
+    // Filter q through NTF - 1
+    assign v = (NTF_B1 - NTF_A1) * q1 + (NTF_B2 - NTF_A2) * q2 + (NTF_B3 - NTF_A3) * q3
+               - NTF_A1 * v1 - NTF_A2 * v2 - NTF_A3 * v3;
+    assign u = x + v;
+
+    // Quantize to 33 levels
+    assign m_next = clamp(round_half_up(16.0 * u + 16.0), M_TOP);
+    assign y = (m_next - 16) / 16.0;
+    assign q = y - u;
+
+    // Integrate the shaper error in main LSB
+    assign e_next = 16.0 * (y - x);
+    assign s_next = s + e_next;
+
+    // Quantize the integral to 7 bits
+    assign d_level = round_half_up(64.0 * s_next + 63.5);
+    assign d_next = clamp(d_level, D_TOP);
+
+    // Register the loop state
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            q1 <= 0.0;
+            q2 <= 0.0;
+            q3 <= 0.0;
+            v1 <= 0.0;
+            v2 <= 0.0;
+            v3 <= 0.0;
+            m <= 6'd16;
+            d <= 7'd64;
+            e <= 0.0;
+            s <= 0.0;
+            clipped <= 0;
+            peak_s <= 0.0;
+        end else begin
+            q1 <= q;
+            q2 <= q1;
+            q3 <= q2;
+            v1 <= v;
+            v2 <= v1;
+            v3 <= v2;
+            m <= m_next[5:0];
+            d <= d_next[6:0];
+            e <= e_next;
+            s <= s_next;
+            if (d_next != d_level) clipped <= clipped + 1;
+            if (magnitude(s_next) > peak_s) peak_s <= magnitude(s_next);
+        end
+    end
+
+endmodule

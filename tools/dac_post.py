@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""Murdac dac bench figures"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+COLUMNS = ("time", "clk", "rst_n", "i_outp", "i_outn", "v_vdda", "i_vdda")
+SAMPLES = 100
+MAIN_LSB = 32e-6
+MAIN_MID = 16
+MAIN_MAX = 32
+DIFF_STEP = 0.5e-6
+DIFF_RESET = 64
+DIFF_MAX = 127
+FULL_SCALE_UA = 512.0
+READ_LEAD = 1e-9
+
+
+class PostError(Exception):
+    pass
+
+
+def load_wave(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise PostError(f"cannot read wave {path}: {error.strerror}")
+    if len(lines) < 2:
+        raise PostError(f"wave {path} has no data rows")
+
+    header = lines[0]
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise PostError(f"wave {path} lacks column(s) {', '.join(missing)}")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise PostError(f"wave {path} line {number} has {len(fields)} fields, the header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise PostError(f"wave {path} line {number} holds a value that is not a number")
+        if not all(math.isfinite(value) for value in values):
+            raise PostError(f"wave {path} line {number} holds NaN or infinity")
+        rows.append(values)
+
+    data = np.array(rows)
+    wave = {name: data[:, header.index(name)] for name in COLUMNS}
+    if np.any(np.diff(wave["time"]) < 0):
+        raise PostError(f"wave {path} has time running backwards")
+    return wave
+
+
+def load_record(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise PostError(f"cannot read record {path}: {error.strerror}")
+    if len(lines) != SAMPLES:
+        raise PostError(f"record {path} has {len(lines)} lines, {SAMPLES} expected")
+
+    main_codes = np.zeros(SAMPLES, dtype=int)
+    diff_codes = np.zeros(SAMPLES, dtype=int)
+    for index, fields in enumerate(lines):
+        try:
+            sample, main_codes[index], diff_codes[index] = (int(field) for field in fields)
+        except ValueError:
+            raise PostError(f"record {path} line {index + 1} is not three integers")
+        if sample != index:
+            raise PostError(f"record {path} line {index + 1} is sample {sample}, {index} expected")
+        if not 0 <= main_codes[index] <= MAIN_MAX or not 0 <= diff_codes[index] <= DIFF_MAX:
+            raise PostError(f"record {path} line {index + 1} has a code out of range")
+    return main_codes, diff_codes
+
+
+def previous_diff(diff_codes):
+    return np.concatenate(([DIFF_RESET], diff_codes[:-1]))
+
+
+def ideal_current(main_codes, diff_codes):
+    return MAIN_LSB * (main_codes - MAIN_MID) - DIFF_STEP * (diff_codes - previous_diff(diff_codes))
+
+
+def crossings(time, values, rising):
+    level = 0.5 * (values.min() + values.max())
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample_times(wave, samples=SAMPLES):
+    time = wave["time"]
+    resets = crossings(time, wave["rst_n"], rising=True)
+    if resets.size == 0:
+        raise PostError("rst_n never rises")
+    rises = crossings(time, wave["clk"], rising=True)
+    falls = crossings(time, wave["clk"], rising=False)
+
+    rises = rises[rises > resets[0]]
+    if rises.size < samples + 1:
+        raise PostError(f"wave has {rises.size} rising clock edges after reset, {samples + 1} needed")
+
+    read = rises[1:samples + 1] - READ_LEAD
+    following = np.searchsorted(falls, read, side="right")
+    if following[-1] >= falls.size:
+        raise PostError("wave ends before the falling edge that follows the last reading")
+    settled = falls[following] - READ_LEAD
+    if settled[-1] > time[-1]:
+        raise PostError("wave ends before the last settled reading")
+    return rises[0], read, settled, rises[samples]
+
+
+def fit_gain(ideal, measured):
+    if np.ptp(ideal) == 0:
+        raise PostError("record holds a single ideal level, so no gain can be fitted")
+    design = np.column_stack((ideal, np.ones_like(ideal)))
+    (gain, offset), *_ = np.linalg.lstsq(design, measured, rcond=None)
+    if not gain > 0:
+        raise PostError(f"fitted gain {gain:.4g} is not positive, so i_outp and i_outn are swapped or the DAC is dead")
+    return gain, offset
+
+
+def error_lsb(ideal, measured, gain, offset):
+    return np.max(np.abs((measured - offset) / gain - ideal)) / MAIN_LSB
+
+
+def settle_lsb(read, settled, gain):
+    return np.max(np.abs(read - settled)) / (gain * MAIN_LSB)
+
+
+def mean_power(time, power, start, stop):
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_power = np.concatenate(([np.interp(start, time, power)], power[inside], [np.interp(stop, time, power)]))
+    energy = np.sum(0.5 * (window_power[1:] + window_power[:-1]) * np.diff(window_time))
+    return energy / (stop - start)
+
+
+def figures(wave, main_codes, diff_codes):
+    start, read_times, settled_times, stop = sample_times(wave, main_codes.size)
+    time = wave["time"]
+    output = wave["i_outp"] - wave["i_outn"]
+    read = np.interp(read_times, time, output)
+    settled = np.interp(settled_times, time, output)
+
+    ideal = ideal_current(main_codes, diff_codes)
+    gain, offset = fit_gain(ideal, read)
+    power = mean_power(time, wave["v_vdda"] * wave["i_vdda"], start, stop)
+
+    return {
+        "error_lsb": error_lsb(ideal, read, gain, offset),
+        "settle_lsb": settle_lsb(read, settled, gain),
+        "power_mw": power * 1e3,
+        "gain": gain,
+        "offset_ua": offset * 1e6,
+        "fullscale_ua": gain * FULL_SCALE_UA,
+        "record_m_min": int(main_codes.min()),
+        "record_m_max": int(main_codes.max()),
+        "record_max_step_d": int(np.max(np.abs(diff_codes - previous_diff(diff_codes)))),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the Murdac dac bench")
+    parser.add_argument("--wave", required=True, help="wrdata file of the bench")
+    parser.add_argument("--record", required=True, help="record of the 100 codes")
+    args = parser.parse_args(argv)
+
+    try:
+        print(f"dac_post: reading {args.record} and {args.wave}", file=sys.stderr)
+        main_codes, diff_codes = load_record(args.record)
+        results = figures(load_wave(args.wave), main_codes, diff_codes)
+    except PostError as error:
+        print(f"dac_post: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
