@@ -71,7 +71,7 @@ the skew is at most 11 ps at every corner (``switching`` bench, schematic).
 Output dip at every falling clock edge
 --------------------------------------
 
-The ``dac`` bench waveform at tt shows the differential output collapsing
+The ``dac`` bench waveform at tt (schematic) shows the differential output collapsing
 toward zero for about 1 ns after every falling clock edge, by up to 70 % at
 full scale, and recovering well before the sample is read. The dip scales with
 the output, so it is a shunt between outp and outn rather than a lost

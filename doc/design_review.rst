@@ -23,7 +23,8 @@ in ``signoff/pending``.
        gain-and-offset fit hides the starved current.
      - Serious
      - The source is 64 devices of 0.86/1.1 um (W/L 50) with 0.17 V on its
-       res_high_po, so V_SG is about 1.13 V and vbp about 0.30 V at ss_cold.
+       res_high_po, so V_SG is about 1.13 V and vbp 0.30 V at ss_cold
+       (``headroom`` bench, schematic).
        The bias pull-down of the source replica is an undegenerated NMOS with
        L = 4 um.
      - ``headroom`` bench at every corner (vbp and one unit's currents), and
