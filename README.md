@@ -49,7 +49,7 @@ The `switching` bench runs the bias, one latch, one driver and one unit with the
 | `signoff sim signoff/murdac.toml dac --corner tt` | 8.5 min (512 s) |
 | `signoff sim signoff/murdac.toml dac --corner ss_cold` | 9.4 min (563 s) |
 | `signoff sim signoff/murdac.toml dac --corner ff_hot` | 8.6 min (518 s) |
-| `.ci/run`, whole, on a clean clone | 26.7 min of CPU (8.9 min of wall time on 8 cores) |
+| `.ci/run`, whole, on a clean clone | 26.7 and 34.3 min of CPU in two runs (8.9 and 11.6 min of wall time on 8 cores) |
 
 The dac transient has about 2,360 MOS devices and runs on one thread with KLU. The three corners ran side by side on this machine's 8 cores on 2026-12-21.
 
