@@ -5,13 +5,21 @@ CORNERS := tt ss_cold ff_hot
 BUILD := build
 IVERILOG := iverilog -g2012
 SIGNOFF_SIM := signoff sim $(CONFIG)
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ss_hot ff_low ss_passive_low ff_passive_high
+CROSSING_BENCHES := headroom switching noise array startup
+SAMPLES ?= 10
 
 RECORD := $(BUILD)/record.txt
 STIMULUS := $(BUILD)/dac_stimulus.vvp
 SHAPER := $(BUILD)/murdac_record.vvp
 
-.PHONY: all tools typ corners mc noise headroom switching test signoff ntf core-check \
-        layout obn datasheet clean
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+ARRAY_GDS := $(BUILD)/layout/murdac_diff_array.gds
+
+.PHONY: all tools typ corners mc noise headroom switching startup test signoff ntf core-check \
+        crossings crossing-dac tied-bit gds layout obn datasheet clean
 
 all: $(RECORD) $(STIMULUS)
 
@@ -44,9 +52,9 @@ corners: all
 	  $(SIGNOFF_SIM) dac --corner $$corner || exit 1; \
 	done
 
-# run the fixed-seed unit mismatch
+# run the fixed-seed unit mismatch (make mc SAMPLES=100 for the long run)
 mc:
-	$(SIGNOFF_SIM) mismatch
+	$(SIGNOFF_SIM) mismatch --samples $(SAMPLES)
 
 noise:
 	@for corner in $(CORNERS); do $(SIGNOFF_SIM) noise --corner $$corner || exit 1; done
@@ -57,11 +65,41 @@ headroom:
 switching:
 	@for corner in $(CORNERS); do $(SIGNOFF_SIM) switching --corner $$corner || exit 1; done
 
+startup:
+	@for corner in $(CORNERS); do $(SIGNOFF_SIM) startup --corner $$corner || exit 1; done
+
 test: all
 	python3 -m unittest discover -s tests -v
 
 signoff: all
 	signoff run $(CONFIG)
+
+# run the short benches at the once-off crossing corners
+crossings: all
+	@for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+# run the whole DAC at one crossing corner (make crossing-dac CORNER=ss_hot)
+crossing-dac: all
+	@test -n "$(CORNER)" || { echo "error: name the corner, for example make crossing-dac CORNER=ss_hot" >&2; exit 2; }
+	signoff sim $(CROSSINGS) dac --corner $(CORNER)
+
+# run the dac at ss_cold on a copy with unit 31's bit tied off; error_every_corner must fail
+tied-bit:
+	rm -rf $(BUILD)/tied_bit
+	mkdir -p $(BUILD)/tied_bit
+	git ls-files -z | xargs -0 cp --parents -t $(BUILD)/tied_bit
+	cd $(BUILD)/tied_bit && patch -p1 < tests/faults/unit31_bit_tied.patch && $(MAKE) all gds
+	cd $(BUILD)/tied_bit && signoff sim signoff/murdac.toml dac --corner ss_cold | tee dac.log
+	@if grep -q "row error_every_corner, met" $(BUILD)/tied_bit/dac.log; then \
+	  echo "error: error_every_corner is met with unit 31's bit tied off" >&2; exit 1; \
+	fi
+	@grep -q "row error_every_corner" $(BUILD)/tied_bit/dac.log || { echo "error: no error_every_corner row in the run" >&2; exit 1; }
+	@echo "tied bit caught: error_every_corner fails"
 
 # regenerate the NTF coefficients (needs pydsm)
 ntf:
@@ -70,7 +108,19 @@ ntf:
 core-check:
 	python3 scripts/core_netlist.py --check
 
-layout obn datasheet:
+# draw the DIFF-DAC array
+gds:
+	@command -v magic >/dev/null || { echo "error: magic is not on PATH; it is required to draw the array (see README)" >&2; exit 1; }
+	@test -f $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc || { echo "error: no sky130A kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+	@mkdir -p $(dir $(ARRAY_GDS))
+	MURDAC_ARRAY_GDS=$(ARRAY_GDS) $(MAGIC) layout/murdac_diff_array.tcl </dev/null
+
+# draw the DIFF-DAC array, sign it off alone, then run the whole DAC at tt on its extraction
+layout: gds all
+	signoff run signoff/murdac_diff_array.toml
+	$(SIGNOFF_SIM) dac --corner tt
+
+obn datasheet:
 	@echo "error: make $@ is not built yet; signoff/pending lists it" >&2; exit 2
 
 clean:

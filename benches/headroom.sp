@@ -6,8 +6,13 @@ Murdac PMOS gate headroom
 * supplies and reference
 vvdda vdda 0 {vdd}
 vmid mid 0 {vdd/2}
-iref vdda iref 8u
-riref vdda iref 10meg
+iref vdda iref_source 8u
+riref vdda iref_source 10meg
+
+* sense the reference at the pin
+* The 10 MOhm adds 1 to 2 % to the 8 uA, so the unit errors are taken against
+* the current that reaches the bias block.
+viref iref_source iref 0
 
 * dut: the bias and one unit steered to outp
 xbias vdda 0 iref vbp vbn murdac_bias
@@ -30,6 +35,12 @@ let unit_n_ua = -i(vin)*1e6
 let p_vsd_v = v(xunit.sp) - v(xunit.a)
 let n_vds_v = v(xunit.b) - v(xunit.sn)
 print vbp_v vbn_v unit_p_ua unit_n_ua p_vsd_v n_vds_v
+
+* compare each unit current with the reference
+let iref_ua = i(viref)*1e6
+let unit_p_err_pct = 100*(unit_p_ua/iref_ua - 1)
+let unit_n_err_pct = 100*(unit_n_ua/iref_ua - 1)
+print iref_ua unit_p_err_pct unit_n_err_pct
 .endc
 
 .end

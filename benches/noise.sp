@@ -120,6 +120,12 @@ op
 let mid_current_ua = (v(outp) - v(outn))/100*1e6
 print mid_current_ua
 
+* stop when the latch states did not take, since the noise would then belong to another code
+if abs(mid_current_ua) > 1
+  echo "error: mid-code current $&mid_current_ua uA exceeds 1 uA, so the latch states did not take"
+  quit 1
+end
+
 noise v(outp,outn) iref dec 10 20 20k 1
 setplot noise2
 

@@ -100,4 +100,44 @@ coutn outn 0 1p
 .meas tran rise_ns param='1e9*sw_rise'
 .meas tran fall_ns param='1e9*sw_fall'
 
+* save the nodes and the thresholds of both source-side switches
+.save all @m.xunit.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xunit.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+
+* The overlap needs each edge's threshold as a number, so it is measured in
+* a control block, which also runs the transient and the measures above.
+.control
+run
+
+* switch threshold
+* A switch turns on when its gate passes its output by the model's own
+* threshold (vth) at the settled bias before each edge, with V_SB near VDDA/2.
+* The devices are read by name, so murdac_unit must be a schematic here.
+let vt_outp = @m.xunit.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vt_outn = @m.xunit.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+let on_outp = v(outp) + vt_outp
+let on_outn = v(outn) + vt_outn
+meas tran on_outp1 find on_outp at=405n
+meas tran on_outn1 find on_outn at=405n
+meas tran on_outp2 find on_outp at=565n
+meas tran on_outn2 find on_outn at=565n
+let threshold1 = (on_outp1 + on_outn1 + abs(on_outp1 - on_outn1))/2
+let threshold2 = (on_outp2 + on_outn2 + abs(on_outp2 - on_outn2))/2
+meas tran vt_sw_v find vt_outp at=565n
+let threshold_v = (threshold1 + threshold2 + abs(threshold1 - threshold2))/2
+
+* overlap of both gates above the threshold
+* sw rises at the first edge and swb at the second, and the larger overlap is
+* kept. A negative overlap is a gap in which both switches are off.
+meas tran on_rise1 when v(sw)=$&threshold1 td=405n rise=1
+meas tran on_fall1 when v(swb)=$&threshold1 td=405n fall=1
+meas tran on_rise2 when v(swb)=$&threshold2 td=565n rise=1
+meas tran on_fall2 when v(sw)=$&threshold2 td=565n fall=1
+let overlap1_ns = 1e9*(on_fall1 - on_rise1)
+let overlap2_ns = 1e9*(on_fall2 - on_rise2)
+let overlap_ns = (overlap1_ns + overlap2_ns + abs(overlap1_ns - overlap2_ns))/2
+print threshold_v overlap1_ns overlap2_ns overlap_ns
+quit
+.endc
+
 .end

@@ -82,3 +82,30 @@ quad, and the DIFF-DAC changes most of its 14 bits every sample. With the
 100 Ohm loads of the bench this shunt is seen directly. The cause has not been
 isolated by a separate run yet, and no row measures glitch energy. A shorter
 overlap (a faster fall once the other gate is up) is the first remedy to try.
+
+Device cells drawn empty
+------------------------
+
+In the first cut of the array's layout script every kit device cell came out
+of ``gds write`` with no shapes, so LVS found no device. The script had
+defined its own ``snap`` and ``port`` procedures, which replace the Magic
+commands of those names that the kit's generators call. The script's helpers
+now have other names.
+
+Vias without a cut
+------------------
+
+Once the devices were drawn, LVS still found the upper resistor heads open.
+Magic wrote no via1 cut where the edges of a via area had been rounded to the
+5 nm grid one by one and the area came out an odd number of steps tall,
+because the centred cut of such an area falls between grid points. Every via
+is now centred on the grid before its area is drawn.
+
+Devices too far from a tap
+--------------------------
+
+With a tap ring only, Magic's rules LU.2 and LU.3 failed on the devices in
+the middle of each array, which lay up to 20 um from the ring. Each array now
+has a tap column between its columns 8 and 9, joined to the ring by li. It
+splits the array at its centre, so the common-centroid pattern keeps its
+symmetry.

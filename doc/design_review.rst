@@ -39,7 +39,8 @@ in ``signoff/pending``.
        geometry with ``m = N mult = N``. The MSB has 64 of them on its own
        resistor, like a main unit.
      - ``mismatch`` bench, ``msb_ratio_a`` and ``msb_ratio_b`` on the
-       schematic at tt. On the extracted array: not yet built.
+       schematic at tt, and the ``array`` bench's ``msb_ratio`` on the
+       extracted array at every corner.
    * - 3
      - The kit's nfet flicker noise is strong. A 10 um2 sink with g_m R of 3
        gives 0.54 nA at the output, and 32 of them exceed 1.9 nA.
@@ -55,8 +56,8 @@ in ``signoff/pending``.
      - Serious
      - The planted circuit fault shorts the unit's degeneration resistor,
        which moves the output noise row.
-     - ``[[fault]]`` entry aimed at the ``output_noise`` row, planted only
-       once that row is met (see ``signoff/pending``).
+     - ``[[fault]]`` entry ``tests/faults/unit_resistor_shorted.patch``,
+       which the ``output_noise`` row catches at every corner.
    * - 5
      - The correction integrator peaks near 1.3 LSB, beyond the element
        range of 0.99 LSB, so some samples clip.
@@ -73,8 +74,9 @@ in ``signoff/pending``.
        which it contains m = 0 and m = 32. The bench prints the lowest and
        highest m and the largest step of D.
      - ``dac`` bench (``record_m_min``, ``record_m_max``,
-       ``record_max_step_d``) and the model record test. The run with one
-       thermometer bit tied off at ss_cold: not yet run.
+       ``record_max_step_d``) and the model record test. ``make tied-bit``
+       runs the ``dac`` bench at ss_cold with unit 31's bit tied off, and
+       ``error_every_corner`` must fail (README).
    * - 7
      - At a 60 % crossing point both switches are off for most of each edge
        and node A rises toward the source's saturation limit.
@@ -88,8 +90,8 @@ in ``signoff/pending``.
        extracted, the dac transient has about 2,100 devices.
      - Minor
      - The budget is 15 minutes a corner on one thread.
-     - CPU time of the ``dac`` bench and of the whole CI run, recorded in the
-       README. With the extracted array: not yet built.
+     - CPU time of the ``dac`` bench with the extracted array at every
+       corner and of the whole CI run, recorded in the README.
    * - 9
      - Without element rotation in the main path, THD+N at -6 dBFS misses
        its -80 dB stretch row.

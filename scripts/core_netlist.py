@@ -9,12 +9,14 @@ UNITS = 32
 BITS = 7
 
 # Estimated wire loads of the long nets, in pF
+# The drawn DIFF-DAC array is extracted, so its share is left out: 30 fF of
+# outp and the bias lines of its 14 bits.
 WIRES = {
-    "outp": 1.0,    # output bus along 46 cells and the route to the pin
+    "outp": 0.97,   # output bus along 46 cells and the route to the pin
     "outn": 1.0,
     "clkl": 0.3,    # clock spine to 46 latches
-    "vbp": 0.3,     # bias lines along the array
-    "vbn": 0.3,
+    "vbp": 0.21,    # bias lines along the 32 main units
+    "vbn": 0.21,
 }
 
 

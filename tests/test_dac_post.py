@@ -29,6 +29,9 @@ SUPPLY = 1.8
 SUPPLY_CURRENT = 0.5e-3
 OUTSIDE_CURRENT = 5e-3
 SAMPLES = 100
+DIP_DELAY = 4e-9
+DIP_WIDTH = 0.2e-9
+DIP_RAMP = 0.01e-9
 
 
 def make_record(seed=11):
@@ -58,19 +61,23 @@ def fit_neutral(ideal, targets):
     return residual[:, indices] @ weights
 
 
+def output_levels(main_codes, diff_codes, errors_lsb=None):
+    targets = reference_ideal(main_codes, diff_codes)
+    if errors_lsb is not None:
+        targets = targets + errors_lsb * LSB
+    return OFFSET + GAIN * targets
+
+
 def make_wave(main_codes, diff_codes, *, end_edges=SAMPLES + 2, errors_lsb=None, slow=None,
-              shift_periods=0, switch_on_rise=False, swap=False, supply_slope=None):
+              shift_periods=0, switch_on_rise=False, swap=False, supply_slope=None, missing_charge=None,
+              drop_fall=None):
     edges = FIRST_SAMPLE_EDGE + end_edges
     rises = FIRST_RISE + PERIOD * np.arange(edges)
     falls = rises + PERIOD / 2
     end = rises[-1] + 20e-9
 
     # Step the output after the falling edge that follows each sample's rising edge
-    ideal = reference_ideal(main_codes, diff_codes)
-    targets = ideal.copy()
-    if errors_lsb is not None:
-        targets = targets + errors_lsb * LSB
-    levels = OFFSET + GAIN * targets
+    levels = output_levels(main_codes, diff_codes, errors_lsb)
     steps = np.diff(np.concatenate(([OFFSET], levels)))
     sample_edges = FIRST_SAMPLE_EDGE + shift_periods + np.arange(main_codes.size)
     keep = sample_edges < edges
@@ -84,6 +91,8 @@ def make_wave(main_codes, diff_codes, *, end_edges=SAMPLES + 2, errors_lsb=None,
     points = [np.arange(0, end, 1e-9), rises - EDGE / 2, rises + EDGE / 2, falls - EDGE / 2, falls + EDGE / 2,
               rises - 1e-9, falls - 1e-9, [RESET_RISE - EDGE / 2, RESET_RISE + EDGE / 2, end]]
     points += [start + SETTLE * np.linspace(0, 12, 25) for start in switch]
+    dip_corners = np.array([0, DIP_RAMP, DIP_RAMP + DIP_WIDTH, 2 * DIP_RAMP + DIP_WIDTH])
+    points += [start + DIP_DELAY + dip_corners for start in switch]
     time = np.unique(np.concatenate(points))
     time = time[time <= end]
 
@@ -93,12 +102,21 @@ def make_wave(main_codes, diff_codes, *, end_edges=SAMPLES + 2, errors_lsb=None,
     clock_level = np.concatenate(([0.0], np.tile([0.0, SUPPLY, SUPPLY, 0.0], edges), [0.0]))
     clock = np.interp(time, clock_time, clock_level)
     reset = np.interp(time, [0, RESET_RISE - EDGE / 2, RESET_RISE + EDGE / 2, end], [0, 0, SUPPLY, SUPPLY])
+    if drop_fall is not None:
+        held = (time > falls[drop_fall] - EDGE) & (time < rises[drop_fall + 1] + EDGE)
+        clock[held] = SUPPLY
 
     # Settle each step exponentially
     output = np.full(time.size, OFFSET)
     for start, step, tau in zip(switch, steps, taus):
         after = time >= start
         output[after] += step * (1 - np.exp(-(time[after] - start) / tau))
+
+    # Take each edge's missing charge out in a short trapezoid well after the step
+    if missing_charge is not None:
+        for start, charge in zip(switch, missing_charge[keep]):
+            height = charge / (DIP_WIDTH + DIP_RAMP)
+            output -= np.interp(time, start + DIP_DELAY + dip_corners, [0, height, height, 0], left=0, right=0)
 
     # Change the supply current just outside the power window
     window_end = rises[min(FIRST_SAMPLE_EDGE + SAMPLES, edges - 1)]
@@ -245,6 +263,66 @@ class FiguresTest(unittest.TestCase):
             self.figures(end_edges=SAMPLES - 10)
 
 
+class GlitchTest(unittest.TestCase):
+
+    def setUp(self):
+        self.main_codes, self.diff_codes = make_record()
+        self.levels = output_levels(self.main_codes, self.diff_codes)
+        self.before = np.concatenate(([OFFSET], self.levels[:-1]))
+
+    def figures(self, **options):
+        return dac_post.figures(make_wave(self.main_codes, self.diff_codes, **options),
+                                self.main_codes, self.diff_codes)
+
+    # Return per-edge charges of a given rms that the level and step terms of the fit cannot absorb
+    def unfittable(self, rms):
+        basis = np.column_stack((0.5 * (self.before + self.levels), self.levels - self.before))
+        draw = np.random.default_rng(5).standard_normal(self.levels.size)
+        residual = draw - basis @ np.linalg.lstsq(basis, draw, rcond=None)[0]
+        return residual * rms / np.sqrt(np.mean(residual ** 2))
+
+    def test_clean_wave(self):
+        print("\nclean wave has no glitch and the known switching instant", flush=True)
+        figures = self.figures()
+        print(f"  glitch_ns = {figures['glitch_ns']:.2e}, switch_delay_ns = {figures['switch_delay_ns']:.4f}", flush=True)
+        self.assertLess(abs(figures["glitch_ns"]), 1e-4)
+        self.assertLess(figures["glitch_resid_fc"], 0.01)
+
+        # An exponential step is late by its time constant
+        self.assertAlmostEqual(figures["switch_delay_ns"], (SWITCH_DELAY + SETTLE) * 1e9, delta=0.01)
+
+    def test_dip_and_bump(self):
+        print("\ndip and bump of 0.1 ns times the output level", flush=True)
+        for sign in (1, -1):
+            with self.subTest(sign=sign):
+                figures = self.figures(missing_charge=sign * 0.1e-9 * self.levels)
+                print(f"  sign {sign:+d}: glitch_ns = {figures['glitch_ns']:.5f}, "
+                      f"glitch_resid_fc = {figures['glitch_resid_fc']:.4f}", flush=True)
+                self.assertAlmostEqual(figures["glitch_ns"], sign * 0.1, delta=1e-3)
+                self.assertLess(figures["glitch_resid_fc"], 0.05)
+
+    def test_dip_on_the_level_before(self):
+        print("\ndip of 0.04 ns times the level before the edge", flush=True)
+        figures = self.figures(missing_charge=0.04e-9 * self.before)
+        self.assertAlmostEqual(figures["glitch_ns"], 0.04, delta=1e-3)
+
+        # Charge taken at the level before moves the fitted switching instant early by half the glitch time
+        self.assertAlmostEqual(figures["switch_delay_ns"], (SWITCH_DELAY + SETTLE) * 1e9 - 0.02, delta=0.01)
+
+    def test_residual(self):
+        print("\ncharge that no fit absorbs, 5 fC rms, on a dip of 0.05 ns", flush=True)
+        figures = self.figures(missing_charge=0.05e-9 * self.levels + self.unfittable(5e-15))
+        print(f"  glitch_ns = {figures['glitch_ns']:.5f}, glitch_resid_fc = {figures['glitch_resid_fc']:.4f}",
+              flush=True)
+        self.assertAlmostEqual(figures["glitch_ns"], 0.05, delta=1e-3)
+        self.assertAlmostEqual(figures["glitch_resid_fc"], 5.0, delta=0.05)
+
+    def test_missing_falling_edge(self):
+        print("\nwave that lacks one falling clock edge", flush=True)
+        with self.assertRaisesRegex(dac_post.PostError, "lacks a clock edge"):
+            self.figures(drop_fall=FIRST_SAMPLE_EDGE + 40)
+
+
 class CommandTest(unittest.TestCase):
 
     def setUp(self):
@@ -272,7 +350,7 @@ class CommandTest(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = parse_figures(result.stdout)
         self.assertEqual(set(figures), {"error_lsb", "settle_lsb", "power_mw", "gain", "offset_ua", "fullscale_ua",
-                                        "record_m_min", "record_m_max", "record_max_step_d"})
+                                        "glitch_ns", "glitch_resid_fc", "switch_delay_ns", "record_m_min", "record_m_max", "record_max_step_d"})
         self.assertAlmostEqual(figures["gain"], GAIN, delta=1e-5)
         self.assertAlmostEqual(figures["power_mw"], SUPPLY * SUPPLY_CURRENT * 1e3, delta=1e-5)
         self.assertLess(figures["error_lsb"], 1e-4)
@@ -328,6 +406,11 @@ class CommandTest(unittest.TestCase):
         self.columns["i_outp"][300] = float("nan")
         write_wave(self.wave, self.columns)
         self.assertFails(run_post(self.wave, self.record), "NaN")
+
+    def test_missing_falling_edge(self):
+        print("\ncommand line on a wave that lacks a falling clock edge", flush=True)
+        write_wave(self.wave, make_wave(self.main_codes, self.diff_codes, drop_fall=FIRST_SAMPLE_EDGE + 60))
+        self.assertFails(run_post(self.wave, self.record), "lacks a clock edge")
 
     def test_short_wave(self):
         print("\ncommand line on a wave too short for the record", flush=True)

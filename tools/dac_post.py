@@ -17,6 +17,8 @@ DIFF_RESET = 64
 DIFF_MAX = 127
 FULL_SCALE_UA = 512.0
 READ_LEAD = 1e-9
+GLITCH_LEAD = 3e-9
+PERIOD_TOLERANCE = 0.01
 
 
 class PostError(Exception):
@@ -110,6 +112,7 @@ def sample_times(wave, samples=SAMPLES):
     rises = rises[rises > resets[0]]
     if rises.size < samples + 1:
         raise PostError(f"wave has {rises.size} rising clock edges after reset, {samples + 1} needed")
+    check_clock(rises[:samples + 1], falls)
 
     read = rises[1:samples + 1] - READ_LEAD
     following = np.searchsorted(falls, read, side="right")
@@ -119,6 +122,49 @@ def sample_times(wave, samples=SAMPLES):
     if settled[-1] > time[-1]:
         raise PostError("wave ends before the last settled reading")
     return rises[0], read, settled, rises[samples]
+
+
+# Fail on a missing clock edge, which would shift every later sample by a period
+def check_clock(rises, falls):
+    periods = np.diff(rises)
+    nominal = np.median(periods)
+    irregular = np.nonzero(np.abs(periods / nominal - 1) > PERIOD_TOLERANCE)[0]
+    if irregular.size:
+        raise PostError(f"clock period {periods[irregular[0]] * 1e9:.2f} ns after rising edge {irregular[0]} "
+                        f"differs from {nominal * 1e9:.2f} ns, so the wave lacks a clock edge")
+    counts = np.searchsorted(falls, rises[1:]) - np.searchsorted(falls, rises[:-1])
+    if np.any(counts != 1):
+        index = int(np.nonzero(counts != 1)[0][0])
+        raise PostError(f"clock period after rising edge {index} holds {counts[index]} falling edges, 1 expected")
+
+
+def switching_edges(rises, falls):
+    return falls[np.searchsorted(falls, rises[:-1])]
+
+
+def integral(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_values = np.interp(window_time, time, values)
+    return np.sum(0.5 * (window_values[1:] + window_values[:-1]) * np.diff(window_time))
+
+
+# Fit the charge missing at each switching edge, against an ideal step at the clock's falling edge, as
+# glitch * level + delay * step. The delay term moves the ideal step to the real switching instant.
+def glitch(time, output, edges, read_times, read):
+    before = np.interp(edges - GLITCH_LEAD, time, output)
+    after = read
+    ideal_charge = before * GLITCH_LEAD + after * (read_times - edges)
+    charge = np.array([integral(time, output, edge - GLITCH_LEAD, stop) for edge, stop in zip(edges, read_times)])
+    missing = ideal_charge - charge
+    level = 0.5 * (before + after)
+    step = after - before
+    if np.ptp(level) == 0:
+        raise PostError("record holds a single output level, so no glitch can be fitted")
+    design = np.column_stack((level, step))
+    (time_per_level, delay), *_ = np.linalg.lstsq(design, missing, rcond=None)
+    residual = missing - design @ np.array([time_per_level, delay])
+    return time_per_level, delay, np.sqrt(np.mean(residual ** 2))
 
 
 def fit_gain(ideal, measured):
@@ -140,16 +186,15 @@ def settle_lsb(read, settled, gain):
 
 
 def mean_power(time, power, start, stop):
-    inside = (time > start) & (time < stop)
-    window_time = np.concatenate(([start], time[inside], [stop]))
-    window_power = np.concatenate(([np.interp(start, time, power)], power[inside], [np.interp(stop, time, power)]))
-    energy = np.sum(0.5 * (window_power[1:] + window_power[:-1]) * np.diff(window_time))
-    return energy / (stop - start)
+    return integral(time, power, start, stop) / (stop - start)
 
 
 def figures(wave, main_codes, diff_codes):
     start, read_times, settled_times, stop = sample_times(wave, main_codes.size)
     time = wave["time"]
+    rises = crossings(time, wave["clk"], rising=True)
+    rises = rises[rises >= start][:main_codes.size + 1]
+    edges = switching_edges(rises, crossings(time, wave["clk"], rising=False))
     output = wave["i_outp"] - wave["i_outn"]
     read = np.interp(read_times, time, output)
     settled = np.interp(settled_times, time, output)
@@ -157,6 +202,7 @@ def figures(wave, main_codes, diff_codes):
     ideal = ideal_current(main_codes, diff_codes)
     gain, offset = fit_gain(ideal, read)
     power = mean_power(time, wave["v_vdda"] * wave["i_vdda"], start, stop)
+    glitch_time, switch_delay, glitch_residual = glitch(time, output, edges, read_times, read)
 
     return {
         "error_lsb": error_lsb(ideal, read, gain, offset),
@@ -165,6 +211,9 @@ def figures(wave, main_codes, diff_codes):
         "gain": gain,
         "offset_ua": offset * 1e6,
         "fullscale_ua": gain * FULL_SCALE_UA,
+        "glitch_ns": glitch_time * 1e9,
+        "glitch_resid_fc": glitch_residual * 1e15,
+        "switch_delay_ns": switch_delay * 1e9,
         "record_m_min": int(main_codes.min()),
         "record_m_max": int(main_codes.max()),
         "record_max_step_d": int(np.max(np.abs(diff_codes - previous_diff(diff_codes)))),

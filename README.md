@@ -13,7 +13,7 @@ Murdac is the audio current-steering DAC of an AM/FM radio SoC, on SKY130 at 1.8
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, in ngspice 45 with the kit's models. The dac, mismatch and noise figures come from `signoff run signoff/murdac.toml` on 2026-12-21, and the headroom figures from `make headroom` on the same day. No block is drawn yet, so no figure is from an extracted layout.
+Every figure below is from the schematic, with junction areas and estimated wire loads, in ngspice 45 with the kit's models. The dac, mismatch and noise figures come from `signoff run signoff/murdac.toml` on 2026-12-21, and the headroom figures from `make headroom` on the same day. The DIFF-DAC array is drawn (`make layout`), but `signoff/murdac.toml` still simulates it from its schematic, so no figure here is from an extracted layout.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ The dac transient has about 2,360 MOS devices and runs on one thread with KLU. T
 
 ## Getting started
 
-You need the tools of this machine's image on PATH: ngspice 45, Icarus Verilog 13, Python 3 with NumPy, GNU make, and `signoff`, the project's sign-off command. The SKY130 kit must be under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
+You need the tools of this machine's image on PATH: ngspice 45, Icarus Verilog 13, Magic 8.3 (for the array's layout), Python 3 with NumPy, GNU make, and `signoff`, the project's sign-off command. The SKY130 kit must be under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
 
 Build the model's record and the bench's logic, then run the whole DAC at the typical corner:
 
@@ -77,8 +77,10 @@ make test
 | `make mc` | the fixed-seed unit mismatch run (10 seeds at tt) |
 | `make noise`, `make headroom`, `make switching` | the noise, gate-headroom and one-cell switching benches at every corner |
 | `make signoff` | `signoff run` on the whole configuration |
+| `make gds` | draws the DIFF-DAC array, `build/layout/murdac_diff_array.gds`, with Magic |
+| `make layout` | draws the array and runs `signoff run signoff/murdac_diff_array.toml` (DRC, LVS, extraction, `msb_ratio` at every corner, the missing-contact fault) |
 | `make ntf` | regenerates `model/murdac_ntf.svh` (needs pydsm) |
-| `make layout`, `make obn`, `make datasheet` | not built yet; they stop with an error |
+| `make obn`, `make datasheet` | not built yet; they stop with an error |
 
 ## Ports of murdac_core
 
