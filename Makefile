@@ -19,7 +19,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 ARRAY_GDS := $(BUILD)/layout/murdac_diff_array.gds
 
 .PHONY: all tools typ corners mc noise headroom switching startup test signoff ntf core-check \
-        crossings crossing-dac tied-bit gds layout obn datasheet clean
+        crossings crossing-dac tied-bit gds layout layout-png obn datasheet clean
 
 all: $(RECORD) $(STIMULUS)
 
@@ -119,6 +119,10 @@ gds:
 layout: gds all
 	signoff run signoff/murdac_diff_array.toml
 	$(SIGNOFF_SIM) dac --corner tt
+
+# redraw the layout picture from the built GDS
+layout-png: gds
+	$${PYTHON_EXE:-python3} scripts/layout_png.py
 
 obn datasheet:
 	@echo "error: make $@ is not built yet; signoff/pending lists it" >&2; exit 2

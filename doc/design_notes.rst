@@ -31,10 +31,11 @@ replica, whose gate (vbp) moves from 0.31 V at ss_cold to 0.94 V at ff_hot,
 while the reference device sits at its own V_GS. The short channel turned that
 drain difference into current.
 
-The reference pair is now 40 devices of 1.0/4 um. The same bench gives
-7.83 uA at ss_cold and 8.31 uA at ff_hot. The remaining error is a gain that
-is common to every unit and every DIFF-DAC bit, and the gain-and-offset fit
-removes it. The ``dac`` bench prints the full-scale current before the fit.
+A reference pair of 40 devices of 1.0/4 um gave 7.83 uA at ss_cold and
+8.31 uA at ff_hot in the same bench. The bias is now cascoded, which holds
+both drains of the reference mirror at the same voltage and the replicas'
+drains near the unit's, and the unit current is within 0.3 % of the reference
+at every corner.
 
 Record short of the lowest code
 -------------------------------
@@ -55,10 +56,11 @@ the pair has no way to wait for the other gate. A DC sweep of one unit with
 both switch gates tied together showed node a running away below about
 1.54 V at ss_cold and 1.52 V at tt, so that crossing left both switches off.
 
-The driver is now a cross-coupled pair in which a gate can fall only once the
-other gate is nearly at VDDA. Its crossing is 1.79 V at tt, 1.60 V at
-ss_cold and 1.62 V at ss, 1.62 V, 85 C, and node a moves by at most 17 mV
-(``switching`` bench, schematic).
+The driver became a cross-coupled pair in which a gate can fall only once
+the other gate is nearly at VDDA. Its crossing was 1.79 V at tt, 1.60 V at
+ss_cold and 1.62 V at ss, 1.62 V, 85 C, and node a moved by at most 17 mV
+(``switching`` bench, schematic). Its slow fall later proved too long, see
+the note on the output dip.
 
 Latch outputs 30 ps apart
 -------------------------
@@ -71,17 +73,69 @@ the skew is at most 11 ps at every corner (``switching`` bench, schematic).
 Output dip at every falling clock edge
 --------------------------------------
 
-The ``dac`` bench waveform at tt (schematic) shows the differential output collapsing
-toward zero for about 1 ns after every falling clock edge, by up to 70 % at
-full scale, and recovering well before the sample is read. The dip scales with
-the output, so it is a shunt between outp and outn rather than a lost
-current. The likely cause is the make-before-break overlap: while a bit
-changes, both switches of its side are on for the 2 to 3 ns of the slow
-falling gate, which ties outp to outn through about 1 to 2 kOhm per switching
-quad, and the DIFF-DAC changes most of its 14 bits every sample. With the
-100 Ohm loads of the bench this shunt is seen directly. The cause has not been
-isolated by a separate run yet, and no row measures glitch energy. A shorter
-overlap (a faster fall once the other gate is up) is the first remedy to try.
+The ``dac`` bench waveform at tt (schematic) showed the differential output
+collapsing toward zero for about 1 ns after every falling clock edge, by up to
+74 % at full scale, and recovering well before the sample was read. The dip
+scales with the output, so it is a shunt between outp and outn rather than a
+lost current. The cause was the make-before-break overlap of the first
+driver. Its pull-downs were 1 um long, so while a bit changed both switches of
+each side stayed fully on for the 2 to 3 ns of the slow falling gate and tied
+outp to outn, and the DIFF-DAC changes most of its 14 bits every sample. The
+post step now prints ``glitch_ns``, the charge missing per edge over the
+output level, which was 0.434 ns at tt (``signoff sim signoff/murdac.toml dac
+--corner tt``, schematic array, first driver).
+
+The driver now holds each falling gate until a buffered copy of the other
+gate, which trips high, has seen it rise, and then pulls it down through a
+short 3 um pair. ``glitch_ns`` fell to 0.154 ns at tt, 0.086 ns at ss_cold and
+0.181 ns at ff_hot (``dac`` bench, schematic array). The target of a tenth of
+the first figure was not reached, see the next note.
+
+Glitch floor set by the switched nodes
+--------------------------------------
+
+A one-off deck with the 14 DIFF-DAC quads, the array and the 100 Ohm loads,
+every bit toggling, was driven by ideal 100 ps gate ramps that cross at
+VDDA/2, so that no overlap was left at all. It still gave 0.057 to 0.060 ns,
+and 0.023 ns with ideal current sources in place of the array (schematic, the
+deck is not kept in the project). When a bit changes side, its nodes a and b
+move by the output voltage difference, and the charge of their capacitance is
+drawn through the loads. That charge scales with the output, so a faster
+driver alone cannot reach 0.044 ns with these loads.
+
+The switch threshold also moves against VDDA over the corners. It is 98 % of
+VDDA at ss_cold but 87 % at tt and 78 % at ff_hot (``switching`` bench), so a
+buffer referred to VDDA that is timed for ss_cold leaves about 65 ps of
+overlap at tt and ff_hot.
+
+Threshold copy too slow
+-----------------------
+
+A driver that copied the switch threshold was tried first. An lvt source
+follower on the rising gate fed an inverter near VDDA/2 with a keeper. Its
+overlap was 0.19 ns at tt and 1.1 ns at ss_cold (``switching`` bench), because
+the follower charges the inverter only weakly near the top of the swing. The
+driver uses the VDDA-referred buffer instead.
+
+Gate crossing under the switch threshold at ss_cold
+---------------------------------------------------
+
+With a 0.42 um hold device, 2 um pull-downs and a 1 um sensing PMOS, the gates
+crossed at 1.589 V at ss_cold, just under the switch threshold of 1.592 V
+(``switching`` bench). A 2 um sensing PMOS, a 1 um hold device and 3 um
+pull-downs raised the crossing to 1.597 V. A faster buffer gave 32 ps of
+overlap at tt but left both switches off for 40 ps at ss_cold.
+
+Sink replica drain far from the unit's
+--------------------------------------
+
+The first cascoded bias had its mirror drains at 0.14 V, mirror cascodes of
+W/L 80 at L = 0.5 um and the source replica's cascode gate at vssa. The sink
+current was 0.48 % low at ss_cold and 0.45 % high at ff_hot (``headroom``
+bench), because the mirror drains were 3.5 mV apart and the source replica's
+drain sat 0.3 V below the drain of the replica that feeds the sink. The mirror
+drains now sit at 0.18 V, the cascodes have L = 2 um, and the source replica's
+cascode gate is the mirror's drain node. The worst error is now 0.27 %.
 
 Device cells drawn empty
 ------------------------

@@ -99,3 +99,61 @@ in ``signoff/pending``.
      - None within the specification, which gives the logic one job. The
        row is a stretch row.
      - Model THD+N per seed: not yet built.
+
+Review of the first circuit
+---------------------------
+
+The first transistor-level circuit was reviewed once it signed off on its
+schematic. The dac, noise and mismatch benches were rerun and the dac
+waveforms read edge by edge. The table keeps the four findings in the same
+form as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - At full scale the differential output falls by 74 % at tt and 85 % at
+       ff_hot for about 1 ns after every falling clock edge, because the
+       driver keeps both switches of a quad fully on for 2 to 3 ns and so
+       ties outp to outn. No row sees it, since the sample is read 78 ns
+       later.
+     - Serious
+     - Each falling gate waits for a high-tripping buffered copy of the
+       other gate, then falls through a short 3 um pair. The charge missing
+       per edge fell by about 3 times. A tenth, the aim, was not reached,
+       because the charge of the switched nodes through the 100 Ohm loads
+       alone gives about 0.06 ns (design notes).
+     - ``glitch_ns`` and ``glitch_resid_fc`` printed by the ``dac`` bench at
+       every corner, and ``overlap_ns`` by the ``switching`` bench (README).
+   * - B
+     - The bias is not cascoded. The unit current is 7.83 uA at ss_cold and
+       8.31 uA at ff_hot for an 8 uA reference, and the fitted gain runs from
+       0.974 to 1.040.
+     - Serious
+     - Low-voltage cascodes hold both drains of the reference mirror near
+       0.18 V, which fits the 0.3 V of vbp at ss_cold, and cascoded replicas
+       put their drains near the unit's.
+     - ``headroom`` bench at every corner (``unit_p_err_pct``,
+       ``unit_n_err_pct`` against the current that enters the iref pin), and
+       the ``startup`` bench from a supply ramp at every corner.
+   * - C
+     - The noise bench sets 46 latch states by ``.nodeset`` but runs on if
+       they did not take, so it could report the noise of another code.
+     - Minor
+     - The bench stops with an error when the mid-code current exceeds 1 uA.
+     - ``noise`` bench at every corner. With one latch state flipped on a
+       copy, the run printed -32.4 uA and ended with that error.
+   * - D
+     - ``power_mw`` is VDDA's power while murdac_select runs in Icarus, so
+       the logic's power is in no figure.
+     - Minor
+     - The flow will report the logic's power at 6.25 MHz, and the
+       datasheet will give both and their sum.
+     - Not yet built: it comes with the logic's flow, which
+       ``signoff/pending`` lists.

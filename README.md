@@ -13,49 +13,115 @@ Murdac is the audio current-steering DAC of an AM/FM radio SoC, on SKY130 at 1.8
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, in ngspice 45 with the kit's models. The dac, mismatch and noise figures come from `signoff run signoff/murdac.toml` on 2026-12-21, and the headroom figures from `make headroom` on the same day. The DIFF-DAC array is drawn (`make layout`), but `signoff/murdac.toml` still simulates it from its schematic, so no figure here is from an extracted layout.
+The DIFF-DAC element pair, `murdac_diff_array`, is drawn and extracted. Every other block is simulated from its schematic, with junction areas and estimated wire loads, in ngspice 45 with the kit's models. The Netlist column says which: "extracted array" means the schematic of every block with the extracted netlist of the drawn array (capacitance only), "schematic" means that the bench holds no array. The Run column names the command, all run on 2026-12-21:
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Error after gain and offset fit, `error_lsb` (main LSB) | 0.25 at tt, 0.5 at every corner | 0.0065 | 0.0062 | 0.0060 |
-| Settling at T/2, `settle_lsb` (main LSB) | 0.5 | 0.0034 | 0.0017 | 0.0018 |
-| Total power over the record, `power_mw` (mW) | 1.4 at tt | 0.609 | 0.525 | 0.742 |
-| Fitted gain | | 1.012 | 0.974 | 1.040 |
-| Full-scale current before the fit, `fullscale_ua` (uA) | | 518.1 | 498.8 | 532.4 |
-| Output noise 20 Hz to 20 kHz at mid code, `noise_na` (nA rms, a .noise estimate for a clocked circuit) | 1.9 | 1.47 | 1.33 | 1.63 |
-| Flicker noise of one unit sink, one unit source (nA rms) | | 0.136, 0.139 | 0.128, 0.119 | 0.150, 0.157 |
-| Unit current sigma over mean, `unit_sigma_pct` (%, mean of 10 fixed seeds at tt) | 0.5 | 0.197 | | |
-| DIFF-DAC MSB over mean unit current (10 seeds at tt) | | 0.996 to 1.006 | | |
-| vbp (V), `headroom` bench | | 0.630 | 0.304 | 0.948 |
-| Unit source and sink current (uA), `headroom` bench | | 8.11, 8.09 | 7.83, 7.77 | 8.31, 8.33 |
+- signoff: `signoff run signoff/murdac.toml`
+- array: `signoff run signoff/murdac_diff_array.toml`
+- sim: `signoff sim signoff/murdac.toml BENCH --corner CORNER` (`make headroom`, `make switching`, `make startup`)
 
-The dac bench plays the model's 100-code record (a 62.5 kHz sine at -0.4 dBFS from reset). The record reaches m = 0 and m = 32, and its largest step of the correction code D is 58. The rows that the model, the agreement bench, the logic bench, the flow and the layout will judge are not built yet, and `signoff/pending` lists them. `signoff run` therefore ends SIGNOFF OPEN.
+| Figure | Limit | tt | ss_cold | ff_hot | Netlist | Run |
+|---|---|---|---|---|---|---|
+| Error after gain and offset fit, `error_lsb` (main LSB) | 0.25 at tt, 0.5 at every corner | 0.0089 | 0.0099 | 0.0091 | extracted array | signoff |
+| Settling at T/2, `settle_lsb` (main LSB) | 0.5 | 0.0018 | 0.0024 | 0.0018 | extracted array | signoff |
+| Total power over the record, `power_mw` (mW) | 1.4 at tt | 0.611 | 0.543 | 0.743 | extracted array | signoff |
+| Fitted gain | | 1.011 | 1.008 | 1.017 | extracted array | signoff |
+| Full-scale current before the fit, `fullscale_ua` (uA) | | 517.5 | 516.0 | 520.7 | extracted array | signoff |
+| Charge missing per edge over the output level, `glitch_ns` (ns) | | 0.261 | 0.239 | 0.276 | extracted array | signoff |
+| Rms of what the glitch fit leaves, `glitch_resid_fc` (fC) | | 15.8 | 17.0 | 15.2 | extracted array | signoff |
+| Switching instant after the clock's falling edge, `switch_delay_ns` (ns) | | 1.20 | 1.75 | 0.95 | extracted array | signoff |
+| Output noise 20 Hz to 20 kHz at mid code, `noise_na` (nA rms, a .noise estimate for a clocked circuit) | 1.9 | 1.47 | 1.33 | 1.62 | extracted array | signoff |
+| Flicker noise of one unit sink, one unit source (nA rms) | | 0.136, 0.139 | 0.128, 0.120 | 0.150, 0.156 | extracted array | signoff |
+| Unit current sigma over mean, `unit_sigma_pct` (%, mean of 10 fixed seeds at tt) | 0.5 | 0.196 | | | schematic units | signoff |
+| DIFF-DAC MSB over its six LSBs and dummy, `msb_ratio`, both elements and polarities | 0.99 to 1.01 | 1.0000 | 1.0000 | 1.0000 | extracted array | array |
+| vbp, vbn (V) | | 0.630, 1.001 | 0.295, 1.116 | 0.954, 0.891 | schematic | sim headroom |
+| Current into the iref pin, `iref_ua` (uA) | | 8.102 | 8.076 | 8.127 | schematic | sim headroom |
+| Unit source current against iref, `unit_p_err_pct` (%) | | -0.045 | +0.045 | +0.051 | schematic | sim headroom |
+| Unit sink current against iref, `unit_n_err_pct` (%) | | -0.261 | -0.267 | +0.274 | schematic | sim headroom |
+| Unit current after a supply ramp, `startup_ua` (uA) | | 8.081 | 8.055 | 8.131 | schematic | sim startup |
+
+The dac bench plays the model's 100-code record (a 62.5 kHz sine at -0.4 dBFS from reset). The record reaches m = 0 and m = 32, and its largest step of the correction code D is 58. The bench's reference is an 8 uA source with 10 MOhm across it, so 8.08 to 8.13 uA enters the iref pin, and the headroom bench compares each unit with that current. The rows that the model, the agreement bench, the logic bench and the flow will judge are not built yet, and `signoff/pending` lists them. `signoff run signoff/murdac.toml` therefore ends SIGNOFF OPEN, and `signoff run signoff/murdac_diff_array.toml` ends SIGNOFF PASS.
+
+`glitch_ns` fits the charge missing at each of the 100 switching edges, against an ideal step at the switching instant, as a time times the mean output level across the edge, and `glitch_resid_fc` is the rms of what the fit leaves. The aim was a tenth of the first driver's 0.44 ns. The present driver reaches 0.26 ns on the extracted array (0.154, 0.086 and 0.181 ns at tt, ss_cold and ff_hot with the array's schematic, `signoff sim ... dac`). The first driver gave 0.514 ns and 13.1 fC on the extracted array at tt and 0.434 ns and 7.5 fC with the array's schematic. The aim is not met, and `signoff/pending` lists it. What is left comes from the remaining overlap and from the charge of the switched nodes, which move with the output and are charged through the 100 Ohm loads. With no overlap at all, a one-off deck with the array's schematic still gave about 0.06 ns (design notes), and the extracted array's wiring adds to those nodes. Of the 15.8 fC rms left at tt, a fit to the number of DIFF-DAC bits that change, times the output level, explains all but 10.6 fC (the signoff run's tt waveform, read once outside CI).
+
+### Drawn DIFF-DAC array
+
+`make layout` draws the array from `layout/murdac_diff_array.tcl` in Magic and runs `signoff run signoff/murdac_diff_array.toml`.
+
+| Figure | Value |
+|---|---|
+| Size | 152.0 um by 100.9 um, 15,395 um2 (`murdac_diff_array.area_um2`) |
+| DRC | zero errors in the kit's KLayout deck and in Magic's full rules |
+| LVS | match, netgen against `cells/murdac_diff_array.spice` |
+| Planted missing contact (`tests/faults/layout_missing_contact.patch`) | caught by LVS |
+| Extracted netlist | 648 MOS devices (512 active, 136 ring dummies), 12 res_high_po (8 active, 4 dummy strips), 435 capacitors of 2.56 pF in all |
+
+Each polarity is a 16 by 16 array of unit devices inside a ring of dummies. Rows alternate the MSB and LSB groups, columns alternate the two elements, and the lower half is the upper half turned by 180 degrees, so every group and every bit has its centroid at the array's centre. A tap column splits each array at its centre. The eight resistors are straight strips at their full length, placed dummy, a6, a-LSB, b-LSB, b6, dummy, so the elements and the groups share their centroids, but each resistor's own centroid is not at the centre. The extraction holds capacitance only. `msb_ratio` reads 1.0000 at every corner because the corners hold no mismatch and every unit device is drawn alike. The MSB currents are 8.109, 7.827 and 8.314 uA (source) at tt, ss_cold and ff_hot, and each LSB group carries 63/64 of its MSB, so the dummy carries one LSB.
+
+![DIFF-DAC array](doc/murdac_diff_array.png)
+
+The picture is written from the built GDS by `make layout-png` (`$PYTHON_EXE scripts/layout_png.py`, which needs KLayout's Python module).
+
+### Long mismatch run
+
+`make mc SAMPLES=100` (`signoff sim signoff/murdac.toml mismatch --samples 100`, tt, seeds fixed by signoff) gives the figures below. The units and the bias are schematics, and the MSB ratios are read on the extracted array, whose every drawn device takes its own mismatch draw.
+
+| Figure | Mean | Range over 100 seeds | Sigma over seeds |
+|---|---|---|---|
+| `unit_sigma_pct` (%) | 0.197 | 0.135 to 0.251 | 0.023 |
+| Mean unit current (uA) | 8.094 | 7.920 to 8.266 | 0.068 |
+| DIFF-DAC MSB over mean unit current, element a | 1.0006 | 0.9956 to 1.0051 | 0.0020 |
+| DIFF-DAC MSB over mean unit current, element b | 1.0007 | 0.9974 to 1.0046 | 0.0018 |
+
+The spread of the mean unit current (0.84 %) is a gain common to every unit and every DIFF-DAC bit, which comes from the bias and which the fit removes.
+
+### Crossings
+
+`crossings/crossings.toml` holds four once-off corners outside `signoff/`, with the same blocks and the extracted array: ss at 1.62 V and 85 C (`ss_hot`, passives high), ff at 1.62 V and 85 C (`ff_low`, passives low), and passives against the transistors (`ss_passive_low`: ss, 1.62 V, -40 C, passives low; `ff_passive_high`: ff, 1.98 V, 85 C, passives high). `make crossings` runs the headroom, switching, noise, array and startup benches there, and `make crossing-dac CORNER=NAME` the dac bench. Every figure below is from those runs on 2026-12-21. No block stopped working and no row was missed.
+
+| Figure | Limit | ss_hot | ff_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|
+| `unit_p_err_pct`, `unit_n_err_pct` (%) | | -0.015, -0.399 | -0.103, -0.295 | +0.025, -0.195 | -0.011, -0.070 |
+| vbp (V) | | 0.504 | 0.595 | 0.352 | 0.891 |
+| `noise_na` (nA) | 1.9 | 1.40 | 1.62 | 1.61 | 1.36 |
+| `msb_ratio` | 0.99 to 1.01 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+| `startup_ua` (uA) | | 8.050 | 8.067 | 8.065 | 8.116 |
+| Switch threshold, gate crossing (V) | | 1.469, 1.593 | 1.357, 1.569 | 1.592, 1.597 | 1.549, 1.893 |
+| `overlap_ns` (ns) | | 0.091 | 0.075 | 0.011 | 0.065 |
+| Node a, node b excursion (mV) | | 34.2, 19.5 | 28.5, 16.5 | 42.4, 22.2 | 25.8, 16.3 |
+| `error_lsb`, `settle_lsb` (main LSB) | 0.5, 0.5 | 0.0081, 0.0014 | | 0.0109, 0.0029 | |
+| `glitch_ns`, `glitch_resid_fc` | | 0.244, 16.4 | | 0.238, 17.0 | |
+
+The dac bench ran at ss_passive_low, where the gate crossing has the least margin above the switch threshold (5 mV, as at ss_cold) and node a moves most, and at ss_hot, the slowest devices with the hottest junctions.
+
+### Tied bit
+
+`make tied-bit` copies the project, applies `tests/faults/unit31_bit_tied.patch` (unit 31's latch reads vssa in place of therm31) and runs the dac bench at ss_cold. On 2026-12-21 it gave `error_lsb` = 0.967 main LSB, so `error_every_corner` (0.5) failed as it must.
 
 ### One-cell switching
 
-The `switching` bench runs the bias, one latch, one driver and one unit with the data toggling every period. It is run outside CI with `signoff sim signoff/murdac.toml switching` (schematic, 2026-12-21). The figures are the largest excursion of the unit's internal nodes a and b while it switches, and the level at which the two switch gates cross.
+The `switching` bench runs the bias, one latch, one driver and one unit with the data toggling every period (`make switching`, schematic, 2026-12-21). The switch threshold is the output voltage plus the lvt switch's own threshold at its bias, and `overlap_ns` is the longer of the two edges' times with both gates above it.
 
-| Conditions | node a (mV) | node b (mV) | gate crossing (V) |
-|---|---|---|---|
-| tt | 13.1 | 13.8 | 1.791 |
-| ss_cold | 14.1 | 22.3 | 1.604 |
-| ss, 1.62 V, 85 C (`--corner ss_cold --at temp=85`) | 17.1 | 19.2 | 1.617 |
-| ff_hot | 15.9 | 14.5 | 1.973 |
+| Corner | Threshold (V) | Gate crossing (V) | `overlap_ns` | Node a, node b (mV) | Gate rise, fall 10 to 90 % (ns) |
+|---|---|---|---|---|---|
+| tt | 1.571 | 1.749 | 0.064 | 25.7, 15.6 | 0.102, 0.068 |
+| ss_cold | 1.592 | 1.597 | 0.011 | 42.4, 22.1 | 0.137, 0.078 |
+| ff_hot | 1.549 | 1.893 | 0.065 | 25.8, 16.3 | 0.088, 0.062 |
 
 ### CPU time
 
 | Run | CPU time |
 |---|---|
-| `signoff sim signoff/murdac.toml dac --corner tt` | 8.5 min (512 s) |
-| `signoff sim signoff/murdac.toml dac --corner ss_cold` | 9.4 min (563 s) |
-| `signoff sim signoff/murdac.toml dac --corner ff_hot` | 8.6 min (518 s) |
-| `.ci/run`, whole, on a clean clone | 26.7 and 34.3 min of CPU in two runs (8.9 and 11.6 min of wall time on 8 cores) |
+| `signoff sim signoff/murdac.toml dac --corner tt`, extracted array | 12.5 min (751 s) |
+| `signoff sim signoff/murdac.toml dac --corner ss_cold`, extracted array | 14.1 min (844 s) |
+| `signoff sim signoff/murdac.toml dac --corner ff_hot`, extracted array | 12.6 min (759 s) |
+| `signoff run signoff/murdac_diff_array.toml` (DRC, LVS, extraction, array bench, layout fault) | about 20 s |
+| `.ci/run`, whole, on a clean clone | CI_ROW |
 
-The dac transient has about 2,360 MOS devices and runs on one thread with KLU. The three corners ran side by side on this machine's 8 cores on 2026-12-21.
+The dac transient holds 3,347 MOS device instances with the extracted array (its 136 ring dummies included, and each main source and sink counted once, with m = 64) and runs on one thread with KLU. The budget is 15 minutes a corner. The three corners ran side by side on this machine's 8 cores on 2026-12-21, and the user CPU time of each is given.
 
 ## Getting started
 
-You need the tools of this machine's image on PATH: ngspice 45, Icarus Verilog 13, Magic 8.3 (for the array's layout), Python 3 with NumPy, GNU make, and `signoff`, the project's sign-off command. The SKY130 kit must be under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
+You need the tools of this machine's image on PATH: ngspice 45, Icarus Verilog 13, Magic 8.3 (for the array's layout), Netgen and KLayout (which signoff runs for LVS and DRC), Python 3 with NumPy, GNU make, and `signoff`, the project's sign-off command. The SKY130 kit must be under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
 
 Build the model's record and the bench's logic, then run the whole DAC at the typical corner:
 
@@ -74,11 +140,15 @@ make test
 |---|---|
 | `make typ` | the whole DAC on the 100-code record at tt |
 | `make corners` | the same bench at tt, ss_cold and ff_hot |
-| `make mc` | the fixed-seed unit mismatch run (10 seeds at tt) |
-| `make noise`, `make headroom`, `make switching` | the noise, gate-headroom and one-cell switching benches at every corner |
-| `make signoff` | `signoff run` on the whole configuration |
+| `make mc` | the fixed-seed unit mismatch run (10 seeds at tt; `make mc SAMPLES=100` for the long run) |
+| `make noise`, `make headroom`, `make switching`, `make startup` | the noise, gate-headroom, one-cell switching and bias start-up benches at every corner |
+| `make signoff` | `signoff run signoff/murdac.toml`, the whole configuration |
 | `make gds` | draws the DIFF-DAC array, `build/layout/murdac_diff_array.gds`, with Magic |
-| `make layout` | draws the array and runs `signoff run signoff/murdac_diff_array.toml` (DRC, LVS, extraction, `msb_ratio` at every corner, the missing-contact fault) |
+| `make layout` | draws the array, runs `signoff run signoff/murdac_diff_array.toml` (DRC, LVS, extraction, `msb_ratio` at every corner, the missing-contact fault), then the dac bench at tt on the extracted array |
+| `make layout-png` | redraws `doc/murdac_diff_array.png` from the built GDS |
+| `make crossings` | the short benches at the four crossing corners of `crossings/crossings.toml` |
+| `make crossing-dac CORNER=NAME` | the dac bench at one crossing corner |
+| `make tied-bit` | the dac bench at ss_cold on a copy with unit 31's bit tied off, which must fail `error_every_corner` |
 | `make ntf` | regenerates `model/murdac_ntf.svh` (needs pydsm) |
 | `make obn`, `make datasheet` | not built yet; they stop with an error |
 
@@ -97,7 +167,7 @@ The differential output is i_d = i(outp) - i(outn), positive into the load. The 
 
 ## Timing
 
-murdac_select registers its outputs at the rising clock edge. Every retiming latch captures at the falling edge, so main and DIFF-DAC outputs switch together, about 1 ns after it. A sample is read 1 ns before the next rising edge. `error_lsb` is the worst difference between that sample and the ideal output after one least-squares gain and offset over the 100 samples, and `settle_lsb` the worst difference between that sample and the same output 1 ns before the next falling edge, both in main LSB (32 uA). `power_mw` is the mean of VDDA times its current, which includes the reference, between the first and the last code.
+murdac_select registers its outputs at the rising clock edge. Every retiming latch captures at the falling edge, so main and DIFF-DAC outputs switch together, 1.0 to 1.8 ns after it (`switch_delay_ns`). A sample is read 1 ns before the next rising edge. `error_lsb` is the worst difference between that sample and the ideal output after one least-squares gain and offset over the 100 samples, and `settle_lsb` the worst difference between that sample and the same output 1 ns before the next falling edge, both in main LSB (32 uA). `power_mw` is the mean of VDDA times its current, which includes the reference, between the first and the last code.
 
 ## Layout of the repository
 
@@ -108,8 +178,10 @@ murdac_select registers its outputs at the rising clock edge. Every retiming lat
 | `model/` | the real-number noise shaper and the record writer; `murdac_ntf.svh` is written by `scripts/ntf_synth.py` |
 | `benches/` | ngspice testbenches and the code player that the dac bench runs in Icarus |
 | `tools/` | the dac bench's post step |
+| `layout/` | the Magic script that draws the DIFF-DAC array; `scripts/layout_png.py` draws its picture in `doc/` |
+| `crossings/` | the configuration of the once-off crossing corners, kept out of `signoff/` so that CI does not run it |
 | `tests/` | unit tests, planted faults under `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the DAC and of the drawn array, their locked limits and the pending list |
 | `doc/` | the design review table and the design notes |
 
 The NTF coefficients come from pydsm's `synthesizeNTF(3, 128, 1, 1.5, 0)`, a Python port of the Schreier delta-sigma toolbox.
