@@ -39,7 +39,7 @@ The DIFF-DAC element pair, `murdac_diff_array`, is drawn and extracted. Every ot
 | Unit sink current against iref, `unit_n_err_pct` (%) | | -0.261 | -0.267 | +0.274 | schematic | sim headroom |
 | Unit current after a supply ramp, `startup_ua` (uA) | | 8.081 | 8.055 | 8.131 | schematic | sim startup |
 
-The dac bench plays the model's 100-code record (a 62.5 kHz sine at -0.4 dBFS from reset). The record reaches m = 0 and m = 32, and its largest step of the correction code D is 58. The bench's reference is an 8 uA source with 10 MOhm across it, so 8.08 to 8.13 uA enters the iref pin, and the headroom bench compares each unit with that current. The rows that the model, the agreement bench, the logic bench and the flow will judge are not built yet, and `signoff/pending` lists them. `signoff run signoff/murdac.toml` therefore ends SIGNOFF OPEN, and `signoff run signoff/murdac_diff_array.toml` ends SIGNOFF PASS.
+The dac bench plays the model's 100-code record (a 62.5 kHz sine at -0.4 dBFS from reset). The record reaches m = 0 and m = 32, and its largest step of the correction code D is 58. The benches' reference is an 8 uA source with 10 MOhm across it, so 8.08 to 8.13 uA enters the iref pin, and the headroom bench compares each unit with that current. The rows that the model, the agreement bench, the logic bench and the flow will judge are not built yet, and `signoff/pending` lists them. `signoff run signoff/murdac.toml` therefore ends SIGNOFF OPEN, and `signoff run signoff/murdac_diff_array.toml` ends SIGNOFF PASS.
 
 `glitch_ns` fits the charge missing at each of the 100 switching edges, against an ideal step at the switching instant, as a time times the mean output level across the edge, and `glitch_resid_fc` is the rms of what the fit leaves. The aim was a tenth of the first driver's 0.44 ns. The present driver reaches 0.26 ns on the extracted array (0.154, 0.086 and 0.181 ns at tt, ss_cold and ff_hot with the array's schematic, `signoff sim ... dac`). The first driver gave 0.514 ns and 13.1 fC on the extracted array at tt and 0.434 ns and 7.5 fC with the array's schematic. The aim is not met, and `signoff/pending` lists it. What is left comes from the remaining overlap and from the charge of the switched nodes, which move with the output and are charged through the 100 Ohm loads. With no overlap at all, a one-off deck with the array's schematic still gave about 0.06 ns (design notes), and the extracted array's wiring adds to those nodes. Of the 15.8 fC rms left at tt, a fit to the number of DIFF-DAC bits that change, times the output level, explains all but 10.6 fC (the signoff run's tt waveform, read once outside CI).
 
