@@ -113,7 +113,13 @@ gds:
 	@command -v magic >/dev/null || { echo "error: magic is not on PATH; it is required to draw the array (see README)" >&2; exit 1; }
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc || { echo "error: no sky130A kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 	@mkdir -p $(dir $(ARRAY_GDS))
-	MURDAC_ARRAY_GDS=$(ARRAY_GDS) $(MAGIC) layout/murdac_diff_array.tcl </dev/null
+	@rm -f $(ARRAY_GDS)
+	@echo "drawing $(ARRAY_GDS), Magic's log in $(BUILD)/layout/magic.log"
+	@MURDAC_ARRAY_GDS=$(ARRAY_GDS) $(MAGIC) layout/murdac_diff_array.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1 \
+	  || { tail -n 20 $(BUILD)/layout/magic.log >&2; echo "error: Magic failed to draw the array" >&2; exit 1; }
+	@grep "^murdac_diff_array:" $(BUILD)/layout/magic.log
+	@grep -q "^murdac_diff_array: wrote" $(BUILD)/layout/magic.log && test -s $(ARRAY_GDS) \
+	  || { echo "error: Magic wrote no $(ARRAY_GDS)" >&2; exit 1; }
 
 # draw the DIFF-DAC array, sign it off alone, then run the whole DAC at tt on its extraction
 layout: gds all
