@@ -115,7 +115,7 @@ The `switching` bench runs the bias, one latch, one driver and one unit with the
 | `signoff sim signoff/murdac.toml dac --corner ss_cold`, extracted array | 14.1 min (844 s) |
 | `signoff sim signoff/murdac.toml dac --corner ff_hot`, extracted array | 12.6 min (759 s) |
 | `signoff run signoff/murdac_diff_array.toml` (DRC, LVS, extraction, array bench, layout fault) | about 20 s |
-| `.ci/run`, whole, on a clean clone | 51.2 min of CPU (50.3 user, 0.9 system) and 18.1 min of wall time on 8 cores |
+| `.ci/run`, whole, on a clean clone | 51.2 and 62.5 min of CPU (user and system) in two runs, 18.1 and 19.5 min of wall time on 8 cores |
 
 The dac transient holds 3,347 MOS device instances with the extracted array (its 136 ring dummies included, and each main source and sink counted once, with m = 64) and runs on one thread with KLU. The budget is 15 minutes a corner. The three corners ran side by side on this machine's 8 cores on 2026-12-21, and the user CPU time of each is given.
 
