@@ -121,7 +121,8 @@ def sample_times(wave, samples=SAMPLES):
     settled = falls[following] - READ_LEAD
     if settled[-1] > time[-1]:
         raise PostError("wave ends before the last settled reading")
-    return rises[0], read, settled, rises[samples]
+    edges = switching_edges(rises[:samples + 1], falls)
+    return rises[0], edges, read, settled, rises[samples]
 
 
 # Fail on a missing clock edge, which would shift every later sample by a period
@@ -190,11 +191,8 @@ def mean_power(time, power, start, stop):
 
 
 def figures(wave, main_codes, diff_codes):
-    start, read_times, settled_times, stop = sample_times(wave, main_codes.size)
+    start, edges, read_times, settled_times, stop = sample_times(wave, main_codes.size)
     time = wave["time"]
-    rises = crossings(time, wave["clk"], rising=True)
-    rises = rises[rises >= start][:main_codes.size + 1]
-    edges = switching_edges(rises, crossings(time, wave["clk"], rising=False))
     output = wave["i_outp"] - wave["i_outn"]
     read = np.interp(read_times, time, output)
     settled = np.interp(settled_times, time, output)
