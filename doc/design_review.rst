@@ -126,7 +126,9 @@ form as above.
      - Serious
      - Each falling gate waits for a high-tripping buffered copy of the
        other gate, then falls through a short 3 um pair. The charge missing
-       per edge fell by about 3 times. A tenth, the aim, was not reached,
+       per edge at tt fell from 0.434 to 0.154 ns with the array's schematic
+       and from 0.514 to 0.261 ns on the extracted array (``dac`` bench).
+       A tenth, the aim, was not reached,
        because the charge of the switched nodes through the 100 Ohm loads
        alone gives about 0.06 ns (design notes).
      - ``glitch_ns`` and ``glitch_resid_fc`` printed by the ``dac`` bench at
