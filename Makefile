@@ -9,17 +9,23 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ss_hot ff_low ss_passive_low ff_passive_high
 CROSSING_BENCHES := headroom switching noise array startup
 SAMPLES ?= 10
+DATASHEET_CONFIGS := murdac murdac_diff_array
+# cores for a sign-off run that make starts, for example JOBS=2
+SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 
 RECORD := $(BUILD)/record.txt
 STIMULUS := $(BUILD)/dac_stimulus.vvp
 SHAPER := $(BUILD)/murdac_record.vvp
 
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY_GDS := $(BUILD)/layout/murdac_diff_array.gds
+OBN_RUN := $(BUILD)/obn
 
-.PHONY: all tools typ corners mc noise headroom switching startup test signoff ntf core-check \
-        crossings crossing-dac tied-bit gds layout layout-png obn datasheet clean
+.PHONY: all tools typ corners mc noise noise-png headroom switching startup test signoff ntf core-check \
+        crossings crossing-dac tied-bit gds layout layout-png logic flow model obn agree agree-png datasheet clean
 
 all: $(RECORD) $(STIMULUS)
 
@@ -58,6 +64,11 @@ mc:
 
 noise:
 	@for corner in $(CORNERS); do $(SIGNOFF_SIM) noise --corner $$corner || exit 1; done
+
+# plot the output noise density at tt from the noise bench's own run
+noise-png:
+	$(SIGNOFF_SIM) noise --corner tt
+	python3 scripts/noise_png.py --run $(BUILD)/signoff/murdac.sim.noise/spec/noise/tt --png doc/noise_density.png
 
 headroom:
 	@for corner in $(CORNERS); do $(SIGNOFF_SIM) headroom --corner $$corner || exit 1; done
@@ -101,6 +112,21 @@ tied-bit:
 	@grep -q "row error_every_corner" $(BUILD)/tied_bit/dac.log || { echo "error: no error_every_corner row in the run" >&2; exit 1; }
 	@echo "tied bit caught: error_every_corner fails"
 
+# run the self-checking logic bench and the reset test in Icarus
+logic:
+	@for tool in iverilog vvp signoff; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH; the logic bench needs it" >&2; exit 1; }; \
+	done
+	$(SIGNOFF_SIM) logic --corner tt
+
+# run the logic through the stock OpenROAD flow, then time it at the slow and fast corners
+flow:
+	@for tool in openroad yosys klayout signoff python3; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH; the flow needs it" >&2; exit 1; }; \
+	done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "error: set FLOW_HOME to the OpenROAD flow's folder (its Makefile)" >&2; exit 1; }
+	$(SIGNOFF_SIM) flow --corner tt
+
 # regenerate the NTF coefficients (needs pydsm)
 ntf:
 	python3 scripts/ntf_synth.py
@@ -130,8 +156,41 @@ layout: gds all
 layout-png: gds
 	$${PYTHON_EXE:-python3} scripts/layout_png.py
 
-obn datasheet:
-	@echo "error: make $@ is not built yet; signoff/pending lists it" >&2; exit 2
+# run the model bench at every corner with its three seeds
+model: all gds
+	@for corner in $(CORNERS); do \
+	  echo "== model at $$corner"; \
+	  $(SIGNOFF_SIM) model --corner $$corner || exit 1; \
+	done
+
+# run the model bench at tt and draw the spectra of its first seed
+# signoff runs two samples at least, so the second is run and not drawn.
+obn: all gds
+	signoff sim --out $(OBN_RUN) $(CONFIG) model --corner tt --samples 2
+	python3 scripts/spectrum_png.py --run $(OBN_RUN)/spec/model/tt_sample_1
+
+# run the model against the transistors on the 100-code record at tt
+agree: all gds
+	$(SIGNOFF_SIM) agree --corner tt
+
+# plot the newest agree run's record
+agree-png:
+	python3 scripts/agree_png.py
+
+# Write doc/datasheet.md from both sign-off runs. A configuration without tables
+# is signed off first, which takes about 20 minutes for signoff/murdac.toml. The
+# run gets no MAKEFLAGS, because a planted fault's own make gds would take this
+# make's variables and build its layout elsewhere.
+datasheet: all
+	@for config in $(DATASHEET_CONFIGS); do \
+	  if [ ! -f $(BUILD)/signoff/$$config/spec/values.csv ] || [ ! -f $(BUILD)/signoff/$$config/spec/table.md ]; then \
+	    test -f $(ARRAY_GDS) || $(MAKE) gds || exit 1; \
+	    echo "datasheet: no tables in $(BUILD)/signoff/$$config, running signoff run signoff/$$config.toml (about 20 minutes for the whole DAC)"; \
+	    env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(SIGNOFF_JOBS) --out $(BUILD)/signoff/$$config signoff/$$config.toml; \
+	    test -f $(BUILD)/signoff/$$config/spec/values.csv || { echo "error: signoff run signoff/$$config.toml left no tables" >&2; exit 1; }; \
+	  fi; \
+	done
+	python3 scripts/datasheet.py --runs $(BUILD)/signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -134,6 +134,13 @@ let noise_na = onoise_total/100*1e9
 let sink_flicker_na = onoise_total.m.xcore.xunit0.xmn.msky130_fd_pr__nfet_01v8.1overf/100*1e9
 let source_flicker_na = onoise_total.m.xcore.xunit0.xmp.msky130_fd_pr__pfet_01v8.1overf/100*1e9
 print noise_na sink_flicker_na source_flicker_na
+
+* write the differential output current density, A/sqrt(Hz), for make noise-png
+setplot noise1
+let current_density = onoise_spectrum/100
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt current_density
 .endc
 
 .end

@@ -163,3 +163,73 @@ the middle of each array, which lay up to 20 um from the ring. Each array now
 has a tap column between its columns 8 and 9, joined to the ring by li. It
 splits the array at its centre, so the common-centroid pattern keeps its
 symmetry.
+
+Correction code clipped by the nearest main level
+-------------------------------------------------
+
+With the main quantizer taking the nearest of the 33 levels, the integral of
+the shaper's error peaked at 1.21 LSB with a -60 dBFS tone and 1.27 LSB at
+-6 dBFS, beyond the elements' +-0.99 LSB, and 654 of 65,536 samples (1.0 %)
+clipped at -60 dBFS. The ideal record then gave -62.8 dBFS of combined OBN
+(``model`` bench, tt, three seeds, ideal weights). The main quantizer now
+takes the other adjacent level when the nearest one would carry the integral
+out of the 7-bit range and the other keeps it nearer zero. The same record
+then clips 146 samples, where both levels leave the range, and gives
+-65.4 dBFS. The 100-code record of the dac bench never reaches the range
+(peak integral 0.82 LSB), so it is the same with both quantizers.
+
+Model tops never reset
+----------------------
+
+The first model tops held reset low from time zero. A reset that is low from
+the start makes no falling edge, so ``murdac_select`` left ``diff_previous``
+unknown, and the first row of an ideal playback read -0.25 uA. The logic
+bench met the same fault: its swapper phase stayed unknown and every sample
+ran the even branch (8,107 mismatches). Every top now drives reset high,
+then low across a rising clock edge, then high.
+
+Slow noise generator
+--------------------
+
+The first noise generator updated all 16 of its 1/f lowpass stages at every
+sample, and a record with noise took 36 s of Icarus time against 5 s without.
+Each stage is now updated at 50 to 100 times its pole frequency and held in
+between, and the record takes 9.7 s.
+
+Icarus miscounts an XOR
+-----------------------
+
+In Icarus 13, ``$countones(a ^ b)`` returned 7 for two equal 6-bit values,
+while ``$countones`` of a variable was right. The logic bench counts the
+thermometer bits one by one.
+
+Hold repairs from port budgets
+------------------------------
+
+In the first flow run the input delays were counted from the clock port,
+while the registers' clock arrives 0.48 to 0.53 ns later through the tree, so
+the flow added 76 repair buffers (741 um2) to hold a 0.15 ns minimum input delay.
+The SDC now counts the port budgets from the mean clock arrival at the
+registers, re-read after the tree is built, and the flow adds 69 (671 um2).
+
+THD+N short of its stretch row
+------------------------------
+
+THD+N at -6 dBFS reads -67.1 to -72.2 dB over tt, ss_cold and ff_hot with
+three seeds each (``model`` bench), against the stretch row's -80 dB. The
+unit currents of each seed spread by 0.19 to 0.22 % (sigma over mean), and
+with no element rotation in the main path each unit always carries the same
+part of the signal, so the thermometer DAC is a fixed nonlinearity. The
+DIFF-DAC does not see this error, because it is not part of the shaper's
+error. No change within the specification removes it. A rotation mode in
+``murdac_select`` is the extension that would.
+
+Planted layout built in the wrong folder
+----------------------------------------
+
+A first ``make datasheet`` that started ``signoff run`` from inside make, with
+``BUILD`` set on the command line, reported the missing-contact fault as not
+caught. The fault's own ``make gds`` ran in signoff's copy of the project but
+took the calling make's variables from ``MAKEFLAGS``, so it drew the patched
+array into the other build folder and LVS read an unpatched one. The
+datasheet target now starts ``signoff run`` without the make variables.

@@ -4,9 +4,7 @@ Design review
 The plan was reviewed before design work began, by reviewers who had only the
 specification and the plan. Each finding below was worked by hand or with a
 short model of the signal path. The table keeps the failing case, its
-severity, what was changed, and the test or run that now covers it. "Not yet
-built" means that the part the test needs comes later, and the item is listed
-in ``signoff/pending``.
+severity, what was changed, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +37,11 @@ in ``signoff/pending``.
        geometry with ``m = N mult = N``. The MSB has 64 of them on its own
        resistor, like a main unit.
      - ``mismatch`` bench, ``msb_ratio_a`` and ``msb_ratio_b`` on the
-       schematic at tt, and the ``array`` bench's ``msb_ratio`` on the
-       extracted array at every corner.
+       schematic at tt, the ``array`` bench's ``msb_ratio`` on the
+       extracted array at every corner, and the ``model`` bench, whose block
+       runs read every bit of the extracted array. The planted fault
+       ``tests/faults/diff_msb_32_devices.patch`` (each MSB of 32 devices,
+       drawn and in the schematic) must fail ``obn_reduction``.
    * - 3
      - The kit's nfet flicker noise is strong. A 10 um2 sink with g_m R of 3
        gives 0.54 nA at the output, and 32 of them exceed 1.9 nA.
@@ -62,10 +63,14 @@ in ``signoff/pending``.
      - The correction integrator peaks near 1.3 LSB, beyond the element
        range of 0.99 LSB, so some samples clip.
      - Minor
-     - D saturates at 0 and 127. The model prints the peak integrated error
-       and the clipped-sample count.
-     - The record run prints ``peak_s`` and ``clipped_samples``. The OBN
-       terms per seed and corner: not yet built.
+     - D saturates at 0 and 127. The main quantizer takes the other
+       adjacent level when the nearest one would carry the integral out of
+       range, which cuts the clipped samples of a -60 dBFS record from
+       1.0 % to 0.22 % (design notes).
+     - The ``model`` bench prints ``peak_integral_lsb_m60``,
+       ``clipped_samples_m60`` and the same for -6 dBFS, with every OBN
+       figure, for each corner and seed. The record run prints ``peak_s``
+       and ``clipped_samples``.
    * - 6
      - A -3 dBFS record never reaches the end codes, so the end units never
        toggle and the full output swing is never sampled.
@@ -98,7 +103,8 @@ in ``signoff/pending``.
      - Minor
      - None within the specification, which gives the logic one job. The
        row is a stretch row.
-     - Model THD+N per seed: not yet built.
+     - ``thdn_db`` of the ``model`` bench for each corner and seed
+       (-67.1 to -72.2 dB, listed in ``signoff/pending``).
 
 Review of the first circuit
 ---------------------------
@@ -155,7 +161,7 @@ form as above.
      - ``power_mw`` is VDDA's power while murdac_select runs in Icarus, so
        the logic's power is in no figure.
      - Minor
-     - The flow will report the logic's power at 6.25 MHz, and the
-       datasheet will give both and their sum.
-     - Not yet built: it comes with the logic's flow, which
-       ``signoff/pending`` lists.
+     - The flow reports the routed logic's power at 6.25 MHz, and the
+       datasheet gives the analog power, the logic's and their sum.
+     - ``logic_power_uw`` printed by the ``flow`` bench (typical Liberty,
+       clock tree and leakage included).

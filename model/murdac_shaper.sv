@@ -1,6 +1,9 @@
 // Murdac noise shaper model
 
-module murdac_shaper (
+module murdac_shaper #(
+    // Take the other adjacent main level when the nearest would clip the correction code
+    parameter bit RANGE_AWARE = 1'b1
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  real        x,
@@ -24,7 +27,9 @@ module murdac_shaper (
     real peak_s;
 
     real v, u, y, q, e_next, s_next;
-    int  m_next, d_level, d_next;
+    real main_level, s_near, s_other;
+    int  m_near, m_other, d_near, m_next, d_level, d_next;
+    bit  take_other;
 
     function automatic int round_half_up(input real level);
         return int'($floor(level + 0.5));
@@ -48,7 +53,17 @@ module murdac_shaper (
     assign u = x + v;
 
     // Quantize to 33 levels
-    assign m_next = clamp(round_half_up(16.0 * u + 16.0), M_TOP);
+    assign main_level = 16.0 * u + 16.0;
+    assign m_near = clamp(round_half_up(main_level), M_TOP);
+
+    // Keep the integral in range with the other adjacent level
+    assign m_other = clamp(main_level < m_near ? m_near - 1 : m_near + 1, M_TOP);
+    assign s_near = s + (m_near - 16) - 16.0 * x;
+    assign s_other = s + (m_other - 16) - 16.0 * x;
+    assign d_near = round_half_up(64.0 * s_near + 63.5);
+    assign take_other = RANGE_AWARE && (d_near < 0 || d_near > D_TOP)
+                        && magnitude(s_other) < magnitude(s_near);
+    assign m_next = take_other ? m_other : m_near;
     assign y = (m_next - 16) / 16.0;
     assign q = y - u;
 

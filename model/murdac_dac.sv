@@ -1,0 +1,219 @@
+// Murdac weighted DAC model
+
+`timescale 1ns / 1ps
+
+module murdac_dac #(
+    parameter real CLOCK_HZ = 6.25e6
+) (
+    input  logic        clk,
+    input  logic [31:0] therm,
+    input  logic [6:0]  diffa,
+    input  logic [6:0]  diffb,
+    output real         i_main,
+    output real         i_total
+);
+
+    localparam int  UNITS = 32;
+    localparam int  BITS = 7;
+    localparam real PI = 3.14159265358979323846;
+
+    // The DAC's noise is 36 unit shares, each with the one-unit density of the weights file:
+    // 32 main units, and per element the MSB and the LSB group with its dummy, each of which
+    // has a unit's devices on one degeneration resistor. The shares are taken as independent,
+    // which slightly overstates the LSB group's shared resistor. The bias noise is left out,
+    // because it reaches every unit alike and cancels at mid code.
+    localparam int  MAIN_SHARES = 32;
+    localparam int  DIFF_SHARES = 4;
+
+    // 1/f part as one-pole lowpass noises three to a decade, from 1 Hz to 100 kHz
+    // Each lowpass is updated at 50 to 100 times its pole and held between updates,
+    // which keeps the generator to about two normal draws a sample.
+    localparam int  POLES = 16;
+    localparam real LOWEST_POLE_HZ = 1.0;
+    localparam real POLE_RATIO = 2.154434690031884;
+    localparam real UPDATES_PER_POLE = 50.0;
+
+    // Measured currents in uA
+    real unit_source [UNITS];
+    real unit_sink [UNITS];
+    real a_source [BITS];
+    real a_sink [BITS];
+    real b_source [BITS];
+    real b_sink [BITS];
+    real dummy;
+    real noise_floor_pa;
+    real noise_corner_hz;
+
+    // Noise generator
+    int              noise_on;
+    longint unsigned state;
+    real             white_sigma_main, white_sigma_diff;
+    real             flicker_sigma_main, flicker_sigma_diff;
+    real             pole_decay [POLES];
+    real             pole_gain [POLES];
+    int              pole_stride [POLES];
+    int              sample_count;
+    bit              spare_ready;
+    real             spare;
+    real             flicker_main [POLES];
+    real             flicker_diff [POLES];
+
+    real main_sum, element_a, element_b, noise_main, noise_diff;
+
+    // Draw 64 random bits (splitmix64)
+    function automatic longint unsigned next_bits();
+        longint unsigned z;
+        state = state + 64'h9E37_79B9_7F4A_7C15;
+        z = state;
+        z = (z ^ (z >> 30)) * 64'hBF58_476D_1CE4_E5B9;
+        z = (z ^ (z >> 27)) * 64'h94D0_49BB_1331_11EB;
+        return z ^ (z >> 31);
+    endfunction
+
+    // Draw a uniform number in (0, 1)
+    function automatic real uniform();
+        longint unsigned top;
+        top = next_bits() >> 11;
+        return (real'(top) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    // Draw a standard normal number (Box-Muller, two at a time)
+    function automatic real normal();
+        real radius, angle;
+        if (spare_ready) begin
+            spare_ready = 1'b0;
+            return spare;
+        end
+        radius = $sqrt(-2.0 * $ln(uniform()));
+        angle = 2.0 * PI * uniform();
+        spare = radius * $sin(angle);
+        spare_ready = 1'b1;
+        return radius * $cos(angle);
+    endfunction
+
+    // Store one weight line
+    // Icarus compares strings in if but not in case, so the names are tested in turn.
+    task automatic take(string name, int index, real value, output bit known);
+        known = 1'b1;
+        if (name == "unit_source" && index < UNITS) unit_source[index] = value;
+        else if (name == "unit_sink" && index < UNITS) unit_sink[index] = value;
+        else if (name == "a_source" && index < BITS) a_source[index] = value;
+        else if (name == "a_sink" && index < BITS) a_sink[index] = value;
+        else if (name == "b_source" && index < BITS) b_source[index] = value;
+        else if (name == "b_sink" && index < BITS) b_sink[index] = value;
+        else if (name == "dummy" && index == 0) dummy = value;
+        else if (name == "noise_floor_pa" && index == 0) noise_floor_pa = value;
+        else if (name == "noise_corner_hz" && index == 0) noise_corner_hz = value;
+        else known = 1'b0;
+    endtask
+
+    // Load the weights file
+    // tools/murdac_model.py checks the file strictly first; this only refuses what it cannot read.
+    task automatic load(string path);
+        int    file, count, index, lines;
+        string text, name;
+        real   value;
+        bit    known;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "murdac_dac: cannot open weights %s", path);
+        lines = 0;
+        while (!$feof(file)) begin
+            text = "";
+            if ($fgets(text, file) == 0) break;
+            if (text.len() == 0 || text[0] == "#" || text[0] == "\n") continue;
+            count = $sscanf(text, "%s %d %f", name, index, value);
+            if (count != 3)
+                $fatal(1, "murdac_dac: weights %s is garbled: %s", path, text);
+            take(name, index, value, known);
+            if (!known)
+                $fatal(1, "murdac_dac: weights %s has an unknown entry: %s", path, text);
+            lines++;
+        end
+        $fclose(file);
+        if (lines != 2 * UNITS + 4 * BITS + 3)
+            $fatal(1, "murdac_dac: weights %s has %0d entries, %0d expected", path, lines,
+                   2 * UNITS + 4 * BITS + 3);
+    endtask
+
+    // Size the generator from the one-unit density S(f) = floor^2 (1 + corner / f)
+    // White noise held for a clock period has variance S fs / 2. Lorentzians with poles a
+    // ratio r apart and equal variances S corner ln(r) sum to S corner / f between the poles.
+    task automatic size_noise(int seed);
+        real floor_density, pole_hz;
+        // uA^2/Hz, as 1 pA is 1e-6 uA
+        floor_density = (noise_floor_pa * 1e-6) ** 2;
+        white_sigma_main = $sqrt(MAIN_SHARES * floor_density * CLOCK_HZ / 2.0);
+        white_sigma_diff = $sqrt(DIFF_SHARES * floor_density * CLOCK_HZ / 2.0);
+        flicker_sigma_main = $sqrt(MAIN_SHARES * floor_density * noise_corner_hz * $ln(POLE_RATIO));
+        flicker_sigma_diff = $sqrt(DIFF_SHARES * floor_density * noise_corner_hz * $ln(POLE_RATIO));
+        state = longint'(seed);
+        spare_ready = 1'b0;
+        sample_count = 0;
+        for (int pole = 0; pole < POLES; pole++) begin
+            pole_hz = LOWEST_POLE_HZ * POLE_RATIO ** pole;
+            pole_stride[pole] = 1;
+            while (2.0 * pole_stride[pole] * UPDATES_PER_POLE * pole_hz <= CLOCK_HZ)
+                pole_stride[pole] *= 2;
+            pole_decay[pole] = $exp(-2.0 * PI * pole_hz * pole_stride[pole] / CLOCK_HZ);
+            pole_gain[pole] = $sqrt(1.0 - pole_decay[pole] ** 2);
+            // start each lowpass in its stationary state
+            flicker_main[pole] = flicker_sigma_main * normal();
+            flicker_diff[pole] = flicker_sigma_diff * normal();
+        end
+    endtask
+
+    string weights_path;
+    int    seed;
+
+    initial begin
+        if (!$value$plusargs("weights=%s", weights_path) || weights_path.len() == 0)
+            $fatal(1, "murdac_dac: +weights=PATH is missing");
+        load(weights_path);
+        if (!$value$plusargs("noise=%d", noise_on)) noise_on = 0;
+        if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        if (noise_on != 0) size_noise(seed);
+        i_main = 0.0;
+        i_total = 0.0;
+    end
+
+    // Draw one sample of noise in uA
+    task automatic draw_noise(output real main_part, output real diff_part);
+        main_part = white_sigma_main * normal();
+        diff_part = white_sigma_diff * normal();
+        for (int pole = 0; pole < POLES; pole++) begin
+            if (sample_count % pole_stride[pole] == 0) begin
+                flicker_main[pole] = pole_decay[pole] * flicker_main[pole]
+                                     + pole_gain[pole] * flicker_sigma_main * normal();
+                flicker_diff[pole] = pole_decay[pole] * flicker_diff[pole]
+                                     + pole_gain[pole] * flicker_sigma_diff * normal();
+            end
+            main_part += flicker_main[pole];
+            diff_part += flicker_diff[pole];
+        end
+        sample_count++;
+    endtask
+
+    // Switch with the retiming latches at the falling edge
+    // The DIFF-DAC is wired crossed, so its elements subtract. Both dummies end on outp.
+    always @(negedge clk) begin
+        main_sum = 0.0;
+        for (int k = 0; k < UNITS; k++)
+            main_sum += (therm[k] ? 1.0 : -1.0) * (unit_source[k] + unit_sink[k]);
+
+        // Each element gives E = sum of (2 b - 1)(I_source + I_sink)
+        element_a = 0.0;
+        element_b = 0.0;
+        for (int k = 0; k < BITS; k++) begin
+            element_a += (diffa[k] ? 1.0 : -1.0) * (a_source[k] + a_sink[k]);
+            element_b += (diffb[k] ? 1.0 : -1.0) * (b_source[k] + b_sink[k]);
+        end
+
+        noise_main = 0.0;
+        noise_diff = 0.0;
+        if (noise_on != 0) draw_noise(noise_main, noise_diff);
+        i_main = main_sum + noise_main;
+        i_total = i_main - (element_a + element_b) + dummy + noise_diff;
+    end
+
+endmodule

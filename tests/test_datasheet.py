@@ -1,0 +1,272 @@
+"""Tests of the datasheet writer"""
+
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/datasheet"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import datasheet  # noqa: E402
+
+
+def fixture_runs(runs=CASES / "runs"):
+    return [datasheet.Run(name, runs / name, ROOT / limits, ROOT / config)
+            for name, (config, limits) in datasheet.CONFIGS.items()]
+
+
+def table_row(text, name):
+    lines = [line for line in text.splitlines() if line.startswith(f"| `{name}`")]
+    if len(lines) != 1:
+        raise AssertionError(f"{len(lines)} table rows for {name}")
+    return [cell.strip() for cell in lines[0].strip("|").split("|")]
+
+
+class WorkFolder(unittest.TestCase):
+
+    def setUp(self):
+        (ROOT / "build").mkdir(exist_ok=True)
+        self.folder = tempfile.TemporaryDirectory(dir=ROOT / "build")
+        self.work = Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def copy_runs(self):
+        runs = self.work / "runs"
+        shutil.copytree(CASES / "runs", runs)
+        return runs
+
+
+class PlaceTest(unittest.TestCase):
+
+    def test_split_where(self):
+        print("splitting the places that values.csv gives", file=sys.stderr)
+        self.assertEqual(datasheet.split_where("ss_cold"), ("ss_cold", ""))
+        self.assertEqual(datasheet.split_where("tt, mean of 10 samples"), ("tt", "mean of 10 samples"))
+        self.assertEqual(datasheet.split_where("ff_hot sample 3"), ("ff_hot", "sample 3"))
+
+
+class ReadTest(WorkFolder):
+
+    def test_values_by_row_and_place(self):
+        print("reading a values file", file=sys.stderr)
+        values = datasheet.read_values(CASES / "runs/murdac/spec/values.csv")
+        self.assertEqual([value for value, _, _ in values[("error_every_corner", "tt")]], [0.00891737, 0.012])
+        self.assertEqual(values[("unit_mismatch", "tt, mean of 10 samples")], [(0.195902224682, "%", "schematic")])
+        self.assertNotIn(("error_every_corner", "ff_hot"), values)
+
+    def test_garbled_value_fails(self):
+        print("reading a values file with a value that is not a number", file=sys.stderr)
+        with self.assertRaisesRegex(datasheet.DatasheetError, "line 3"):
+            datasheet.read_values(CASES / "garbled/values.csv")
+
+    def test_short_line_fails(self):
+        print("reading a values file with a line of four fields", file=sys.stderr)
+        with self.assertRaisesRegex(datasheet.DatasheetError, "4 fields"):
+            datasheet.read_values(CASES / "garbled/short_values.csv")
+
+    def test_wrong_header_fails(self):
+        print("reading a values file with another header", file=sys.stderr)
+        path = self.work / "values.csv"
+        path.write_text("row,corner,value,unit,netlist\npower,tt,0.61,mW,schematic\n")
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_values(path)
+
+    def test_missing_values_fail(self):
+        print("reading a values file that is missing", file=sys.stderr)
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_values(self.work / "values.csv")
+
+    def test_table_rows_by_text(self):
+        print("reading a table", file=sys.stderr)
+        table = datasheet.read_table(CASES / "runs/murdac/spec/table.md")
+        self.assertEqual(len(table), 6)
+        row = table["Total power from every supply and the reference over the 100-code run, transistors"]
+        self.assertEqual(row["Status"], "met on the schematic")
+        self.assertEqual(row["Worst"], "0.61143")
+
+    def test_garbled_table_fails(self):
+        print("reading a table with a row one cell short", file=sys.stderr)
+        with self.assertRaisesRegex(datasheet.DatasheetError, "line 3"):
+            datasheet.read_table(CASES / "garbled/table.md")
+
+    def test_printed_figures(self):
+        print("reading the figures that the benches printed", file=sys.stderr)
+        figures = datasheet.read_figures(CASES / "runs/murdac")
+        self.assertEqual(figures[("dac", "tt")]["glitch_ns"], [0.260711])
+        self.assertEqual(figures[("mismatch", "tt")]["unit_mean_ua"], [7.9900193432, 8.198])
+        self.assertNotIn(("dac", "ff_hot"), figures)
+
+    def test_garbled_printed_figure_fails(self):
+        print("reading a log that prints a figure with its unit glued on", file=sys.stderr)
+        runs = self.copy_runs()
+        shutil.copy(CASES / "garbled/post.log", runs / "murdac/spec/dac/tt/post.log")
+        with self.assertRaisesRegex(datasheet.DatasheetError, "glitch_ns"):
+            datasheet.read_figures(runs / "murdac")
+
+    def test_netlists(self):
+        print("reading which cells were extracted", file=sys.stderr)
+        extracted, schematic = datasheet.read_netlists(CASES / "runs/murdac")
+        self.assertEqual(extracted, {"murdac_diff_array"})
+        self.assertEqual(schematic, {"murdac_bias"})
+
+
+class WorstTest(unittest.TestCase):
+
+    def test_maximum_row_takes_the_highest(self):
+        print("picking the worst under a maximum, both orders", file=sys.stderr)
+        self.assertEqual(datasheet.worst([1.2, 1.6], maximum=1.9), 1.6)
+        self.assertEqual(datasheet.worst([1.6, 1.2], maximum=1.9), 1.6)
+
+    def test_minimum_row_takes_the_lowest(self):
+        print("picking the worst over a minimum, both orders", file=sys.stderr)
+        self.assertEqual(datasheet.worst([24.5, 21.5], minimum=20), 21.5)
+        self.assertEqual(datasheet.worst([21.5, 24.5], minimum=20), 21.5)
+
+    def test_band_row_takes_the_least_margin(self):
+        print("picking the worst in a band, both orders and both sides", file=sys.stderr)
+        self.assertEqual(datasheet.worst([0.84, 0.93], 0.99, 1.01), 0.84)
+        self.assertEqual(datasheet.worst([0.93, 0.84], 0.99, 1.01), 0.84)
+        self.assertEqual(datasheet.worst([1.005, 0.997], 0.99, 1.01), 1.005)
+        self.assertEqual(datasheet.worst([0.997, 1.005], 0.99, 1.01), 1.005)
+
+    def test_no_value_fails(self):
+        print("picking the worst of nothing", file=sys.stderr)
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.worst([], maximum=1)
+
+    def test_format(self):
+        print("formatting figures", file=sys.stderr)
+        self.assertEqual(datasheet.fmt(None), "not yet run")
+        self.assertEqual(datasheet.fmt(0), "0")
+        self.assertEqual(datasheet.fmt(0.99999999999), "1.000")
+        self.assertEqual(datasheet.fmt(0.012), "0.01200")
+        self.assertEqual(datasheet.fmt(517.456), "517.5")
+        self.assertEqual(datasheet.fmt(-61.04), "-61.04")
+
+
+class RenderTest(WorkFolder):
+
+    def render(self, runs=None, doc=None):
+        template = (ROOT / "doc/datasheet.md.in").read_text()
+        return datasheet.render(template, fixture_runs() if runs is None else runs, doc or self.work)
+
+    def test_missing_corner_is_not_yet_run(self):
+        print("writing a row with one corner missing", file=sys.stderr)
+        cells = table_row(self.render(), "error_every_corner")
+        self.assertEqual(cells[2:5], ["0.01200", "0.009946", "not yet run"])
+        self.assertEqual(cells[5], "schematic blocks, extracted array")
+
+    def test_missing_figure_is_not_yet_run(self):
+        print("writing a row whose figure is missing", file=sys.stderr)
+        cells = table_row(self.render(), "obn")
+        self.assertEqual(cells[2:5], ["not yet run"] * 3)
+        self.assertNotIn("0", cells[2:5])
+        self.assertEqual(cells[6], "not measured")
+
+    def test_sampled_rows(self):
+        print("writing sampled rows", file=sys.stderr)
+        text = self.render()
+        cells = table_row(text, "unit_mismatch")
+        self.assertEqual(cells[2:5], ["0.1959", "", ""])
+        self.assertIn("mean of 10 samples", cells[0])
+        cells = table_row(text, "obn_reduction")
+        self.assertEqual(cells[2:5], ["21.50", "not yet run", "not yet run"])
+        self.assertIn("worst of 3 samples", cells[0])
+
+    def test_band_row_of_the_array(self):
+        print("writing the array's row", file=sys.stderr)
+        cells = table_row(self.render(), "msb_ratio")
+        self.assertEqual(cells[2:5], ["0.9950", "1.002", "1.000"])
+        self.assertEqual(cells[5], "extracted array alone")
+
+    def test_power_sum(self):
+        print("adding the analog and the logic power", file=sys.stderr)
+        text = self.render()
+        self.assertIn("| Analog (`dac.power_mw`) | 0.6114 |", text)
+        self.assertIn("| Logic (`flow.logic_power_uw`) | 0.04200 |", text)
+        self.assertIn("| Total | 0.6534 |", text)
+
+    def test_power_without_logic(self):
+        print("adding the power without a flow run", file=sys.stderr)
+        runs = self.copy_runs()
+        shutil.rmtree(runs / "murdac/spec/flow")
+        text = self.render(fixture_runs(runs))
+        self.assertIn("| Logic (`flow.logic_power_uw`) | not yet run |", text)
+        self.assertIn("| Total | not yet run |", text)
+
+    def test_further_figures(self):
+        print("writing the figures that no row holds", file=sys.stderr)
+        text = self.render()
+        self.assertIn("(`glitch_ns`) | ns | 0.2607 | 0.2386 | not yet run | dac |", text)
+        self.assertIn("(`unit_mean_ua`) | uA | 7.990 to 8.198 |  |  | mismatch |", text)
+        self.assertIn("(`obn_main_dbfs`) | dBFS | not yet run | not yet run | not yet run | model |", text)
+
+    def test_plots(self):
+        print("linking the plots that exist", file=sys.stderr)
+        (self.work / "murdac_diff_array.png").write_bytes(b"")
+        text = self.render()
+        self.assertIn("![DIFF-DAC array, murdac_diff_array](murdac_diff_array.png)", text)
+        self.assertIn("not yet run (no obn_spectrum.png in doc/)", text)
+        self.assertIn("not yet run (no agree_record.png in doc/)", text)
+
+    def test_every_placeholder_filled(self):
+        print("filling every placeholder of the template", file=sys.stderr)
+        text = self.render()
+        self.assertIsNone(datasheet.PLACEHOLDER.search(text))
+        self.assertIn("generated by `scripts/datasheet.py`", text)
+
+    def test_unknown_placeholder_fails(self):
+        print("filling a template with an unknown placeholder", file=sys.stderr)
+        with self.assertRaisesRegex(datasheet.DatasheetError, "UNKNOWN"):
+            datasheet.render("# Murdac\n@ROWS@\n@UNKNOWN@\n", fixture_runs(), self.work)
+
+
+class MainTest(WorkFolder):
+
+    def test_writes_the_datasheet(self):
+        print("writing a datasheet from the fixture runs", file=sys.stderr)
+        output = self.work / "datasheet.md"
+        code = datasheet.main(["--runs", str(CASES / "runs"), "--doc", str(self.work), "--output", str(output)])
+        self.assertEqual(code, 0)
+        self.assertIn("| Total | 0.6534 |", output.read_text())
+
+    def test_garbled_run_fails(self):
+        print("writing a datasheet from a run with a garbled values file", file=sys.stderr)
+        runs = self.copy_runs()
+        shutil.copy(CASES / "garbled/values.csv", runs / "murdac/spec/values.csv")
+        output = self.work / "datasheet.md"
+        code = datasheet.main(["--runs", str(runs), "--doc", str(self.work), "--output", str(output)])
+        self.assertNotEqual(code, 0)
+        self.assertFalse(output.exists())
+
+    def test_unknown_row_fails(self):
+        print("reading a run with a row that no configuration names", file=sys.stderr)
+        runs = self.copy_runs()
+        with open(runs / "murdac/spec/values.csv", "a") as handle:
+            handle.write("obn_lsb,tt,0.5,LSB,schematic\n")
+        with self.assertRaisesRegex(datasheet.DatasheetError, "obn_lsb"):
+            fixture_runs(runs)
+
+    def test_missing_run_fails(self):
+        print("writing a datasheet with no runs", file=sys.stderr)
+        output = self.work / "datasheet.md"
+        code = datasheet.main(["--runs", str(self.work / "none"), "--doc", str(self.work), "--output", str(output)])
+        self.assertNotEqual(code, 0)
+        self.assertFalse(output.exists())
+
+
+class CommittedTest(unittest.TestCase):
+
+    def test_committed_datasheet_says_it_is_generated(self):
+        print("reading the committed datasheet's first lines", file=sys.stderr)
+        head = (ROOT / "doc/datasheet.md").read_text().splitlines()[:4]
+        self.assertTrue(any("generated by `scripts/datasheet.py`" in line for line in head), head)
+
+
+if __name__ == "__main__":
+    unittest.main()

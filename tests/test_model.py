@@ -1,0 +1,197 @@
+"""Tests of the Murdac real-number model and its bench figures"""
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import model_bench  # noqa: E402
+import murdac_model  # noqa: E402
+import spectrum  # noqa: E402
+from murdac_model import ModelError  # noqa: E402
+
+CLOCK_HZ = 6.25e6
+SAMPLES = 2 ** 16
+CYCLES = 11
+FULL_SCALE_POWER = 512.0 ** 2 / 2
+NOISE_FLOOR_PA = 100.0
+NOISE_CORNER_HZ = 5e3
+
+
+def log(message):
+    print(f"test_model: {message}", flush=True)
+
+
+def expected_noise(shares, low, high, corner=NOISE_CORNER_HZ):
+    """Power in uA^2 of S(f) = shares floor^2 (1 + corner / f) between two frequencies."""
+    floor = NOISE_FLOOR_PA * 1e-6
+    return shares * floor ** 2 * ((high - low) + corner * math.log(high / low))
+
+
+def level_db(measured, expected):
+    return 10 * math.log10(measured / expected)
+
+
+class ModelRunTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        for tool in ("iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise RuntimeError(f"{tool} is not on PATH")
+        cls.folder = Path(tempfile.mkdtemp(prefix="murdac_model_test_"))
+        cls.image = cls.folder / "murdac_model.vvp"
+        log(f"building the model into {cls.folder}")
+        murdac_model.build(murdac_model.MODEL_SOURCES, cls.image)
+
+        cls.weights = cls.folder / "weights.txt"
+        murdac_model.write_weights(cls.weights, murdac_model.ideal_weights(NOISE_FLOOR_PA, NOISE_CORNER_HZ))
+        cls.quiet = cls.run_model("quiet", noise=0)
+        cls.noisy = cls.run_model("noisy", noise=1, seed=7)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder, ignore_errors=True)
+
+    @classmethod
+    def run_model(cls, name, image=None, samples=SAMPLES, level=-60.0, noise=0, seed=1):
+        log(f"running {name}: {samples} samples at {level:g} dBFS, noise {noise}, seed {seed}")
+        out = cls.folder / f"{name}.txt"
+        printed = murdac_model.run(image or cls.image, {
+            "weights": cls.weights, "out": out, "samples": samples, "warmup": 1024, "cycles": CYCLES,
+            "amplitude_db": level, "noise": noise, "seed": seed})
+        return printed, spectrum.load_record(out, minimum=samples)
+
+    def test_record_length_and_figures(self):
+        printed, record = self.quiet
+        self.assertEqual(record["n"].size, SAMPLES)
+        self.assertEqual(printed["range_aware"], 1.0)
+        self.assertGreater(printed["peak_integral_lsb"], 0.9)
+        self.assertLess(printed["peak_integral_lsb"], 1.6)
+        self.assertGreaterEqual(printed["clipped_samples"], 0)
+
+    def test_ideal_record_levels(self):
+        _, record = self.quiet
+        main = spectrum.band_dbfs(record["i_main_ua"], 20e3, 3.125e6)
+        total = spectrum.band_dbfs(record["i_total_ua"], 20e3, 3.125e6)
+        tone = spectrum.tone_dbfs(record["i_total_ua"], CYCLES)
+        log(f"ideal weights: main path {main:.2f} dBFS, combined {total:.2f} dBFS, tone {tone:.3f} dBFS")
+        self.assertAlmostEqual(main, -29.7, delta=0.5)
+        self.assertLess(total, -62.0)
+        self.assertAlmostEqual(tone, -60.0, delta=0.05)
+
+    def test_ideal_combined_output_is_the_code_sum(self):
+        # Without noise the combined output steps by 0.5 uA and the main path by 32 uA
+        _, record = self.quiet
+        self.assertTrue(np.array_equal(record["i_main_ua"] % 32.0, np.zeros(SAMPLES)))
+        self.assertTrue(np.array_equal(record["i_total_ua"] % 0.5, np.zeros(SAMPLES)))
+
+    def test_noise_density(self):
+        # The flicker band is wide, because 1/f noise in a few low bins scatters by several dB
+        _, quiet = self.quiet
+        _, noisy = self.noisy
+        for column, shares in (("i_main_ua", 32), ("i_total_ua", 36)):
+            noise = noisy[column] - quiet[column]
+            for low, high, tolerance in ((200e3, 3.125e6, 0.3), (1e3, 20e3, 1.0)):
+                measured = spectrum.band_power(noise, low, high)
+                error = level_db(measured, expected_noise(shares, low, high))
+                white_only = level_db(measured, expected_noise(shares, low, high, corner=0.0))
+                log(f"{column} {low:g} to {high:g} Hz: {error:+.2f} dB from the fitted density, "
+                    f"{white_only:+.2f} dB from its floor alone")
+                self.assertLess(abs(error), tolerance)
+                if low < NOISE_CORNER_HZ:
+                    self.assertGreater(white_only, 1.5, "the 1/f part is missing")
+
+    def test_noise_repeats_with_its_seed(self):
+        _, first = self.run_model("seed7a", samples=4096, noise=1, seed=7)
+        _, again = self.run_model("seed7b", samples=4096, noise=1, seed=7)
+        _, other = self.run_model("seed8", samples=4096, noise=1, seed=8)
+        self.assertTrue(np.array_equal(first["i_total_ua"], again["i_total_ua"]))
+        self.assertFalse(np.array_equal(first["i_total_ua"], other["i_total_ua"]))
+
+    def test_range_aware_quantizer_clips_less(self):
+        plain_image = self.folder / "plain.vvp"
+        murdac_model.build(murdac_model.MODEL_SOURCES, plain_image, {"SHAPER_RANGE_AWARE": 0})
+        plain, _ = self.run_model("plain", image=plain_image, samples=16384)
+        ranged, _ = self.run_model("ranged", samples=16384)
+        log(f"clipped samples: {plain['clipped_samples']:g} plain, {ranged['clipped_samples']:g} range-aware")
+        self.assertEqual(plain["range_aware"], 0.0)
+        self.assertGreater(plain["clipped_samples"], 2 * ranged["clipped_samples"])
+
+    def test_missing_settings_fail(self):
+        settings = {"weights": self.weights, "out": self.folder / "x.txt", "samples": 100, "warmup": 0,
+                    "cycles": 1, "amplitude_db": -60}
+        for missing in ("weights", "out", "samples", "amplitude_db"):
+            with self.subTest(missing=missing):
+                with self.assertRaisesRegex(ModelError, f"\\+{missing}="):
+                    murdac_model.run(self.image, {name: value for name, value in settings.items() if name != missing})
+
+
+class BenchFigureTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = Path(tempfile.mkdtemp(prefix="murdac_bench_test_"))
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder, ignore_errors=True)
+
+    def write_record(self, name, main, total):
+        lines = [f"{index} {a:.6f} {b:.6f}" for index, (a, b) in enumerate(zip(main, total))]
+        (self.folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+
+    @staticmethod
+    def tone(level, cycles=CYCLES):
+        return 512.0 * 10 ** (level / 20) * np.sin(2 * math.pi * cycles * np.arange(SAMPLES) / SAMPLES)
+
+    @staticmethod
+    def out_of_band(level):
+        # a tone at 500 kHz stands for the OBN
+        return BenchFigureTest.tone(level, cycles=round(500e3 * SAMPLES / CLOCK_HZ))
+
+    def statistics(self):
+        return {name: {"peak_integral_lsb": 1.1, "clipped_samples": 3.0 + index, "range_aware": 1.0}
+                for index, name in enumerate(model_bench.RECORDS)}
+
+    def test_known_figures(self):
+        log("bench figures from made-up records")
+        self.write_record("tone60", self.tone(-60) + self.out_of_band(-30), self.tone(-60) + self.out_of_band(-62))
+        self.write_record("tone6", self.tone(-6), self.tone(-6) + self.tone(-76, cycles=3 * CYCLES))
+        self.write_record("ideal60", self.tone(-60), self.tone(-60) + self.out_of_band(-66))
+        figures = model_bench.spectrum_figures(self.folder, self.statistics(), SAMPLES)
+        self.assertAlmostEqual(figures["obn_main_dbfs"], -30.0, delta=0.05)
+        self.assertAlmostEqual(figures["obn_dbfs"], -62.0, delta=0.05)
+        self.assertAlmostEqual(figures["reduction_db"], 32.0, delta=0.1)
+        self.assertAlmostEqual(figures["obn_ideal_dbfs"], -66.0, delta=0.05)
+        self.assertAlmostEqual(figures["thdn_db"], -70.0, delta=0.05)
+        self.assertEqual(figures["clipped_samples_m60"], 3)
+        self.assertEqual(figures["clipped_samples_m6"], 4)
+
+    def test_short_record_fails(self):
+        self.write_record("tone60", self.tone(-60)[:2000], self.tone(-60)[:2000])
+        self.write_record("tone6", self.tone(-6), self.tone(-6))
+        self.write_record("ideal60", self.tone(-60), self.tone(-60))
+        with self.assertRaisesRegex(spectrum.SpectrumError, "2000 lines"):
+            model_bench.spectrum_figures(self.folder, self.statistics(), SAMPLES)
+
+
+class ShaperDefaultTest(unittest.TestCase):
+
+    def test_one_default(self):
+        text = (ROOT / "model" / "murdac_shaper.sv").read_text()
+        self.assertEqual(len(re.findall(r"parameter bit RANGE_AWARE = 1'b[01]", text)), 1)
+        self.assertNotIn("RANGE_AWARE =", (ROOT / "model" / "murdac_model.sv").read_text())
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,236 @@
+"""Tests of the Murdac model's block runs"""
+
+import math
+import os
+import re
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+from unittest import mock
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import model_blocks  # noqa: E402
+import murdac_model  # noqa: E402
+from murdac_model import ModelError  # noqa: E402
+
+
+def log(message):
+    print(f"test_model_blocks: {message}", flush=True)
+
+
+def known_currents():
+    """Distinct currents for every printed name, so that a swapped index or side shows."""
+    currents = {}
+    for unit in range(32):
+        currents[f"unit_source_{unit}"] = 8.0 + 0.001 * unit
+        currents[f"unit_sink_{unit}"] = 7.9 - 0.001 * unit
+    for offset, element in enumerate("ab"):
+        for bit in range(7):
+            currents[f"{element}_source_{bit}"] = 0.125 * 2 ** bit * (1 + 0.01 * offset) + 0.0001 * bit
+            currents[f"{element}_sink_{bit}"] = 0.125 * 2 ** bit * (1 - 0.01 * offset) - 0.0001 * bit
+    currents["dummy"] = -0.0123
+    return currents
+
+
+def printed_log(currents, skip=(), replace=None):
+    """Text as ngspice prints the DC deck's vectors, with its usual chatter around them."""
+    lines = ["Circuit: murdac model block currents", "", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", ""]
+    for name, value in currents.items():
+        if name in skip:
+            continue
+        text = (replace or {}).get(name, f"{value:.10e}")
+        lines.append(f"{name} = {text}")
+    lines.append("Note: Simulation executed from .control section ")
+    return "\n".join(lines) + "\n"
+
+
+def subckt_ports(path, name):
+    text = Path(path).read_text().replace("\n+", " ")
+    match = re.search(rf"(?m)^\.subckt {name} (.*)$", text)
+    return match[1].split()
+
+
+class DcDeckTest(unittest.TestCase):
+
+    def test_deck_senses_every_output(self):
+        log("DC deck")
+        deck = model_blocks.dc_deck("/x/header.spice", "/x/cells.spice")
+        self.assertTrue(deck.startswith("Murdac model block currents\n"), "a deck's first line is its title")
+        self.assertIn('.include "/x/header.spice"', deck)
+        self.assertIn('.include "/x/cells.spice"', deck)
+        self.assertIn("set num_threads=1", deck)
+        self.assertIn("iref vdda iref dc 8u\nriref vdda iref 10meg", deck)
+        self.assertEqual(len(re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn sw swn op\d+ on\d+ murdac_unit$", deck)), 32)
+        for name in model_blocks.DC_NAMES:
+            self.assertIn(f"print {name}\n", deck)
+
+        # Each element output of the array lands on the net of its own name
+        instance = re.search(r"(?ms)^xarray (.*?) murdac_diff_array$", deck)[1].replace("\n+", " ").split()
+        ports = subckt_ports(ROOT / "cells" / "murdac_diff_array.spice", "murdac_diff_array")
+        self.assertEqual(len(instance), len(ports))
+        for port, net in zip(ports, instance):
+            expected = {"vssa": "0"}.get(port, port)
+            self.assertEqual(net, expected, f"array port {port} is wired to {net}")
+
+        # Sources and sinks are both sensed so that their currents read positive
+        self.assertIn("vsp7 op7 mid 0\nvsn7 mid on7 0", deck)
+        self.assertIn("vspb3 pb3 mid 0\nvsnb3 mid nb3 0", deck)
+        self.assertIn("let unit_sink_7 = i(vsn7)*1e6", deck)
+        self.assertIn("let b_source_3 = i(vspb3)*1e6", deck)
+
+    def test_noise_deck(self):
+        deck = model_blocks.noise_deck("/x/header.spice", "/x/cells.spice", "spectrum.txt")
+        self.assertTrue(deck.startswith("Murdac model unit noise\n"))
+        self.assertIn("option sparse", deck)
+        self.assertIn("set num_threads=1", deck)
+        self.assertIn("rlp outp mid 100 noisy=0", deck)
+        self.assertIn("wrdata spectrum.txt onoise_spectrum", deck)
+        self.assertEqual(deck.count("murdac_unit\n"), 1)
+
+
+class CurrentParseTest(unittest.TestCase):
+
+    def test_currents_land_in_their_places(self):
+        log("parsing the DC run")
+        currents = known_currents()
+        weights = model_blocks.parse_currents(printed_log(currents))
+        self.assertAlmostEqual(weights["unit_source"][5], currents["unit_source_5"], places=9)
+        self.assertAlmostEqual(weights["unit_sink"][31], currents["unit_sink_31"], places=9)
+        self.assertAlmostEqual(weights["a_source"][6], currents["a_source_6"], places=9)
+        self.assertAlmostEqual(weights["b_sink"][0], currents["b_sink_0"], places=9)
+        self.assertAlmostEqual(weights["dummy"], -0.0123, places=9)
+        self.assertEqual(len(weights["unit_source"]), 32)
+        self.assertEqual(len(weights["b_source"]), 7)
+
+    def test_missing_line_fails(self):
+        with self.assertRaisesRegex(ModelError, "printed no b_sink_4"):
+            model_blocks.parse_currents(printed_log(known_currents(), skip={"b_sink_4"}))
+
+    def test_garbled_value_fails(self):
+        for text, message in (("8.1e-00x", "not a number"), ("nan", "printed unit_sink_3 = nan"),
+                              ("-1.0e-03", "does not carry its current")):
+            with self.subTest(value=text):
+                with self.assertRaisesRegex(ModelError, message):
+                    model_blocks.parse_currents(printed_log(known_currents(), replace={"unit_sink_3": text}))
+
+    def test_steered_check(self):
+        self.assertAlmostEqual(model_blocks.check_steered("unit_steered_ua = 1.6178e+01\n"), 16.178)
+        for text, message in (("unit_steered_ua = 2.0e-03\n", "not steered"), ("nothing\n", "printed no"),
+                              ("unit_steered_ua = x\n", "printed unit_steered_ua = x")):
+            with self.subTest(text=text):
+                with self.assertRaisesRegex(ModelError, message):
+                    model_blocks.check_steered(text)
+
+
+class NoiseFitTest(unittest.TestCase):
+
+    @staticmethod
+    def grid():
+        return 10 ** np.arange(1.0, 7.01, 0.1)
+
+    def test_known_floor_and_corner(self):
+        for floor, corner in ((1e-12, 5e3), (3e-12, 200.0), (0.5e-12, 40e3)):
+            with self.subTest(floor=floor, corner=corner):
+                frequency = self.grid()
+                density = floor * np.sqrt(1 + corner / frequency)
+                fitted_floor, fitted_corner = model_blocks.fit_noise(frequency, density)
+                log(f"floor {floor:.3g} corner {corner:g}: fitted {fitted_floor:.4g}, {fitted_corner:.5g}")
+                self.assertAlmostEqual(fitted_floor / floor, 1.0, places=6)
+                self.assertAlmostEqual(fitted_corner / corner, 1.0, places=6)
+
+    def test_white_spectrum_has_no_corner(self):
+        floor, corner = model_blocks.fit_noise(self.grid(), np.full(61, 2e-12))
+        self.assertAlmostEqual(floor, 2e-12, delta=1e-18)
+        self.assertAlmostEqual(corner, 0.0, delta=1e-6)
+
+    def test_rising_spectrum_fails(self):
+        frequency = self.grid()
+        with self.assertRaisesRegex(ModelError, "not a white floor"):
+            model_blocks.fit_noise(frequency, 1e-15 * frequency)
+
+    def test_too_few_points_fail(self):
+        with self.assertRaisesRegex(ModelError, "holds 2 points"):
+            model_blocks.fit_noise(np.array([5e5, 1e6, 5e6]), np.full(3, 1e-12))
+
+    def test_band_rms_of_a_white_floor(self):
+        frequency = 10 ** np.arange(1.0, 7.01, 0.01)
+        rms = model_blocks.band_rms(frequency, np.full(frequency.size, 1e-12), 20.0, 20e3)
+        self.assertAlmostEqual(rms / (1e-12 * math.sqrt(20e3 - 20)), 1.0, delta=0.01)
+
+    def test_fitted_rms(self):
+        expected = 1e-12 * math.sqrt(19980 + 5e3 * math.log(1000))
+        self.assertAlmostEqual(model_blocks.fitted_rms(1e-12, 5e3, 20.0, 20e3) / expected, 1.0, places=12)
+
+
+class SpectrumFileTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = Path(tempfile.mkdtemp(prefix="murdac_blocks_"))
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder, ignore_errors=True)
+
+    def write(self, name, text):
+        path = self.folder / name
+        path.write_text(text)
+        return path
+
+    def test_spectrum_reads_in_current(self):
+        rows = "".join(f" {10 ** (1 + k / 10):.6e}  {2e-10:.6e}\n" for k in range(20))
+        frequency, density = model_blocks.read_spectrum(self.write("good.txt", rows))
+        self.assertEqual(frequency.size, 20)
+        self.assertAlmostEqual(density[3], 2e-12, delta=1e-20)
+
+    def test_bad_spectra_fail(self):
+        good = [f"{10 ** (1 + k / 10):.6e} 1e-10" for k in range(20)]
+        cases = {
+            "missing": (None, "cannot read noise spectrum"),
+            "short": (good[:5], "has 5 points"),
+            "letters": (good[:3] + ["1e3 abc"] + good[4:], "not a number"),
+            "columns": (good[:3] + ["1e3 1e-10 5"] + good[4:], "not a number|two finite columns"),
+            "order": (good[:3] + [good[5]] + good[4:], "rising frequency"),
+        }
+        for name, (lines, message) in cases.items():
+            with self.subTest(case=name):
+                path = self.folder / name if lines is None else self.write(name, "\n".join(lines) + "\n")
+                with self.assertRaisesRegex(ModelError, message):
+                    model_blocks.read_spectrum(path)
+
+
+class FigureTest(unittest.TestCase):
+
+    def test_ideal_weights_give_unity_ratios(self):
+        weights = murdac_model.ideal_weights()
+        figures = model_blocks.figures(weights, 1e-12, 5e3, 0.2e-9)
+        self.assertAlmostEqual(figures["unit_mean_ua"], 8.0)
+        self.assertAlmostEqual(figures["unit_sigma_pct"], 0.0)
+        for element in "ab":
+            self.assertAlmostEqual(figures[f"diff_msb_ratio_{element}"], 1.0)
+            self.assertAlmostEqual(figures[f"diff_gain_{element}"], 1.0)
+        self.assertAlmostEqual(figures["dac_noise_na"] / figures["unit_noise_fit_na"], 6.0)
+        self.assertAlmostEqual(figures["noise_floor_pa"], 1.0)
+
+    def test_a_large_msb_raises_its_ratio_and_gain(self):
+        weights = murdac_model.ideal_weights()
+        weights["b_source"][6] = 9.0
+        figures = model_blocks.figures(weights, 1e-12, 5e3, 0.2e-9)
+        self.assertAlmostEqual(figures["diff_msb_ratio_b"], 17.0 / 16.0)
+        self.assertAlmostEqual(figures["diff_gain_b"], (31.75 + 1.0) / 31.75)
+        self.assertAlmostEqual(figures["diff_msb_ratio_a"], 1.0)
+
+    def test_missing_environment_fails(self):
+        with mock.patch.dict(os.environ, {}, clear=True):
+            with self.assertRaisesRegex(ModelError, "SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER not set"):
+                model_blocks.block_runs(Path("weights.txt"))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,208 @@
+"""Tests of the Murdac model's code player and weights file"""
+
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import murdac_model  # noqa: E402
+from murdac_model import ModelError  # noqa: E402
+
+PLAYER = ROOT / "tools" / "model_play.py"
+RECORD = ROOT / "build" / "record.txt"
+DIFF_RESET = 64
+
+
+def log(message):
+    print(f"test_model_play: {message}", flush=True)
+
+
+def read_codes(path):
+    table = np.loadtxt(path, dtype=int, ndmin=2)
+    return table[:, 1], table[:, 2]
+
+
+def ideal_output(main_codes, diff_codes):
+    previous = np.concatenate(([DIFF_RESET], diff_codes[:-1]))
+    return 32.0 * (main_codes - 16), 32.0 * (main_codes - 16) - 0.5 * (diff_codes - previous)
+
+
+def element_codes(diff_codes):
+    """Codes of elements A and B after each row, by the swapper rule."""
+    previous = np.concatenate(([DIFF_RESET], diff_codes[:-1]))
+    even = np.arange(diff_codes.size) % 2 == 0
+    code_a = np.where(even, diff_codes, 127 - previous)
+    code_b = np.where(even, 127 - previous, diff_codes)
+    return code_a, code_b
+
+
+class PlayerTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        for tool in ("iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise RuntimeError(f"{tool} is not on PATH")
+        if not RECORD.exists():
+            raise RuntimeError(f"{RECORD} is missing; run make all first")
+        cls.folder = Path(tempfile.mkdtemp(prefix="murdac_play_test_"))
+        cls.ideal = cls.folder / "ideal_weights.txt"
+        murdac_model.write_weights(cls.ideal, murdac_model.ideal_weights())
+        cls.main_codes, cls.diff_codes = read_codes(RECORD)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder, ignore_errors=True)
+
+    def play(self, weights, codes=RECORD, name="out.txt"):
+        out = self.folder / name
+        done = subprocess.run([sys.executable, str(PLAYER), "--weights", str(weights), "--codes", str(codes),
+                               "--out", str(out)], capture_output=True, text=True, timeout=120)
+        return done, out
+
+    def play_table(self, weights, codes=RECORD):
+        done, out = self.play(weights, codes)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        table = np.loadtxt(out, ndmin=2)
+        self.assertTrue(np.array_equal(table[:, 0], np.arange(table.shape[0])))
+        return table[:, 1], table[:, 2]
+
+    def weights_with(self, name, index, value):
+        weights = murdac_model.ideal_weights()
+        if isinstance(weights[name], list):
+            weights[name][index] = value
+        else:
+            weights[name] = value
+        path = self.folder / f"weights_{name}_{index}.txt"
+        murdac_model.write_weights(path, weights)
+        return path
+
+    def test_ideal_weights_give_the_ideal_current(self):
+        log(f"playing {RECORD} with ideal weights")
+        main, total = self.play_table(self.ideal)
+        ideal_main, ideal_total = ideal_output(self.main_codes, self.diff_codes)
+        self.assertEqual(main.size, self.main_codes.size)
+        self.assertTrue(np.array_equal(main, ideal_main), f"worst main miss {np.abs(main - ideal_main).max()} uA")
+        self.assertTrue(np.array_equal(total, ideal_total), f"worst total miss {np.abs(total - ideal_total).max()} uA")
+
+    def test_unit_zero_follows_the_lowest_thermometer_bit(self):
+        log("unit 0 one uA strong")
+        main, total = self.play_table(self.weights_with("unit_source", 0, 9.0))
+        ideal_main, ideal_total = ideal_output(self.main_codes, self.diff_codes)
+        expected = np.where(self.main_codes > 0, 1.0, -1.0)
+        self.assertTrue(np.allclose(main - ideal_main, expected, atol=1e-6))
+        self.assertTrue(np.allclose(total - ideal_total, expected, atol=1e-6))
+
+    def test_unit_31_follows_the_highest_thermometer_bit(self):
+        main, _ = self.play_table(self.weights_with("unit_sink", 31, 8.5))
+        ideal_main, _ = ideal_output(self.main_codes, self.diff_codes)
+        self.assertTrue(np.allclose(main - ideal_main, np.where(self.main_codes > 31, 0.5, -0.5), atol=1e-6))
+
+    def test_elements_subtract_and_take_their_swapped_codes(self):
+        code_a, code_b = element_codes(self.diff_codes)
+        for element, codes in (("a", code_a), ("b", code_b)):
+            with self.subTest(element=element):
+                log(f"element {element} MSB one uA strong")
+                main, total = self.play_table(self.weights_with(f"{element}_source", 6, 9.0))
+                ideal_main, ideal_total = ideal_output(self.main_codes, self.diff_codes)
+                msb = (codes >> 6) & 1
+                self.assertTrue(np.array_equal(main, ideal_main))
+                self.assertTrue(np.allclose(total - ideal_total, -(2.0 * msb - 1.0), atol=1e-6))
+
+    def test_dummy_adds_to_the_total(self):
+        main, total = self.play_table(self.weights_with("dummy", 0, 0.25))
+        ideal_main, ideal_total = ideal_output(self.main_codes, self.diff_codes)
+        self.assertTrue(np.array_equal(main, ideal_main))
+        self.assertTrue(np.allclose(total - ideal_total, 0.25, atol=1e-6))
+
+    def test_last_row_of_a_short_record(self):
+        codes = self.folder / "three.txt"
+        codes.write_text("0 32 127\n1 0 0\n2 16 64\n")
+        main, total = self.play_table(self.ideal, codes)
+        self.assertTrue(np.array_equal(main, [512.0, -512.0, 0.0]))
+        self.assertTrue(np.array_equal(total, [512.0 - 31.5, -512.0 + 63.5, -32.0]))
+
+    def test_bad_codes_fail(self):
+        good = RECORD.read_text().splitlines()
+        cases = {
+            "missing": (None, "cannot read codes"),
+            "empty": ([], "hold no line"),
+            "letters": (good[:4] + ["4 1x 64"] + good[5:], "line 5 is not three unsigned integers"),
+            "fields": (good[:4] + ["4 16"] + good[5:], "line 5 is not three unsigned integers"),
+            "negative": (good[:4] + ["4 -1 64"] + good[5:], "line 5 is not three unsigned integers"),
+            "range": (good[:4] + ["4 33 64"] + good[5:], "line 5 has a code out of range"),
+            "sequence": (good[:4] + good[5:], "line 5 is sample 5, 4 expected"),
+        }
+        for name, (lines, message) in cases.items():
+            with self.subTest(case=name):
+                path = self.folder / f"codes_{name}.txt"
+                if lines is not None:
+                    path.write_text("".join(line + "\n" for line in lines))
+                done, out = self.play(self.ideal, path, name=f"out_{name}.txt")
+                log(f"codes {name}: {done.stderr.strip()}")
+                self.assertEqual(done.returncode, 1)
+                self.assertIn(message, done.stderr)
+                self.assertFalse(out.exists(), "a failed run leaves no output")
+
+    def test_bad_weights_fail(self):
+        good = self.ideal.read_text().splitlines()
+        cases = {
+            "missing": (None, "cannot read weights"),
+            "letters": [line.replace("a_sink 3 1", "a_sink 3 x1") for line in good],
+            "lacking": [line for line in good if not line.startswith("unit_sink 17 ")],
+            "unknown": good + ["c_source 0 1.0"],
+            "index": good + ["unit_source 32 8.0"],
+            "repeated": good + ["dummy 0 0.0"],
+            "negative": [line.replace("b_source 2 0.5", "b_source 2 -0.5") for line in good],
+        }
+        messages = {"missing": "cannot read weights", "letters": "not a number", "lacking": "lack unit_sink 17",
+                    "unknown": "unknown entry c_source 0", "index": "unknown entry unit_source 32",
+                    "repeated": "repeats dummy 0", "negative": "not positive"}
+        for name, lines in cases.items():
+            with self.subTest(case=name):
+                path = self.folder / f"weights_bad_{name}.txt"
+                if isinstance(lines, list):
+                    path.write_text("\n".join(lines) + "\n")
+                done, _ = self.play(path, name=f"out_weights_{name}.txt")
+                log(f"weights {name}: {done.stderr.strip()}")
+                self.assertEqual(done.returncode, 1)
+                self.assertIn(messages[name], done.stderr)
+
+
+class WeightsFileTest(unittest.TestCase):
+
+    def test_round_trip(self):
+        weights = murdac_model.ideal_weights(noise_floor_pa=0.98, noise_corner_hz=4900.0)
+        weights["unit_source"][3] = 8.123456789
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "weights.txt"
+            murdac_model.write_weights(path, weights, ["a comment"])
+            text = path.read_text()
+            self.assertTrue(text.startswith("# Murdac block weights\n# a comment\n"))
+            self.assertEqual(murdac_model.read_weights(path), weights)
+
+    def test_ideal_weights(self):
+        weights = murdac_model.ideal_weights()
+        self.assertEqual(sum(weights["unit_source"]) + sum(weights["unit_sink"]), 512.0)
+        self.assertEqual(weights["a_source"][6], 8.0)
+        self.assertEqual(sum(weights["b_sink"]), 127 * 0.125)
+
+    def test_codes_reader(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "codes.txt"
+            path.write_text("0 16 64\n1 17 66\n")
+            self.assertEqual(murdac_model.read_codes(path), [(0, 16, 64), (1, 17, 66)])
+            path.write_text("0 16 128\n")
+            with self.assertRaisesRegex(ModelError, "out of range"):
+                murdac_model.read_codes(path)
+
+
+if __name__ == "__main__":
+    unittest.main()

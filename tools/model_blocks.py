@@ -1,0 +1,300 @@
+#!/usr/bin/env python3
+"""Murdac block runs for the model"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import murdac_model
+from murdac_model import BITS, ELEMENTS, UNITS, ModelError
+
+LOAD_OHM = 100.0
+NOISE_FIT_HZ = (10.0, 1e6)
+AUDIO_HZ = (20.0, 20e3)
+DAC_NOISE_SHARES = 36
+STEERED_UA = (8.0, 24.0)
+VALUE = re.compile(r"^(\w+) = (\S+)$")
+BIT_NAMES = [f"{element}_{side}_{bit}" for element in ELEMENTS for side in ("source", "sink") for bit in range(BITS)]
+DC_NAMES = [f"unit_{side}_{unit}" for side in ("source", "sink") for unit in range(UNITS)] + BIT_NAMES + ["dummy"]
+
+SUPPLIES = """\
+* supplies and reference
+vvdda vdda 0 {{vdd}}
+vmid mid 0 {{vdd/2}}
+iref vdda iref dc 8u{ac}
+riref vdda iref 10meg
+xbias vdda 0 iref vbp vbn murdac_bias
+"""
+
+
+def includes(header, netlist):
+    return f'.include "{header}"\n.include "{netlist}"\n'
+
+
+def dc_deck(header, netlist):
+    lines = ["Murdac model block currents", "", includes(header, netlist), SUPPLIES.format(ac="")]
+
+    # Steer every unit one way, with its source and sink sensed at mid supply
+    lines.append("* 32 units, outputs held at mid supply and sensed")
+    lines += ["vsw sw 0 {vdd}", "vswn swn 0 0"]
+    for unit in range(UNITS):
+        lines += [f"xunit{unit} vdda 0 vbp vbn sw swn op{unit} on{unit} murdac_unit",
+                  f"vsp{unit} op{unit} mid 0", f"vsn{unit} mid on{unit} 0"]
+
+    # Sense every bit of both elements as benches/array.sp does
+    lines += ["", "* DIFF-DAC pair, every output held at mid supply and sensed",
+              "xarray vdda 0 vbp vbn outp"]
+    for element in ELEMENTS:
+        for side in "pn":
+            lines.append("+ " + " ".join(f"{side}{element}{bit}" for bit in reversed(range(BITS))))
+    lines += ["+ murdac_diff_array", "vsoutp outp mid 0"]
+    for element in ELEMENTS:
+        for bit in range(BITS):
+            lines += [f"vsp{element}{bit} p{element}{bit} mid 0", f"vsn{element}{bit} mid n{element}{bit} 0"]
+
+    # Print every current in uA
+    lines += ["", ".control", "set num_threads=1", "op"]
+    for unit in range(UNITS):
+        lines += [f"let unit_source_{unit} = i(vsp{unit})*1e6", f"let unit_sink_{unit} = i(vsn{unit})*1e6"]
+    for element in ELEMENTS:
+        for bit in range(BITS):
+            lines += [f"let {element}_source_{bit} = i(vsp{element}{bit})*1e6",
+                      f"let {element}_sink_{bit} = i(vsn{element}{bit})*1e6"]
+    lines.append("let dummy = i(vsoutp)*1e6")
+    lines += [f"print {name}" for name in DC_NAMES]
+    lines += [".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(header, netlist, spectrum_path):
+    return f"""Murdac model unit noise
+
+{includes(header, netlist)}
+{SUPPLIES.format(ac=" ac 1")}
+* The bias block sets the operating point, and 1 F on each bias line keeps its noise out.
+* In the DAC that noise reaches every unit alike and cancels at mid code.
+cbp vbp vdda 1
+cbn vbn 0 1
+
+* one unit steered one way into noiseless loads, which stand for the virtual ground
+vsw sw 0 {{vdd}}
+vswn swn 0 0
+xunit vdda 0 vbp vbn sw swn outp outn murdac_unit
+rlp outp mid {LOAD_OHM:g} noisy=0
+rln outn mid {LOAD_OHM:g} noisy=0
+
+.control
+set num_threads=1
+* KLU breaks .noise
+option sparse
+op
+let unit_steered_ua = (v(outp) - v(outn))/{LOAD_OHM:g}*1e6
+print unit_steered_ua
+noise v(outp,outn) iref dec 10 {NOISE_FIT_HZ[0]:g} 10meg 1
+setplot noise1
+wrdata {spectrum_path} onoise_spectrum
+.endc
+
+.end
+"""
+
+
+def run_ngspice(deck_path, log_path):
+    done = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True,
+                          cwd=Path(deck_path).parent)
+    text = done.stdout + done.stderr
+    Path(log_path).write_text(text)
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*(Error|ERROR|Fatal|error:)", line) or "simulation(s) aborted" in line]
+    if done.returncode != 0 or errors:
+        detail = errors[0].strip() if errors else f"exit code {done.returncode}"
+        raise ModelError(f"ngspice failed on {Path(deck_path).name}: {detail}; see {log_path}")
+    return text
+
+
+def printed_values(text):
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            values[match[1].lower()] = match[2]
+    return values
+
+
+def parse_currents(text):
+    """Currents in uA from the printed lines of the DC deck, as weights lists."""
+    printed = printed_values(text)
+    missing = [name for name in DC_NAMES if name not in printed]
+    if missing:
+        raise ModelError(f"the DC run printed no {', '.join(missing[:4])}" + (" and more" if len(missing) > 4 else ""))
+    currents = {}
+    for name in DC_NAMES:
+        try:
+            currents[name] = float(printed[name])
+        except ValueError:
+            raise ModelError(f"the DC run printed {name} = {printed[name]}, which is not a number")
+        if not math.isfinite(currents[name]):
+            raise ModelError(f"the DC run printed {name} = {printed[name]}")
+        if name != "dummy" and currents[name] <= 0:
+            raise ModelError(f"{name} is {currents[name]:g} uA, so that output does not carry its current")
+
+    weights = {f"unit_{side}": [currents[f"unit_{side}_{unit}"] for unit in range(UNITS)] for side in ("source", "sink")}
+    for element in ELEMENTS:
+        for side in ("source", "sink"):
+            weights[f"{element}_{side}"] = [currents[f"{element}_{side}_{bit}"] for bit in range(BITS)]
+    weights["dummy"] = currents["dummy"]
+    return weights
+
+
+def check_steered(text):
+    printed = printed_values(text)
+    if "unit_steered_ua" not in printed:
+        raise ModelError("the noise run printed no unit_steered_ua")
+    try:
+        steered = float(printed["unit_steered_ua"])
+    except ValueError:
+        raise ModelError(f"the noise run printed unit_steered_ua = {printed['unit_steered_ua']}")
+    if not STEERED_UA[0] < steered < STEERED_UA[1]:
+        raise ModelError(f"the noise run's unit gives {steered:g} uA, not about 16 uA, so it is not steered")
+    return steered
+
+
+def read_spectrum(path):
+    """Frequencies and output current density (A/rtHz) from the wrdata file of the noise run."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ModelError(f"cannot read noise spectrum {path}: {error.strerror}")
+    if len(rows) < 10:
+        raise ModelError(f"noise spectrum {path} has {len(rows)} points, at least 10 needed")
+    try:
+        data = np.array([[float(field) for field in row] for row in rows])
+    except ValueError:
+        raise ModelError(f"noise spectrum {path} holds a value that is not a number")
+    if data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise ModelError(f"noise spectrum {path} is not two finite columns")
+    frequency, density = data[:, 0], data[:, 1] / LOAD_OHM
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or np.any(density <= 0):
+        raise ModelError(f"noise spectrum {path} is not a rising frequency with positive densities")
+    return frequency, density
+
+
+def fit_noise(frequency, density, band=NOISE_FIT_HZ):
+    """Floor (A/rtHz) and corner (Hz) of S(f) = floor^2 (1 + corner / f) fitted to a density.
+
+    The fit is linear in floor^2 and floor^2 corner and weighs the relative error, so every
+    decade counts alike.
+    """
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 4:
+        raise ModelError(f"the noise spectrum holds {inside.sum()} points from {band[0]:g} to {band[1]:g} Hz")
+    power = density[inside] ** 2
+    design = np.column_stack((1.0 / power, 1.0 / (frequency[inside] * power)))
+    (white, flicker), *_ = np.linalg.lstsq(design, np.ones(power.size), rcond=None)
+
+    # Take a corner within rounding of zero as zero, since a white density fits to one
+    corner = flicker / white if white > 0 else -1.0
+    if corner < -1e-3:
+        raise ModelError(f"the noise fit gives a floor of {white:.3g} A^2/Hz and a flicker term of {flicker:.3g}, "
+                         "so the spectrum is not a white floor with 1/f below it")
+    return math.sqrt(white), max(corner, 0.0)
+
+
+def band_rms(frequency, density, low, high):
+    """Rms of a density between two frequencies, integrated in log frequency."""
+    inside = (frequency >= low) & (frequency <= high)
+    if inside.sum() < 2:
+        raise ModelError(f"the noise spectrum holds too few points from {low:g} to {high:g} Hz")
+    log_frequency = np.log(frequency[inside])
+    integrand = density[inside] ** 2 * frequency[inside]
+    return math.sqrt(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(log_frequency)))
+
+
+def fitted_rms(floor, corner, low, high):
+    return floor * math.sqrt((high - low) + corner * math.log(high / low))
+
+
+def figures(weights, floor, corner, measured_rms):
+    units = np.array(weights["unit_source"]) + np.array(weights["unit_sink"])
+    unit_mean = units.mean() / 2
+    result = {
+        "unit_mean_ua": unit_mean,
+        "unit_sigma_pct": 100 * np.std(units, ddof=1) / units.mean(),
+    }
+    for element in ELEMENTS:
+        bits = np.array(weights[f"{element}_source"]) + np.array(weights[f"{element}_sink"])
+        result[f"diff_msb_ratio_{element}"] = bits[-1] / units.mean()
+        result[f"diff_gain_{element}"] = bits.sum() / (units.mean() * (2 ** BITS - 1) / 64)
+    result.update({
+        "dummy_ua": weights["dummy"],
+        "noise_floor_pa": floor * 1e12,
+        "noise_corner_hz": corner,
+        "unit_noise_na": measured_rms * 1e9,
+        "unit_noise_fit_na": fitted_rms(floor, corner, *AUDIO_HZ) * 1e9,
+        "dac_noise_na": math.sqrt(DAC_NOISE_SHARES) * fitted_rms(floor, corner, *AUDIO_HZ) * 1e9,
+    })
+    return result
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"{', '.join(missing)} not set; run this inside a signoff command bench")
+    return {name: os.environ[name] for name in names} | {"SIGNOFF_SEED": os.environ.get("SIGNOFF_SEED", "")}
+
+
+def block_runs(weights_path):
+    """Run both decks at the bench's corner and seed, write the weights file, return the figures."""
+    told = environment()
+    folder = Path(told["SIGNOFF_DIR"])
+    header, netlist = told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"]
+    seed = told["SIGNOFF_SEED"] or "none"
+
+    # Run the DC deck
+    print(f"model_blocks: DC run at {told['SIGNOFF_CORNER']}, seed {seed}", file=sys.stderr)
+    deck = folder / "blocks_dc.sp"
+    deck.write_text(dc_deck(header, netlist))
+    weights = parse_currents(run_ngspice(deck, folder / "blocks_dc.log"))
+
+    # Run the noise deck and fit it
+    print("model_blocks: noise run", file=sys.stderr)
+    deck = folder / "blocks_noise.sp"
+    spectrum = folder / "blocks_noise.txt"
+    spectrum.unlink(missing_ok=True)
+    deck.write_text(noise_deck(header, netlist, spectrum.name))
+    check_steered(run_ngspice(deck, folder / "blocks_noise.log"))
+    frequency, density = read_spectrum(spectrum)
+    floor, corner = fit_noise(frequency, density)
+    weights.update(noise_floor_pa=floor * 1e12, noise_corner_hz=corner)
+
+    murdac_model.write_weights(weights_path, weights, [
+        f"Written by tools/model_blocks.py at corner {told['SIGNOFF_CORNER']}, seed {seed}."])
+    murdac_model.read_weights(weights_path)
+    return figures(weights, floor, corner, band_rms(frequency, density, *AUDIO_HZ))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="DC and .noise runs of the blocks that the Murdac model needs")
+    parser.add_argument("--weights", help="weights file to write (default: weights.txt in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    try:
+        path = args.weights or Path(environment()["SIGNOFF_DIR"]) / "weights.txt"
+        results = block_runs(path)
+    except ModelError as error:
+        print(f"model_blocks: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

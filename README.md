@@ -13,7 +13,7 @@ Murdac is the audio current-steering DAC of an AM/FM radio SoC, on SKY130 at 1.8
 
 ## Results
 
-The DIFF-DAC element pair, `murdac_diff_array`, is drawn and extracted. Every other block is simulated from its schematic, with junction areas and estimated wire loads, in ngspice 45 with the kit's models. The Netlist column says which: "extracted array" means the schematic of every block with the extracted netlist of the drawn array (capacitance only), "schematic" means that the bench holds no array. The Run column names the command, all run on 2026-12-21:
+The DIFF-DAC element pair, `murdac_diff_array`, is drawn and extracted. Every other block is simulated from its schematic, with junction areas and estimated wire loads, in ngspice 45 with the kit's models. The Netlist column says which: "extracted array" means the schematic of every block with the extracted netlist of the drawn array (capacitance only), "schematic" means that the bench holds no array, and "model" means the real-number model with its weights and noise from block runs on the schematic blocks and the extracted array. The Run column names the command. The transistor figures were run on 2026-12-21 and again on 2026-12-22, with the same results; the model, agreement, logic and flow figures are from 2026-12-22:
 
 - signoff: `signoff run signoff/murdac.toml`
 - array: `signoff run signoff/murdac_diff_array.toml`
@@ -38,8 +38,20 @@ The DIFF-DAC element pair, `murdac_diff_array`, is drawn and extracted. Every ot
 | Unit source current against iref, `unit_p_err_pct` (%) | | -0.045 | +0.045 | +0.051 | schematic | sim headroom |
 | Unit sink current against iref, `unit_n_err_pct` (%) | | -0.261 | -0.267 | +0.274 | schematic | sim headroom |
 | Unit current after a supply ramp, `startup_ua` (uA) | | 8.081 | 8.055 | 8.131 | schematic | sim startup |
+| Combined OBN, 20 kHz to 3.125 MHz, -60 dBFS tone, `obn_dbfs` (dBFS, worst of 3 seeds) | -55 (stretch -60) | -62.91 | -62.19 | -63.26 | model | signoff |
+| OBN of the main path alone, `obn_main_dbfs` (dBFS, 3 seeds) | | -30.04 to -29.82 | -30.07 to -29.84 | -29.98 to -29.78 | model | signoff |
+| OBN reduction, `reduction_db` (dB, worst of 3 seeds) | at least 20 | 32.93 | 32.18 | 33.34 | model | signoff |
+| Combined OBN with ideal weights and no noise, `obn_ideal_dbfs` (dBFS) | | -65.39 | -65.39 | -65.39 | model | signoff |
+| THD+N at -6 dBFS, 20 Hz to 20 kHz, `thdn_db` (dB, worst of 3 seeds) | stretch -80 | -67.49 | -67.14 | -67.85 | model | signoff |
+| Clipped correction codes in 65,536 samples, -60 and -6 dBFS | | 146, 3 | 146, 3 | 146, 3 | model | signoff |
+| Model against the transistors, worst sample with no fit, `agree_lsb` (main LSB) | 0.25 at tt | 0.0163 | | | extracted array and model | signoff |
+| Logic outputs that differ from the model's reference, `mismatches` | 0 | 0 | | | RTL in Icarus | signoff |
+| Unknown outputs after reset, `unknown_outputs` | 0 | 0 | | | RTL in Icarus | signoff |
+| Routing DRC and antenna violations, `violations` | 0 | 0 | | | routed logic | signoff |
+| Worst setup and hold slack at the slow and fast corners, 5 % derate (ns) | 0, 0 | 75.89, 0.2044 | | | routed logic | signoff |
+| Logic power at 6.25 MHz, `logic_power_uw` (uW, typical Liberty) | | 44.5 | | | routed logic | signoff |
 
-The dac bench plays the model's 100-code record (a 62.5 kHz sine at -0.4 dBFS from reset). The record reaches m = 0 and m = 32, and its largest step of the correction code D is 58. The benches' reference is an 8 uA source with 10 MOhm across it, so 8.08 to 8.13 uA enters the iref pin, and the headroom bench compares each unit with that current. The rows that the model, the agreement bench, the logic bench and the flow will judge are not built yet, and `signoff/pending` lists them. `signoff run signoff/murdac.toml` therefore ends SIGNOFF OPEN, and `signoff run signoff/murdac_diff_array.toml` ends SIGNOFF PASS.
+The dac bench plays the model's 100-code record (a 62.5 kHz sine at -0.4 dBFS from reset). The record reaches m = 0 and m = 32, and its largest step of the correction code D is 58. The benches' reference is an 8 uA source with 10 MOhm across it, so 8.08 to 8.13 uA enters the iref pin, and the headroom bench compares each unit with that current. `signoff run signoff/murdac.toml` and `signoff run signoff/murdac_diff_array.toml` both end SIGNOFF PASS. The THD+N stretch row is missed and the glitch aim is not met; `signoff/pending` lists both, and neither gates the run.
 
 `glitch_ns` fits the charge missing at each of the 100 switching edges, against an ideal step at the switching instant, as a time times the mean output level across the edge, and `glitch_resid_fc` is the rms of what the fit leaves. The aim was a tenth of the first driver's 0.44 ns. The present driver reaches 0.26 ns on the extracted array (0.154, 0.086 and 0.181 ns at tt, ss_cold and ff_hot with the array's schematic, `signoff sim ... dac`). The first driver gave 0.514 ns and 13.1 fC on the extracted array at tt and 0.434 ns and 7.5 fC with the array's schematic. The aim is not met, and `signoff/pending` lists it. What is left comes from the remaining overlap and from the charge of the switched nodes, which move with the output and are charged through the 100 Ohm loads. With no overlap at all, a one-off deck with the array's schematic still gave about 0.06 ns (design notes), and the extracted array's wiring adds to those nodes. Of the 15.8 fC rms left at tt, a fit to the number of DIFF-DAC bits that change, times the output level, explains all but 10.6 fC (the signoff run's tt waveform, read once outside CI).
 
@@ -55,11 +67,49 @@ The dac bench plays the model's 100-code record (a 62.5 kHz sine at -0.4 dBFS fr
 | Planted missing contact (`tests/faults/layout_missing_contact.patch`) | caught by LVS |
 | Extracted netlist | 648 MOS devices (512 active, 136 ring dummies), 12 res_high_po (8 active, 4 dummy strips), 435 capacitors of 2.56 pF in all |
 
-Each polarity is a 16 by 16 array of unit devices inside a ring of dummies. Rows alternate the MSB and LSB groups, columns alternate the two elements, and the lower half is the upper half turned by 180 degrees, so every group and every bit has its centroid at the array's centre. A tap column splits each array at its centre. The eight resistors are straight strips at their full length, placed dummy, a6, a-LSB, b-LSB, b6, dummy, so the elements and the groups share their centroids, but each resistor's own centroid is not at the centre. The extraction holds capacitance only. `msb_ratio` reads 1.0000 at every corner because the corners hold no mismatch and every unit device is drawn alike. The MSB currents are 8.109, 7.827 and 8.314 uA (source) at tt, ss_cold and ff_hot, and each LSB group carries 63/64 of its MSB, so the dummy carries one LSB.
+Each polarity is a 16 by 16 array of unit devices inside a ring of dummies. Rows alternate the MSB and LSB groups, columns alternate the two elements, and the lower half is the upper half turned by 180 degrees, so every group and every bit has its centroid at the array's centre. A tap column splits each array at its centre. The eight resistors are straight strips at their full length, placed dummy, a6, a-LSB, b-LSB, b6, dummy, so the elements and the groups share their centroids, but each resistor's own centroid is not at the centre. The extraction holds capacitance only. `msb_ratio` reads 1.0000 at every corner because the corners hold no mismatch and every unit device is drawn alike. The MSB currents are 8.098, 8.081 and 8.131 uA (source) at tt, ss_cold and ff_hot (array run of 2026-12-22), and each LSB group carries 63/64 of its MSB, so the dummy carries one LSB.
 
 ![DIFF-DAC array](doc/murdac_diff_array.png)
 
 The picture is written from the built GDS by `make layout-png` (`$PYTHON_EXE scripts/layout_png.py`, which needs KLayout's Python module).
+
+### Model
+
+The `model` bench (`tools/model_bench.py`) is a command bench that runs at every corner with three fixed seeds. At its corner and seed it first simulates the blocks through the bench's own netlist (`tools/model_blocks.py`): a DC run of the bias, the 32 units and the extracted array gives the source and sink current of every unit and of every bit of both DIFF-DAC elements, and a `.noise` run of one unit at mid code gives its white floor and flicker corner. The real-number model then runs in Icarus (`model/murdac_model.sv`): the shaper (`model/murdac_shaper.sv`), `rtl/murdac_select.sv` itself, and a weighted DAC (`model/murdac_dac.sv`) that sums the measured currents of the units and bits that are on and adds noise from a seeded generator. The noise is that of 36 unit shares (32 main units and, per element, the MSB and the LSB group), each with the measured floor and a 1/f part below the measured corner. The bias noise is left out, because it cancels at mid code.
+
+Three records of 2^16 samples follow 4,096 samples of warm-up: a -60 dBFS tone in FFT bin 11 (1049 Hz) with the block weights and noise, the same tone with ideal weights and no noise, and a -6 dBFS tone with the block weights and noise. `tools/spectrum.py` takes a Hann-windowed FFT and integrates each band. The OBN band is 20 kHz to 3.125 MHz, THD+N is taken over 20 Hz to 20 kHz without the tone's own bins, and 0 dBFS is a sine of 512 uA peak.
+
+The correction integral peaks near 1.2 LSB, beyond the elements' +-0.99 LSB. The main quantizer therefore takes the other adjacent level when the nearest one would carry the integral out of the 7-bit range (`RANGE_AWARE`, the shaper's default). Both quantizers at tt with three seeds (`signoff sim -j 2 signoff/murdac.toml model --corner tt --samples 3`, the range-aware option overridden for the first line, 2026-12-22):
+
+| Main quantizer | `obn_dbfs` | `reduction_db` | `obn_ideal_dbfs` | Clipped, -60 / -6 dBFS | Peak integral, -60 / -6 dBFS (LSB) |
+|---|---|---|---|---|---|
+| nearest level | -62.71, -61.44, -61.25 | 32.96, 31.90, 31.56 | -62.83 | 654 / 189 | 1.213 / 1.272 |
+| range-aware (default) | -64.98, -63.20, -62.91 | 34.94, 33.38, 32.93 | -65.39 | 146 / 3 | 1.184 / 1.120 |
+
+The 146 samples that still clip are those where both adjacent levels leave the range. The 100-code record of the dac bench never reaches the range (peak integral 0.82 LSB), so it is the same with either quantizer. THD+N misses its stretch row at every corner and seed (-67.1 to -72.2 dB), because the main path has no element rotation and 0.19 to 0.22 % unit mismatch makes the thermometer DAC a fixed nonlinearity (design review, finding 9).
+
+`make obn` runs the bench at tt and draws `doc/obn_spectrum.png` and `doc/inband_spectrum.png` from its first seed (matplotlib). One model run takes 33 to 40 s of CPU.
+
+The `agree` bench (`tools/agree.py`) runs the block runs and the 100-code transient of the dac bench again at tt, plays the same codes through the model with the tt block weights and no noise (`tools/model_play.py`), and prints the worst sample difference with no fit. `make agree-png` draws `doc/agree_record.png` from its record.
+
+### Logic and flow
+
+The `logic` bench (`benches/logic.sh`) runs two benches in Icarus. `benches/logic_tb.sv` drives `murdac_select` from the model's shaper over 16,384 samples, with a reset in mid-record and 168 injected codes above 32, and checks every output at every sample against the model's reference functions (`model/murdac_reference.svh`): the thermometer code and its count of units, the overrange flag, and each element's code in its phase. `benches/logic_reset_tb.sv` starts with nothing initialised and counts every output bit that is X or Z during and after reset.
+
+The `flow` bench (`flow/run.sh`) runs `murdac_select` through the stock OpenROAD flow on sky130hd at 6.25 MHz with the slow (`ss_n40C_1v60`) and fast (`ff_n40C_1v95`) Liberty, then times the routed design one corner at a time with a 5 % derate and reports power at the typical corner. The outputs are constrained against the analog latches' falling-edge capture with 2 ns of setup and 1 ns of hold, and the port budgets count from the mean clock arrival at the registers (`flow/murdac_select.sdc`). The routed logic holds 218 cells in 2,688 um2 (taps and fill not counted). Its 44.5 uW includes the clock tree (10.0 uW) and leakage, at an input activity of 0.5 transitions a cycle. The worst setup path is an output at the slow corner and the worst hold path an input at the fast corner. Both corners are timed on the flow's one nominal-RC SPEF. The flow takes about 90 s of wall time on two cores.
+
+### Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, and each must turn a passing row into a failing one.
+
+| Patch | Row that catches it | Result (2026-12-22) |
+|---|---|---|
+| `tests/faults/unit_resistor_shorted.patch`: the unit sink's degeneration resistor shorted | `output_noise` | caught |
+| `tests/faults/swapper_phase_stuck.patch`: the swapper's phase does not toggle | `logic_bench` | caught (16,222 mismatches) |
+| `tests/faults/diff_msb_32_devices.patch`: every DIFF-DAC MSB of 32 devices, in the schematic and the layout script, rebuilt by `make gds` | `obn_reduction` | caught |
+| `tests/faults/layout_missing_contact.patch`: one contact left out of the array | LVS of `signoff/murdac_diff_array.toml` | caught |
+
+With 32 devices the MSB carries 6.81 uA (source) and 7.52 uA (sink) at tt instead of 8.10 and 8.08 uA, and LVS still matches (`signoff run signoff/murdac_diff_array.toml` on a patched copy). The model bench on a patched copy (`signoff sim signoff/murdac.toml model --corner CORNER --samples 3`, 2026-12-22) gave a reduction of 18.40 dB at tt, 20.01 dB at ss_cold and 17.02 dB at ff_hot, worst of three seeds, and a combined OBN of -48.4, -50.0 and -46.9 dBFS. The row fails at tt and ff_hot. At ss_cold the MSB loses least, because the resistors are high there and take a larger share of the gate drive, and the reduction stays just above 20 dB.
 
 ### Long mismatch run
 
@@ -114,14 +164,17 @@ The `switching` bench runs the bias, one latch, one driver and one unit with the
 | `signoff sim signoff/murdac.toml dac --corner tt`, extracted array | 12.5 min (751 s) |
 | `signoff sim signoff/murdac.toml dac --corner ss_cold`, extracted array | 14.1 min (844 s) |
 | `signoff sim signoff/murdac.toml dac --corner ff_hot`, extracted array | 12.6 min (759 s) |
+| `signoff sim signoff/murdac.toml agree --corner tt` (block runs, the transient, the model) | 14.1 min (848 s) |
+| `signoff sim signoff/murdac.toml model --corner CORNER --samples 3`, one sample | 33 to 40 s |
+| `signoff sim signoff/murdac.toml flow --corner tt` | 1.8 min (109 s user) on two cores, 92 s of wall time |
 | `signoff run signoff/murdac_diff_array.toml` (DRC, LVS, extraction, array bench, layout fault) | about 20 s |
-| `.ci/run`, whole, on a clean clone | 51.2 and 62.5 min of CPU (user and system) in two runs, 18.1 and 19.5 min of wall time on 8 cores |
+| `signoff run signoff/murdac.toml`, whole, with its three faults | 94.2 min of user CPU, 23.0 min of wall time on 8 cores (2026-12-22) |
 
 The dac transient holds 3,347 MOS device instances with the extracted array (its 136 ring dummies included, and each main source and sink counted once, with m = 64) and runs on one thread with KLU. The budget is 15 minutes a corner. The three corners ran side by side on this machine's 8 cores on 2026-12-21, and the user CPU time of each is given.
 
 ## Getting started
 
-You need the tools of this machine's image on PATH: ngspice 45, Icarus Verilog 13, Magic 8.3 (for the array's layout), Netgen and KLayout (which signoff runs for LVS and DRC), Python 3 with NumPy, GNU make, and `signoff`, the project's sign-off command. The SKY130 kit must be under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
+You need the tools of this machine's image on PATH: ngspice 45, Icarus Verilog 13, Magic 8.3 (for the array's layout), Netgen and KLayout (which signoff runs for LVS and DRC), OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`, for the logic's flow), Python 3 with NumPy, GNU make, and `signoff`, the project's sign-off command. The plots in `doc/` are drawn with matplotlib, which only the plotting targets import. The SKY130 kit must be under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
 
 Build the model's record and the bench's logic, then run the whole DAC at the typical corner:
 
@@ -150,7 +203,12 @@ make test
 | `make crossing-dac CORNER=NAME` | the dac bench at one crossing corner |
 | `make tied-bit` | the dac bench at ss_cold on a copy with unit 31's bit tied off, which must fail `error_every_corner` |
 | `make ntf` | regenerates `model/murdac_ntf.svh` (needs pydsm) |
-| `make obn`, `make datasheet` | not built yet; they stop with an error |
+| `make model` | the model bench at every corner with its three seeds |
+| `make obn` | the model bench at tt, then `doc/obn_spectrum.png` and `doc/inband_spectrum.png` |
+| `make agree`, `make agree-png` | the agreement bench at tt, then `doc/agree_record.png` from its record |
+| `make logic`, `make flow` | the logic bench and reset test in Icarus; the logic through the stock OpenROAD flow with its timing and power |
+| `make noise-png` | the noise bench at tt, then `doc/noise_density.png` |
+| `make datasheet` | writes `doc/datasheet.md` from the last `signoff run` of both configurations, running them first if their tables are missing (about 25 minutes) |
 
 ## Ports of murdac_core
 
@@ -175,13 +233,15 @@ murdac_select registers its outputs at the rising clock edge. Every retiming lat
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and `murdac_core`, written by `scripts/core_netlist.py` |
 | `rtl/` | `murdac_select`, the element-selection logic |
-| `model/` | the real-number noise shaper and the record writer; `murdac_ntf.svh` is written by `scripts/ntf_synth.py` |
-| `benches/` | ngspice testbenches and the code player that the dac bench runs in Icarus |
-| `tools/` | the dac bench's post step |
+| `model/` | the real-number model: noise shaper, weighted DAC, reference functions of the selection, the record writer and the code player; `murdac_ntf.svh` is written by `scripts/ntf_synth.py` |
+| `benches/` | ngspice testbenches, the code player that the dac bench runs in Icarus, and the logic benches |
+| `tools/` | the dac bench's post step, the model, agreement and spectrum code, and the flow's report reader |
+| `flow/` | the OpenROAD flow configuration, constraints and timing scripts of `murdac_select` |
+| `scripts/` | generators of the core netlist, the NTF, the datasheet and the plots in `doc/` |
 | `layout/` | the Magic script that draws the DIFF-DAC array; `scripts/layout_png.py` draws its picture in `doc/` |
 | `crossings/` | the configuration of the once-off crossing corners, kept out of `signoff/` so that CI does not run it |
-| `tests/` | unit tests, planted faults under `tests/faults/` |
+| `tests/` | unit tests, their inputs under `tests/cases/`, planted faults under `tests/faults/` |
 | `signoff/` | the sign-off configurations of the DAC and of the drawn array, their locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the datasheet (written by `make datasheet` from `doc/datasheet.md.in`), its plots, the design review table and the design notes |
 
 The NTF coefficients come from pydsm's `synthesizeNTF(3, 128, 1, 1.5, 0)`, a Python port of the Schreier delta-sigma toolbox.
