@@ -169,6 +169,7 @@ The `switching` bench runs the bias, one latch, one driver and one unit with the
 | `signoff sim signoff/murdac.toml flow --corner tt` | 1.8 min (109 s user) on two cores, 92 s of wall time |
 | `signoff run signoff/murdac_diff_array.toml` (DRC, LVS, extraction, array bench, layout fault) | about 20 s |
 | `signoff run signoff/murdac.toml`, whole, with its three faults | 94.2 min of user CPU, 23.0 min of wall time on 8 cores (2026-12-22) |
+| `.ci/run`, whole, on a clean clone | 95.0 min of CPU (user and system), 22.2 min of wall time on 8 cores (2026-12-22) |
 
 The dac transient holds 3,347 MOS device instances with the extracted array (its 136 ring dummies included, and each main source and sink counted once, with m = 64) and runs on one thread with KLU. The budget is 15 minutes a corner. The three corners ran side by side on this machine's 8 cores on 2026-12-21, and the user CPU time of each is given.
 
