@@ -114,13 +114,28 @@ class DeckTest(unittest.TestCase):
             header = folder / "header.spice"
             header.write_text(".temp 27\n")
 
-            def fake_ngspice(command, cwd, stdout, stderr):
-                stdout.write("Error: unknown subckt: murdac_core\n")
-                return subprocess.CompletedProcess(command, 0)
+            def fake_ngspice(command, **options):
+                return subprocess.CompletedProcess(command, 0, "Error: unknown subckt: murdac_core\n", "")
 
             with mock.patch.object(agree, "STIMULUS", folder / "stimulus_source.vvp"):
                 (folder / "stimulus_source.vvp").write_text("")
-                with mock.patch.object(agree.subprocess, "run", fake_ngspice):
+                with mock.patch.object(agree.model_blocks.subprocess, "run", fake_ngspice):
+                    with self.assertRaises(agree.AgreeError):
+                        agree.run_transient(header, folder / "cells.spice", folder)
+
+    def test_aborted_transient_fails(self):
+        print("a transient that stops with too small a time step fails", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            header = folder / "header.spice"
+            header.write_text(".temp 27\n")
+
+            def fake_ngspice(command, **options):
+                return subprocess.CompletedProcess(command, 0, "doAnalyses: TRAN:  Timestep too small\n", "")
+
+            with mock.patch.object(agree, "STIMULUS", folder / "stimulus_source.vvp"):
+                (folder / "stimulus_source.vvp").write_text("")
+                with mock.patch.object(agree.model_blocks.subprocess, "run", fake_ngspice):
                     with self.assertRaises(agree.AgreeError):
                         agree.run_transient(header, folder / "cells.spice", folder)
 

@@ -5,7 +5,6 @@ import argparse
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -13,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import dac_post  # noqa: E402
 import model_blocks  # noqa: E402
+import model_play  # noqa: E402
 from murdac_model import ModelError  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -20,7 +20,6 @@ DECK = ROOT / "benches" / "dac.sp"
 CORE = ROOT / "cells" / "murdac_core.spice"
 STIMULUS = ROOT / "build" / "dac_stimulus.vvp"
 MAIN_LSB_UA = 32.0
-SPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|no such command", re.I | re.M)
 
 
 class AgreeError(Exception):
@@ -64,13 +63,10 @@ def run_transient(header, netlist, folder):
     deck.write_text(transient_deck(header, netlist, folder))
     log = folder / "transient.log"
     print(f"agree: running the 100-code transient, log in {log}", file=sys.stderr, flush=True)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    found = SPICE_ERROR.search(text)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise AgreeError(f"the transient failed ({reason}); see {log}")
+    try:
+        model_blocks.run_ngspice(deck, log)
+    except ModelError as error:
+        raise AgreeError(f"the transient failed: {error}")
     wave = folder / "dac_wave.txt"
     if not wave.exists():
         raise AgreeError(f"the transient wrote no {wave}")
@@ -133,10 +129,10 @@ def run_blocks(folder):
 def run_model(weights, record, folder):
     output = folder / "model_record.txt"
     print("agree: playing the record through the model", file=sys.stderr, flush=True)
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "model_play.py"), "--weights", str(weights),
-                           "--codes", str(record), "--out", str(output)], cwd=ROOT)
-    if done.returncode != 0:
-        raise AgreeError("the model failed on the record")
+    try:
+        model_play.play(weights, record, output, folder)
+    except ModelError as error:
+        raise AgreeError(f"the model failed on the record: {error}")
     return output
 
 

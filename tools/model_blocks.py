@@ -20,6 +20,7 @@ AUDIO_HZ = (20.0, 20e3)
 DAC_NOISE_SHARES = 36
 STEERED_UA = (8.0, 24.0)
 VALUE = re.compile(r"^(\w+) = (\S+)$")
+SPICE_ERROR = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|Timestep too small|no such command", re.I)
 BIT_NAMES = [f"{element}_{side}_{bit}" for element in ELEMENTS for side in ("source", "sink") for bit in range(BITS)]
 DC_NAMES = [f"unit_{side}_{unit}" for side in ("source", "sink") for unit in range(UNITS)] + BIT_NAMES + ["dummy"]
 
@@ -110,8 +111,7 @@ def run_ngspice(deck_path, log_path):
                           cwd=Path(deck_path).parent)
     text = done.stdout + done.stderr
     Path(log_path).write_text(text)
-    errors = [line for line in text.splitlines()
-              if re.match(r"\s*(Error|ERROR|Fatal|error:)", line) or "simulation(s) aborted" in line]
+    errors = [line for line in text.splitlines() if SPICE_ERROR.search(line)]
     if done.returncode != 0 or errors:
         detail = errors[0].strip() if errors else f"exit code {done.returncode}"
         raise ModelError(f"ngspice failed on {Path(deck_path).name}: {detail}; see {log_path}")
