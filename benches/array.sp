@@ -6,7 +6,6 @@ Murdac DIFF-DAC array at DC
 vvdda vdda 0 {vdd}
 vmid mid 0 {vdd/2}
 iref vdda iref 8u
-riref vdda iref 10meg
 xbias vdda 0 iref vbp vbn murdac_bias
 
 * dut, every output held at mid supply and sensed

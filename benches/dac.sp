@@ -7,7 +7,6 @@ vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 vmid mid 0 {vdd/2}
 iref vdda iref 8u
-riref vdda iref 10meg
 
 * clock and reset
 * The clock rises at 80 ns and every 160 ns after. Reset spans two rising edges,

@@ -7,11 +7,8 @@ Murdac PMOS gate headroom
 vvdda vdda 0 {vdd}
 vmid mid 0 {vdd/2}
 iref vdda iref_source 8u
-riref vdda iref_source 10meg
 
 * sense the reference at the pin
-* The 10 MOhm adds 1 to 2 % to the 8 uA, so the unit errors are taken against
-* the current that reaches the bias block.
 viref iref_source iref 0
 
 * dut: the bias and one unit steered to outp

@@ -8,7 +8,6 @@ Murdac unit mismatch
 vvdda vdda 0 {vdd}
 vmid mid 0 {vdd/2}
 iref vdda iref 8u
-riref vdda iref 10meg
 xbias vdda 0 iref vbp vbn murdac_bias
 
 * every unit steered one way, its outputs held at mid supply and sensed

@@ -6,7 +6,6 @@ Murdac output noise at mid code
 vvdda vdda 0 {vdd}
 vmid mid 0 {vdd/2}
 iref vdda iref dc 8u ac 1
-riref vdda iref 10meg
 * The loads stand for the virtual ground that follows the DAC, so they are noiseless.
 rlp outp mid 100 noisy=0
 rln outn mid 100 noisy=0

@@ -6,7 +6,6 @@ Murdac bias start-up
 * supply ramp from zero, reference present throughout
 vvdda vdda 0 pwl(0 0 10u {vdd} 20u {vdd})
 iref vdda iref 8u
-riref vdda iref 10meg
 
 * dut: the bias and one unit steered to outp
 * The switch gates and the load midpoint follow the ramp, so that no junction

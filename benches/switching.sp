@@ -7,9 +7,7 @@ vvddd vddd 0 {vddd}
 vvmid mid 0 {vdd/2}
 
 * reference current
-* 50 MOhm across the source stands for the output resistance of the reference.
 iiref vdda iref 8u
-rref vdda iref 50meg
 
 * clock through a kit clock buffer
 vclk clksrc 0 pulse(0 {vddd} 10n 0.3n 0.3n 79.7n 160n)

@@ -29,7 +29,6 @@ SUPPLIES = """\
 vvdda vdda 0 {{vdd}}
 vmid mid 0 {{vdd/2}}
 iref vdda iref dc 8u{ac}
-riref vdda iref 10meg
 xbias vdda 0 iref vbp vbn murdac_bias
 """
 
