@@ -1,37 +1,55 @@
-Murdac PMOS gate headroom
+Murdac unit headroom
 
 .include ../cells/murdac_bias.spice
 .include ../cells/murdac_unit.spice
 
 * supplies and reference
+* The loads return to the levels that the other 31 units and the DIFF-DAC give at
+* full scale (512 uA into 100 Ohm), so the unit sees the record's output extremes.
 vvdda vdda 0 {vdd}
-vmid mid 0 {vdd/2}
+vhigh high 0 {vdd/2 + 0.0248}
+vlow low 0 {vdd/2 - 0.0248}
 iref vdda iref_source 8u
 
 * sense the reference at the pin
 viref iref_source iref 0
 
 * dut: the bias and one unit steered to outp
-xbias vdda 0 iref vbp vbn murdac_bias
+xbias vdda 0 iref vbp vbn vbpc vbnc murdac_bias
 vsw sw 0 {vdd}
 vswn swn 0 0
-xunit vdda 0 vbp vbn sw swn outp outn murdac_unit
+xunit vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
 
 * loads, sensed
 vip outp lp 0
-rlp lp mid 100
+rlp lp high 100
 vin outn ln 0
-rln ln mid 100
+rln ln low 100
 
 .control
 op
 let vbp_v = v(vbp)
 let vbn_v = v(vbn)
+let vbpc_v = v(vbpc)
+let vbnc_v = v(vbnc)
 let unit_p_ua = i(vip)*1e6
 let unit_n_ua = -i(vin)*1e6
 let p_vsd_v = v(xunit.sp) - v(xunit.a)
 let n_vds_v = v(xunit.b) - v(xunit.sn)
-print vbp_v vbn_v unit_p_ua unit_n_ua p_vsd_v n_vds_v
+print vbp_v vbn_v vbpc_v vbnc_v unit_p_ua unit_n_ua p_vsd_v n_vds_v
+
+* saturation margins, V_DS beyond the model's own V_DSAT
+let p_margin_v = v(xunit.sp) - v(xunit.pd) - abs(@m.xunit.xmp.msky130_fd_pr__pfet_01v8[vdsat])
+let pc_margin_v = v(xunit.pd) - v(xunit.a) - abs(@m.xunit.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let n_margin_v = v(xunit.nd) - v(xunit.sn) - @m.xunit.xmn.msky130_fd_pr__nfet_01v8[vdsat]
+let nc_margin_v = v(xunit.b) - v(xunit.nd) - @m.xunit.xmnc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin_v = p_margin_v
+foreach side pc_margin_v n_margin_v nc_margin_v
+  if $side < margin_v
+    let margin_v = $side
+  end
+end
+print p_margin_v pc_margin_v n_margin_v nc_margin_v margin_v
 
 * compare each unit current with the reference
 let iref_ua = i(viref)*1e6

@@ -8,10 +8,11 @@ vvdda vdda 0 pwl(0 0 10u {vdd} 20u {vdd})
 iref vdda iref 8u
 
 * dut: the bias and one unit steered to outp
+* The unit's current passes both cascodes, so it also shows that their gates came up.
 * The switch gates and the load midpoint follow the ramp, so that no junction
 * is forward biased while vdda is low.
-xbias vdda 0 iref vbp vbn murdac_bias
-xunit vdda 0 vbp vbn vdda 0 outp outn murdac_unit
+xbias vdda 0 iref vbp vbn vbpc vbnc murdac_bias
+xunit vdda 0 vbp vbn vbpc vbnc vdda 0 outp outn murdac_unit
 emid mid 0 vdda 0 0.5
 
 * loads, sensed
@@ -33,6 +34,13 @@ if startup_n_ua < startup_p_ua
   let startup_ua = startup_n_ua
 end
 print startup_ua startup_p_ua startup_n_ua
+
+* take the cascode gates at the end
+meas tran vbpc_end avg v(vbpc) from=19u to=20u
+meas tran vbnc_end avg v(vbnc) from=19u to=20u
+let startup_vbpc_v = vbpc_end
+let startup_vbnc_v = vbnc_end
+print startup_vbpc_v startup_vbnc_v
 
 * fail when either unit current is more than 5 % short of 8 uA
 if startup_ua < 7.6
