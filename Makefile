@@ -58,9 +58,9 @@ corners: all
 	  $(SIGNOFF_SIM) dac --corner $$corner || exit 1; \
 	done
 
-# run the fixed-seed unit mismatch (make mc SAMPLES=100 for the long run)
+# run the fixed-seed unit mismatch (make mc SAMPLES=100 JOBS=2 for the long run on two cores)
 mc:
-	$(SIGNOFF_SIM) mismatch --samples $(SAMPLES)
+	$(SIGNOFF_SIM) mismatch --samples $(SAMPLES) $(SIGNOFF_JOBS)
 
 noise:
 	@for corner in $(CORNERS); do $(SIGNOFF_SIM) noise --corner $$corner || exit 1; done

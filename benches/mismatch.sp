@@ -137,6 +137,41 @@ let unit_sigma_pct = 100*sqrt(mean((unit - mean(unit))^2)*32/31)/mean(unit)
 let msb_ratio_a = (i(vpa6) - i(vna6))/2/mean(unit)
 let msb_ratio_b = (i(vpb6) - i(vnb6))/2/mean(unit)
 print unit_mean_ua unit_sigma_pct msb_ratio_a msb_ratio_b
+
+* check the unit currents
+let units = length(unit)
+if units <> 32
+  echo "error: the bench holds $&units unit currents, not 32"
+  quit 1
+end
+let weakest = vecmin(unit)
+if weakest <= 0
+  echo "error: a unit carries $&weakest A, so the sense of the unit currents is wrong"
+  quit 1
+end
+
+* step the units on in the fixed-mode thermometer order
+* Code m turns on units 0 to m - 1. An on unit feeds outp and an off unit outn, so turning unit k on adds 4 unit(k) to i(outp) - i(outn).
+let level = vector(33)
+let level[0] = -2*mean(unit)*32
+let m = 0
+while m < 32
+  let level[m + 1] = level[m] + 4*unit[m]
+  let m = m + 1
+end
+
+* fit the endpoints and take the worst level and step
+let step = (level[32] - level[0])/32
+let inl = (level - level[0])/step - vector(33)
+let dnl = vector(32)
+let m = 0
+while m < 32
+  let dnl[m] = (level[m + 1] - level[m])/step - 1
+  let m = m + 1
+end
+let inl_lsb = vecmax(abs(inl))
+let dnl_lsb = vecmax(abs(dnl))
+print inl_lsb dnl_lsb
 .endc
 
 .end

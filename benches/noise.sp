@@ -134,9 +134,36 @@ let sink_flicker_na = onoise_total.m.xcore.xunit0.xmn.msky130_fd_pr__nfet_01v8.1
 let source_flicker_na = onoise_total.m.xcore.xunit0.xmp.msky130_fd_pr__pfet_01v8.1overf/100*1e9
 print noise_na sink_flicker_na source_flicker_na
 
-* write the differential output current density, A/sqrt(Hz), for make noise-png
+* A-weight the differential output current density
+* Like noise_na, both A-weighted figures are a .noise estimate for a clocked circuit with its clock stopped.
 setplot noise1
 let current_density = onoise_spectrum/100
+let points = length(frequency)
+let first_hz = frequency[0]
+let last_hz = frequency[points - 1]
+if abs(first_hz - 20) > 1e-6 | abs(last_hz - 20e3) > 1e-3
+  echo "error: the density spans $&first_hz to $&last_hz Hz, not 20 Hz to 20 kHz"
+  quit 1
+end
+let a_curve = 12194^2*frequency^4/((frequency^2 + 20.6^2)*sqrt((frequency^2 + 107.7^2)*(frequency^2 + 737.9^2))*(frequency^2 + 12194^2))
+let a_curve_1k = 12194^2*1e12/((1e6 + 20.6^2)*sqrt((1e6 + 107.7^2)*(1e6 + 737.9^2))*(1e6 + 12194^2))
+let weighted = (current_density*a_curve/a_curve_1k)^2*frequency
+
+* integrate over log frequency, which suits the 10 points a decade
+let log_frequency = ln(frequency)
+let power = 0
+let k = 1
+while k < points
+  let power = power + (weighted[k] + weighted[k - 1])*(log_frequency[k] - log_frequency[k - 1])/2
+  let k = k + 1
+end
+
+* compare with a full-scale sine, 512 uA peak differential
+let noise_a_na = sqrt(power)*1e9
+let dr_a_db = db(512e-6/sqrt(2)/sqrt(power))
+print noise_a_na dr_a_db
+
+* write the density, A/sqrt(Hz), for make noise-png
 set wr_singlescale
 set wr_vecnames
 wrdata noise_density.txt current_density

@@ -206,6 +206,22 @@ class RenderTest(WorkFolder):
         self.assertIn("(`unit_mean_ua`) | uA | 7.990 to 8.198 |  |  | mismatch |", text)
         self.assertIn("(`obn_main_dbfs`) | dBFS | not yet run | not yet run | not yet run | model |", text)
 
+    def test_audio_figures(self):
+        print("writing the A-weighted noise, the dynamic range, INL and DNL", file=sys.stderr)
+        text = self.render()
+        self.assertIn("(`noise_a_na`) | nA | 1.118 | not yet run | 1.237 | noise |", text)
+        self.assertIn("(`dr_a_db`) | dB(A) | 110.2 | not yet run | 109.3 | noise |", text)
+        self.assertIn("(`inl_lsb`) | main LSB | 0.004500 to 0.01589 |  |  | mismatch |", text)
+        self.assertIn("(`dnl_lsb`) | main LSB | 0.003240 to 0.006300 |  |  | mismatch |", text)
+
+    def test_garbled_audio_figure_fails(self):
+        print("reading a noise log that prints the dynamic range with its unit glued on", file=sys.stderr)
+        runs = self.copy_runs()
+        log = runs / "murdac/spec/noise/tt/run.log"
+        log.write_text(log.read_text().replace("dr_a_db = 1.101978e+02", "dr_a_db = 110.2dB"))
+        with self.assertRaisesRegex(datasheet.DatasheetError, "dr_a_db"):
+            datasheet.read_figures(runs / "murdac")
+
     def test_plots(self):
         print("linking the plots that exist", file=sys.stderr)
         (self.work / "murdac_diff_array.png").write_bytes(b"")

@@ -17,7 +17,8 @@ The DIFF-DAC element pair, `murdac_diff_array`, is drawn and extracted. Every ot
 
 - signoff: `signoff run signoff/murdac.toml`
 - array: `signoff run signoff/murdac_diff_array.toml`
-- sim: `signoff sim signoff/murdac.toml BENCH --corner CORNER` (`make headroom`, `make switching`, `make startup`)
+- sim: `signoff sim signoff/murdac.toml BENCH --corner CORNER` (`make headroom`, `make switching`, `make startup`, `make noise`)
+- mc: `make mc`, the mismatch bench with 10 fixed seeds at tt
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -30,8 +31,11 @@ The DIFF-DAC element pair, `murdac_diff_array`, is drawn and extracted. Every ot
 | Rms of what the glitch fit leaves, `glitch_resid_fc` (fC) | | 15.8 | 17.0 | 15.2 | extracted array | signoff |
 | Switching instant after the clock's falling edge, `switch_delay_ns` (ns) | | 1.20 | 1.75 | 0.95 | extracted array | signoff |
 | Output noise 20 Hz to 20 kHz at mid code, `noise_na` (nA rms, a .noise estimate for a clocked circuit) | 1.9 | 1.47 | 1.33 | 1.62 | extracted array | signoff |
+| A-weighted output noise at mid code, `noise_a_na` (nA rms, a .noise estimate for a clocked circuit) | | 1.12 | 1.02 | 1.24 | extracted array | sim noise |
+| A-weighted dynamic range against a 512 uA peak sine, `dr_a_db` (dB(A), a .noise estimate) | | 110.2 | 111.0 | 109.3 | extracted array | sim noise |
 | Flicker noise of one unit sink, one unit source (nA rms) | | 0.136, 0.139 | 0.128, 0.120 | 0.150, 0.156 | extracted array | signoff |
 | Unit current sigma over mean, `unit_sigma_pct` (%, mean of 10 fixed seeds at tt) | 0.5 | 0.196 | | | schematic units | signoff |
+| Main DAC INL and DNL after an endpoint fit, `inl_lsb`, `dnl_lsb` (main LSB, worst of 10 fixed seeds at tt) | | 0.0159, 0.0063 | | | schematic units | mc |
 | DIFF-DAC MSB over its six LSBs and dummy, `msb_ratio`, both elements and polarities | 0.99 to 1.01 | 1.0000 | 1.0000 | 1.0000 | extracted array | array |
 | vbp, vbn (V) | | 0.630, 1.001 | 0.295, 1.116 | 0.954, 0.891 | schematic | sim headroom |
 | Current into the iref pin, `iref_ua` (uA) | | 8.102 | 8.076 | 8.127 | schematic | sim headroom |
@@ -50,6 +54,8 @@ The DIFF-DAC element pair, `murdac_diff_array`, is drawn and extracted. Every ot
 | Routing DRC and antenna violations, `violations` | 0 | 0 | | | routed logic | signoff |
 | Worst setup and hold slack at the slow and fast corners, 5 % derate (ns) | 0, 0 | 75.89, 0.2044 | | | routed logic | signoff |
 | Logic power at 6.25 MHz, `logic_power_uw` (uW, typical Liberty) | | 44.5 | | | routed logic | signoff |
+
+The A-weighted rows and the INL and DNL rows were run on 2026-12-22 with the reference that delivers 8 uA into the iref pin. The same noise runs gave `noise_na` of 1.46, 1.33 and 1.62 nA. The noise bench weights its own density with the IEC 61672 A curve (0 dB at 1 kHz) and integrates it over log frequency from 20 Hz to 20 kHz. A flat density of known level checks the weighting in `tests/test_bench_figures.py`. The mismatch bench turns the 32 units on in the fixed-mode thermometer order of `murdac_select` (unit k at code k + 1), with on units feeding outp and off units outn, and reports the worst INL of the 33 levels and the worst DNL of the 32 steps after an endpoint fit.
 
 The dac bench plays the model's 100-code record (a 62.5 kHz sine at -0.4 dBFS from reset). The record reaches m = 0 and m = 32, and its largest step of the correction code D is 58. The benches' reference is an 8 uA source with 10 MOhm across it, so 8.08 to 8.13 uA enters the iref pin, and the headroom bench compares each unit with that current. `signoff run signoff/murdac.toml` and `signoff run signoff/murdac_diff_array.toml` both end SIGNOFF PASS. The THD+N stretch row is missed and the glitch aim is not met; `signoff/pending` lists both, and neither gates the run.
 
@@ -113,14 +119,16 @@ With 32 devices the MSB carries 6.81 uA (source) and 7.52 uA (sink) at tt instea
 
 ### Long mismatch run
 
-`make mc SAMPLES=100` (`signoff sim signoff/murdac.toml mismatch --samples 100`, tt, seeds fixed by signoff) gives the figures below. The units and the bias are schematics, and the MSB ratios are read on the extracted array, whose every drawn device takes its own mismatch draw.
+`make mc SAMPLES=100 JOBS=2` (`signoff sim signoff/murdac.toml mismatch --samples 100 -j 2`, tt, seeds fixed by signoff, 2026-12-22, with 8 uA into the iref pin) gives the figures below. The units and the bias are schematics, and the MSB ratios are read on the extracted array, whose every drawn device takes its own mismatch draw.
 
 | Figure | Mean | Range over 100 seeds | Sigma over seeds |
 |---|---|---|---|
-| `unit_sigma_pct` (%) | 0.197 | 0.135 to 0.251 | 0.023 |
-| Mean unit current (uA) | 8.094 | 7.920 to 8.266 | 0.068 |
-| DIFF-DAC MSB over mean unit current, element a | 1.0006 | 0.9956 to 1.0051 | 0.0020 |
+| `unit_sigma_pct` (%) | 0.198 | 0.136 to 0.253 | 0.023 |
+| Mean unit current (uA) | 7.993 | 7.821 to 8.163 | 0.067 |
+| DIFF-DAC MSB over mean unit current, element a | 1.0006 | 0.9956 to 1.0052 | 0.0020 |
 | DIFF-DAC MSB over mean unit current, element b | 1.0007 | 0.9974 to 1.0046 | 0.0018 |
+| Main DAC INL, `inl_lsb` (main LSB) | 0.0090 | 0.0043 to 0.0192 | 0.0029 |
+| Main DAC DNL, `dnl_lsb` (main LSB) | 0.0045 | 0.0028 to 0.0070 | 0.0009 |
 
 The spread of the mean unit current (0.84 %) is a gain common to every unit and every DIFF-DAC bit, which comes from the bias and which the fit removes.
 
@@ -166,6 +174,9 @@ The `switching` bench runs the bias, one latch, one driver and one unit with the
 | `signoff sim signoff/murdac.toml dac --corner ff_hot`, extracted array | 12.6 min (759 s) |
 | `signoff sim signoff/murdac.toml agree --corner tt` (block runs, the transient, the model) | 14.1 min (848 s) |
 | `signoff sim signoff/murdac.toml model --corner CORNER --samples 3`, one sample | 33 to 40 s |
+| `signoff sim signoff/murdac.toml noise --corner CORNER`, extracted array | 1.1 to 3.1 min (67 to 190 s) |
+| `make mc`, 10 samples | 37 s (15 s of wall time) |
+| `make mc SAMPLES=100 JOBS=2` | 4.5 min (272 s), 2.3 min of wall time on two cores |
 | `signoff sim signoff/murdac.toml flow --corner tt` | 1.8 min (109 s user) on two cores, 92 s of wall time |
 | `signoff run signoff/murdac_diff_array.toml` (DRC, LVS, extraction, array bench, layout fault) | about 20 s |
 | `signoff run signoff/murdac.toml`, whole, with its three faults | 94.2 min of user CPU, 23.0 min of wall time on 8 cores (2026-12-22) |
@@ -194,7 +205,7 @@ make test
 |---|---|
 | `make typ` | the whole DAC on the 100-code record at tt |
 | `make corners` | the same bench at tt, ss_cold and ff_hot |
-| `make mc` | the fixed-seed unit mismatch run (10 seeds at tt; `make mc SAMPLES=100` for the long run) |
+| `make mc` | the fixed-seed unit mismatch run with INL and DNL (10 seeds at tt; `make mc SAMPLES=100 JOBS=2` for the long run) |
 | `make noise`, `make headroom`, `make switching`, `make startup` | the noise, gate-headroom, one-cell switching and bias start-up benches at every corner |
 | `make signoff` | `signoff run signoff/murdac.toml`, the whole configuration |
 | `make gds` | draws the DIFF-DAC array, `build/layout/murdac_diff_array.gds`, with Magic |
