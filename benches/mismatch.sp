@@ -3,122 +3,126 @@ Murdac unit mismatch
 .include ../cells/murdac_bias.spice
 .include ../cells/murdac_unit.spice
 .include ../cells/murdac_diff_array.spice
+.include ../cells/murdac_diff_switch.spice
 
 * supplies and reference
 vvdda vdda 0 {vdd}
 vmid mid 0 {vdd/2}
 iref vdda iref 8u
-xbias vdda 0 iref vbp vbn murdac_bias
+xbias vdda 0 iref vbp vbn vbpc vbnc murdac_bias
 
 * every unit steered one way, its outputs held at mid supply and sensed
 vsw sw 0 {vdd}
 vswn swn 0 0
-xunit0 vdda 0 vbp vbn sw swn op0 on0 murdac_unit
+xunit0 vdda 0 vbp vbn vbpc vbnc sw swn op0 on0 murdac_unit
 vp0 op0 mid 0
 vn0 on0 mid 0
-xunit1 vdda 0 vbp vbn sw swn op1 on1 murdac_unit
+xunit1 vdda 0 vbp vbn vbpc vbnc sw swn op1 on1 murdac_unit
 vp1 op1 mid 0
 vn1 on1 mid 0
-xunit2 vdda 0 vbp vbn sw swn op2 on2 murdac_unit
+xunit2 vdda 0 vbp vbn vbpc vbnc sw swn op2 on2 murdac_unit
 vp2 op2 mid 0
 vn2 on2 mid 0
-xunit3 vdda 0 vbp vbn sw swn op3 on3 murdac_unit
+xunit3 vdda 0 vbp vbn vbpc vbnc sw swn op3 on3 murdac_unit
 vp3 op3 mid 0
 vn3 on3 mid 0
-xunit4 vdda 0 vbp vbn sw swn op4 on4 murdac_unit
+xunit4 vdda 0 vbp vbn vbpc vbnc sw swn op4 on4 murdac_unit
 vp4 op4 mid 0
 vn4 on4 mid 0
-xunit5 vdda 0 vbp vbn sw swn op5 on5 murdac_unit
+xunit5 vdda 0 vbp vbn vbpc vbnc sw swn op5 on5 murdac_unit
 vp5 op5 mid 0
 vn5 on5 mid 0
-xunit6 vdda 0 vbp vbn sw swn op6 on6 murdac_unit
+xunit6 vdda 0 vbp vbn vbpc vbnc sw swn op6 on6 murdac_unit
 vp6 op6 mid 0
 vn6 on6 mid 0
-xunit7 vdda 0 vbp vbn sw swn op7 on7 murdac_unit
+xunit7 vdda 0 vbp vbn vbpc vbnc sw swn op7 on7 murdac_unit
 vp7 op7 mid 0
 vn7 on7 mid 0
-xunit8 vdda 0 vbp vbn sw swn op8 on8 murdac_unit
+xunit8 vdda 0 vbp vbn vbpc vbnc sw swn op8 on8 murdac_unit
 vp8 op8 mid 0
 vn8 on8 mid 0
-xunit9 vdda 0 vbp vbn sw swn op9 on9 murdac_unit
+xunit9 vdda 0 vbp vbn vbpc vbnc sw swn op9 on9 murdac_unit
 vp9 op9 mid 0
 vn9 on9 mid 0
-xunit10 vdda 0 vbp vbn sw swn op10 on10 murdac_unit
+xunit10 vdda 0 vbp vbn vbpc vbnc sw swn op10 on10 murdac_unit
 vp10 op10 mid 0
 vn10 on10 mid 0
-xunit11 vdda 0 vbp vbn sw swn op11 on11 murdac_unit
+xunit11 vdda 0 vbp vbn vbpc vbnc sw swn op11 on11 murdac_unit
 vp11 op11 mid 0
 vn11 on11 mid 0
-xunit12 vdda 0 vbp vbn sw swn op12 on12 murdac_unit
+xunit12 vdda 0 vbp vbn vbpc vbnc sw swn op12 on12 murdac_unit
 vp12 op12 mid 0
 vn12 on12 mid 0
-xunit13 vdda 0 vbp vbn sw swn op13 on13 murdac_unit
+xunit13 vdda 0 vbp vbn vbpc vbnc sw swn op13 on13 murdac_unit
 vp13 op13 mid 0
 vn13 on13 mid 0
-xunit14 vdda 0 vbp vbn sw swn op14 on14 murdac_unit
+xunit14 vdda 0 vbp vbn vbpc vbnc sw swn op14 on14 murdac_unit
 vp14 op14 mid 0
 vn14 on14 mid 0
-xunit15 vdda 0 vbp vbn sw swn op15 on15 murdac_unit
+xunit15 vdda 0 vbp vbn vbpc vbnc sw swn op15 on15 murdac_unit
 vp15 op15 mid 0
 vn15 on15 mid 0
-xunit16 vdda 0 vbp vbn sw swn op16 on16 murdac_unit
+xunit16 vdda 0 vbp vbn vbpc vbnc sw swn op16 on16 murdac_unit
 vp16 op16 mid 0
 vn16 on16 mid 0
-xunit17 vdda 0 vbp vbn sw swn op17 on17 murdac_unit
+xunit17 vdda 0 vbp vbn vbpc vbnc sw swn op17 on17 murdac_unit
 vp17 op17 mid 0
 vn17 on17 mid 0
-xunit18 vdda 0 vbp vbn sw swn op18 on18 murdac_unit
+xunit18 vdda 0 vbp vbn vbpc vbnc sw swn op18 on18 murdac_unit
 vp18 op18 mid 0
 vn18 on18 mid 0
-xunit19 vdda 0 vbp vbn sw swn op19 on19 murdac_unit
+xunit19 vdda 0 vbp vbn vbpc vbnc sw swn op19 on19 murdac_unit
 vp19 op19 mid 0
 vn19 on19 mid 0
-xunit20 vdda 0 vbp vbn sw swn op20 on20 murdac_unit
+xunit20 vdda 0 vbp vbn vbpc vbnc sw swn op20 on20 murdac_unit
 vp20 op20 mid 0
 vn20 on20 mid 0
-xunit21 vdda 0 vbp vbn sw swn op21 on21 murdac_unit
+xunit21 vdda 0 vbp vbn vbpc vbnc sw swn op21 on21 murdac_unit
 vp21 op21 mid 0
 vn21 on21 mid 0
-xunit22 vdda 0 vbp vbn sw swn op22 on22 murdac_unit
+xunit22 vdda 0 vbp vbn vbpc vbnc sw swn op22 on22 murdac_unit
 vp22 op22 mid 0
 vn22 on22 mid 0
-xunit23 vdda 0 vbp vbn sw swn op23 on23 murdac_unit
+xunit23 vdda 0 vbp vbn vbpc vbnc sw swn op23 on23 murdac_unit
 vp23 op23 mid 0
 vn23 on23 mid 0
-xunit24 vdda 0 vbp vbn sw swn op24 on24 murdac_unit
+xunit24 vdda 0 vbp vbn vbpc vbnc sw swn op24 on24 murdac_unit
 vp24 op24 mid 0
 vn24 on24 mid 0
-xunit25 vdda 0 vbp vbn sw swn op25 on25 murdac_unit
+xunit25 vdda 0 vbp vbn vbpc vbnc sw swn op25 on25 murdac_unit
 vp25 op25 mid 0
 vn25 on25 mid 0
-xunit26 vdda 0 vbp vbn sw swn op26 on26 murdac_unit
+xunit26 vdda 0 vbp vbn vbpc vbnc sw swn op26 on26 murdac_unit
 vp26 op26 mid 0
 vn26 on26 mid 0
-xunit27 vdda 0 vbp vbn sw swn op27 on27 murdac_unit
+xunit27 vdda 0 vbp vbn vbpc vbnc sw swn op27 on27 murdac_unit
 vp27 op27 mid 0
 vn27 on27 mid 0
-xunit28 vdda 0 vbp vbn sw swn op28 on28 murdac_unit
+xunit28 vdda 0 vbp vbn vbpc vbnc sw swn op28 on28 murdac_unit
 vp28 op28 mid 0
 vn28 on28 mid 0
-xunit29 vdda 0 vbp vbn sw swn op29 on29 murdac_unit
+xunit29 vdda 0 vbp vbn vbpc vbnc sw swn op29 on29 murdac_unit
 vp29 op29 mid 0
 vn29 on29 mid 0
-xunit30 vdda 0 vbp vbn sw swn op30 on30 murdac_unit
+xunit30 vdda 0 vbp vbn vbpc vbnc sw swn op30 on30 murdac_unit
 vp30 op30 mid 0
 vn30 on30 mid 0
-xunit31 vdda 0 vbp vbn sw swn op31 on31 murdac_unit
+xunit31 vdda 0 vbp vbn vbpc vbnc sw swn op31 on31 murdac_unit
 vp31 op31 mid 0
 vn31 on31 mid 0
 
-* DIFF-DAC pair, MSBs sensed and every other bit held at mid supply
+* DIFF-DAC pair, MSBs sensed through their cascoded switches as a unit is
+* Every other bit is held at mid supply.
 xarray vdda 0 vbp vbn mid
 + pa6 mid mid mid mid mid mid na6 mid mid mid mid mid mid
 + pb6 mid mid mid mid mid mid nb6 mid mid mid mid mid mid
 + murdac_diff_array
-vpa6 pa6 mid 0
-vna6 na6 mid 0
-vpb6 pb6 mid 0
-vnb6 nb6 mid 0
+xswa6 vdda 0 vbpc vbnc sw swn pa6 na6 opa6 ona6 murdac_diff_switch
+xswb6 vdda 0 vbpc vbnc sw swn pb6 nb6 opb6 onb6 murdac_diff_switch
+vpa6 opa6 mid 0
+vna6 ona6 mid 0
+vpb6 opb6 mid 0
+vnb6 onb6 mid 0
 
 .control
 op
