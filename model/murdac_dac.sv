@@ -10,18 +10,20 @@ module murdac_dac #(
     input  logic [6:0]  diffa,
     input  logic [6:0]  diffb,
     output real         i_main,
-    output real         i_total
+    output real         i_total,
+    output real         i_average
 );
 
     localparam int  UNITS = 32;
     localparam int  BITS = 7;
     localparam real PI = 3.14159265358979323846;
+    localparam real CLOCK_NS = 1e9 / CLOCK_HZ;
 
     // The DAC's noise is 36 unit shares, each with the one-unit density of the weights file:
     // 32 main units, and per element the MSB and the LSB group with its dummy, each of which
     // has a unit's devices on one degeneration resistor. The shares are taken as independent,
-    // which slightly overstates the LSB group's shared resistor. The bias noise is left out,
-    // because it reaches every unit alike and cancels at mid code.
+    // which slightly overstates the LSB group's shared resistor. The bias noise reaches every
+    // main unit alike, so it is a separate common term times the signed code 2m - 32.
     localparam int  MAIN_SHARES = 32;
     localparam int  DIFF_SHARES = 4;
 
@@ -43,12 +45,19 @@ module murdac_dac #(
     real dummy;
     real noise_floor_pa;
     real noise_corner_hz;
+    real bias_floor_pa;
+    real bias_corner_hz;
+
+    // Edge terms per switching quad: loss in ns of output level, charge in fC
+    int  edges_on;
+    real quad_loss_main_ns, quad_loss_msb_ns, quad_loss_lsb_ns;
+    real quad_charge_main_fc, quad_charge_msb_fc, quad_charge_lsb_fc;
 
     // Noise generator
     int              noise_on;
     longint unsigned state;
-    real             white_sigma_main, white_sigma_diff;
-    real             flicker_sigma_main, flicker_sigma_diff;
+    real             white_sigma_main, white_sigma_diff, white_sigma_bias;
+    real             flicker_sigma_main, flicker_sigma_diff, flicker_sigma_bias;
     real             pole_decay [POLES];
     real             pole_gain [POLES];
     int              pole_stride [POLES];
@@ -57,8 +66,14 @@ module murdac_dac #(
     real             spare;
     real             flicker_main [POLES];
     real             flicker_diff [POLES];
+    real             flicker_bias [POLES];
 
-    real main_sum, element_a, element_b, noise_main, noise_diff;
+    real main_sum, element_a, element_b, noise_main, noise_diff, noise_bias;
+    real settled, settled_previous, level, edge_fc;
+    int  units_on, switched_main, switched_msb, switched_lsb;
+    bit  primed = 1'b0;
+    logic [31:0] therm_previous;
+    logic [6:0]  diffa_previous, diffb_previous;
 
     // Draw 64 random bits (splitmix64)
     function automatic longint unsigned next_bits();
@@ -104,6 +119,8 @@ module murdac_dac #(
         else if (name == "dummy" && index == 0) dummy = value;
         else if (name == "noise_floor_pa" && index == 0) noise_floor_pa = value;
         else if (name == "noise_corner_hz" && index == 0) noise_corner_hz = value;
+        else if (name == "bias_floor_pa" && index == 0) bias_floor_pa = value;
+        else if (name == "bias_corner_hz" && index == 0) bias_corner_hz = value;
         else known = 1'b0;
     endtask
 
@@ -131,9 +148,49 @@ module murdac_dac #(
             lines++;
         end
         $fclose(file);
-        if (lines != 2 * UNITS + 4 * BITS + 3)
+        if (lines != 2 * UNITS + 4 * BITS + 5)
             $fatal(1, "murdac_dac: weights %s has %0d entries, %0d expected", path, lines,
-                   2 * UNITS + 4 * BITS + 3);
+                   2 * UNITS + 4 * BITS + 5);
+    endtask
+
+    // Store one edge term
+    task automatic take_edge(string name, real value, output bit known);
+        known = 1'b1;
+        if (name == "quad_loss_main_ns") quad_loss_main_ns = value;
+        else if (name == "quad_loss_msb_ns") quad_loss_msb_ns = value;
+        else if (name == "quad_loss_lsb_ns") quad_loss_lsb_ns = value;
+        else if (name == "quad_charge_main_fc") quad_charge_main_fc = value;
+        else if (name == "quad_charge_msb_fc") quad_charge_msb_fc = value;
+        else if (name == "quad_charge_lsb_fc") quad_charge_lsb_fc = value;
+        else known = 1'b0;
+    endtask
+
+    // Load the edge terms file
+    // tools/murdac_model.py checks the file strictly first; this only refuses what it cannot read.
+    task automatic load_edges(string path);
+        int    file, count, lines;
+        string text, name;
+        real   value;
+        bit    known;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "murdac_dac: cannot open edge terms %s", path);
+        lines = 0;
+        while (!$feof(file)) begin
+            text = "";
+            if ($fgets(text, file) == 0) break;
+            if (text.len() == 0 || text[0] == "#" || text[0] == "\n") continue;
+            count = $sscanf(text, "%s %f", name, value);
+            if (count != 2)
+                $fatal(1, "murdac_dac: edge terms %s are garbled: %s", path, text);
+            take_edge(name, value, known);
+            if (!known)
+                $fatal(1, "murdac_dac: edge terms %s have an unknown entry: %s", path, text);
+            lines++;
+        end
+        $fclose(file);
+        if (lines != 6)
+            $fatal(1, "murdac_dac: edge terms %s have %0d entries, 6 expected", path, lines);
     endtask
 
     // Size the generator from the one-unit density S(f) = floor^2 (1 + corner / f)
@@ -147,6 +204,9 @@ module murdac_dac #(
         white_sigma_diff = $sqrt(DIFF_SHARES * floor_density * CLOCK_HZ / 2.0);
         flicker_sigma_main = $sqrt(MAIN_SHARES * floor_density * noise_corner_hz * $ln(POLE_RATIO));
         flicker_sigma_diff = $sqrt(DIFF_SHARES * floor_density * noise_corner_hz * $ln(POLE_RATIO));
+        floor_density = (bias_floor_pa * 1e-6) ** 2;
+        white_sigma_bias = $sqrt(floor_density * CLOCK_HZ / 2.0);
+        flicker_sigma_bias = $sqrt(floor_density * bias_corner_hz * $ln(POLE_RATIO));
         state = longint'(seed);
         spare_ready = 1'b0;
         sample_count = 0;
@@ -160,36 +220,53 @@ module murdac_dac #(
             // start each lowpass in its stationary state
             flicker_main[pole] = flicker_sigma_main * normal();
             flicker_diff[pole] = flicker_sigma_diff * normal();
+            flicker_bias[pole] = 0.0;
+            if (bias_floor_pa > 0.0) flicker_bias[pole] = flicker_sigma_bias * normal();
         end
     endtask
 
-    string weights_path;
+    string weights_path, edges_path;
     int    seed;
 
     initial begin
         if (!$value$plusargs("weights=%s", weights_path) || weights_path.len() == 0)
             $fatal(1, "murdac_dac: +weights=PATH is missing");
         load(weights_path);
+
+        // Take the edge terms, which only the ideal record leaves out with +edges=none
+        if (!$value$plusargs("edges=%s", edges_path) || edges_path.len() == 0)
+            $fatal(1, "murdac_dac: +edges=PATH is missing (none for no edge terms)");
+        edges_on = (edges_path == "none") ? 0 : 1;
+        if (edges_on) load_edges(edges_path);
+
         if (!$value$plusargs("noise=%d", noise_on)) noise_on = 0;
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         if (noise_on != 0) size_noise(seed);
         i_main = 0.0;
         i_total = 0.0;
+        i_average = 0.0;
     end
 
-    // Draw one sample of noise in uA
-    task automatic draw_noise(output real main_part, output real diff_part);
+    // Draw one sample of noise in uA, the bias part per unit of signed code
+    // The bias part draws nothing when its floor is zero, so the unit noise keeps its sequence.
+    task automatic draw_noise(output real main_part, output real diff_part, output real bias_part);
         main_part = white_sigma_main * normal();
         diff_part = white_sigma_diff * normal();
+        bias_part = 0.0;
+        if (bias_floor_pa > 0.0) bias_part = white_sigma_bias * normal();
         for (int pole = 0; pole < POLES; pole++) begin
             if (sample_count % pole_stride[pole] == 0) begin
                 flicker_main[pole] = pole_decay[pole] * flicker_main[pole]
                                      + pole_gain[pole] * flicker_sigma_main * normal();
                 flicker_diff[pole] = pole_decay[pole] * flicker_diff[pole]
                                      + pole_gain[pole] * flicker_sigma_diff * normal();
+                if (bias_floor_pa > 0.0)
+                    flicker_bias[pole] = pole_decay[pole] * flicker_bias[pole]
+                                         + pole_gain[pole] * flicker_sigma_bias * normal();
             end
             main_part += flicker_main[pole];
             diff_part += flicker_diff[pole];
+            bias_part += flicker_bias[pole];
         end
         sample_count++;
     endtask
@@ -209,11 +286,51 @@ module murdac_dac #(
             element_b += (diffb[k] ? 1.0 : -1.0) * (b_source[k] + b_sink[k]);
         end
 
+        // Add the unit noise and the common bias noise
+        units_on = 0;
+        for (int k = 0; k < UNITS; k++)
+            units_on += therm[k];
         noise_main = 0.0;
         noise_diff = 0.0;
-        if (noise_on != 0) draw_noise(noise_main, noise_diff);
-        i_main = main_sum + noise_main;
+        noise_bias = 0.0;
+        if (noise_on != 0) draw_noise(noise_main, noise_diff, noise_bias);
+        i_main = main_sum + noise_main + (2 * units_on - UNITS) * noise_bias;
         i_total = i_main - (element_a + element_b) + dummy + noise_diff;
+
+        // Count the quads that switch at this edge
+        // The swapper flips every bit of an element between samples when D holds still,
+        // so all 14 DIFF-DAC quads switch at most edges.
+        switched_main = 0;
+        switched_msb = 0;
+        switched_lsb = 0;
+        if (primed) begin
+            for (int k = 0; k < UNITS; k++)
+                switched_main += therm[k] ^ therm_previous[k];
+            switched_msb = (diffa[BITS - 1] ^ diffa_previous[BITS - 1]) + (diffb[BITS - 1] ^ diffb_previous[BITS - 1]);
+            for (int k = 0; k < BITS - 1; k++)
+                switched_lsb += (diffa[k] ^ diffa_previous[k]) + (diffb[k] ^ diffb_previous[k]);
+        end
+
+        // Add the edge charge to the period average, at the mean settled level across the edge
+        settled = main_sum - (element_a + element_b) + dummy;
+        edge_fc = 0.0;
+        if (primed && edges_on != 0) begin
+            level = 0.5 * (settled + settled_previous);
+            edge_fc = switched_main * (quad_charge_main_fc - quad_loss_main_ns * level)
+                      + switched_msb * (quad_charge_msb_fc - quad_loss_msb_ns * level)
+                      + switched_lsb * (quad_charge_lsb_fc - quad_loss_lsb_ns * level);
+        end
+        i_average = i_total + edge_fc / CLOCK_NS;
+
+        // Keep this edge's state once the selection has left X
+        // Icarus reads $isunknown of a concatenation of ports as unknown, so each is tested alone.
+        if (!$isunknown(therm) && !$isunknown(diffa) && !$isunknown(diffb)) begin
+            primed = 1'b1;
+            therm_previous = therm;
+            diffa_previous = diffa;
+            diffb_previous = diffb;
+            settled_previous = settled;
+        end
     end
 
 endmodule

@@ -20,6 +20,7 @@ module murdac_model;
     logic        overrange;
     real         i_main;
     real         i_total;
+    real         i_average;
 
     // Keep the shaper's own quantizer unless the build names one
 `ifdef SHAPER_RANGE_AWARE
@@ -53,7 +54,8 @@ module murdac_model;
         .diffa(diffa),
         .diffb(diffb),
         .i_main(i_main),
-        .i_total(i_total)
+        .i_total(i_total),
+        .i_average(i_average)
     );
 
     always #(CLOCK_NS / 2.0) clk = ~clk;
@@ -102,7 +104,7 @@ module murdac_model;
             if (n >= warmup && n < warmup + samples && magnitude(s) > peak_s)
                 peak_s = magnitude(s);
             if (n >= warmup + 2)
-                $fdisplay(file, "%0d %.6f %.6f", n - warmup - 2, i_main, i_total);
+                $fdisplay(file, "%0d %.6f %.6f %.6f", n - warmup - 2, i_main, i_total, i_average);
         end
         $fclose(file);
 

@@ -16,6 +16,7 @@ module murdac_play;
     logic        overrange;
     real         i_main;
     real         i_total;
+    real         i_average;
 
     logic [5:0]  main_record [$];
     logic [6:0]  diff_record [$];
@@ -37,7 +38,8 @@ module murdac_play;
         .diffa(diffa),
         .diffb(diffb),
         .i_main(i_main),
-        .i_total(i_total)
+        .i_total(i_total),
+        .i_average(i_average)
     );
 
     always #(CLOCK_NS / 2.0) clk = ~clk;
@@ -89,7 +91,7 @@ module murdac_play;
             end
             @(negedge clk);
             #1;
-            $fdisplay(file, "%0d %.6f %.6f", n, i_main, i_total);
+            $fdisplay(file, "%0d %.6f %.6f %.6f", n, i_main, i_total, i_average);
         end
         $fclose(file);
         $display("murdac_play: wrote %0d samples to %s", main_record.size(), out_path);

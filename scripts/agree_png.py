@@ -31,8 +31,9 @@ def main():
     record = pathlib.Path(args.record) if args.record else newest_record()
     print(f"agree_png: reading {record}", flush=True)
     data = np.loadtxt(record, comments="#", ndmin=2)
-    if data.shape[1] != 6 or data.shape[0] == 0:
-        sys.exit(f"agree_png: error: {record} is not 'n m d ideal_ua transistors_ua model_ua'")
+    if data.shape[1] != 8 or data.shape[0] == 0:
+        sys.exit(f"agree_png: error: {record} is not 'n m d ideal_ua transistors_ua model_ua "
+                 "transistors_edge_fc model_edge_fc'")
     sample, transistors, model = data[:, 0], data[:, 4], data[:, 5]
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, height_ratios=(2, 1))

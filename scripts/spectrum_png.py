@@ -59,7 +59,7 @@ def draw_obn(pyplot, record, label, path):
     low, high = model_bench.OBN_HZ
     drawing, axes = figure(pyplot, "Out-of-band noise with a -60 dBFS tone", label)
     bin_hz = spectrum.CLOCK_HZ / record["n"].size
-    for column, name, colour in (("i_main_ua", "main path alone", "tab:red"), ("i_total_ua", "combined output", "tab:blue")):
+    for column, name, colour in (("i_main_ua", "main path alone", "tab:red"), ("i_average_ua", "combined output", "tab:blue")):
         frequency, level = bin_dbfs(record[column])
         obn = spectrum.band_dbfs(record[column], low, high)
         axes.plot(frequency[1:], level[1:], linewidth=0.4, color=colour, label=f"{name}, OBN {obn:.1f} dBFS")
@@ -76,7 +76,7 @@ def draw_inband(pyplot, records, label, path):
     drawing, axes = figure(pyplot, "Audio band of the combined output", label)
     bin_hz = spectrum.CLOCK_HZ / records["tone6"]["n"].size
     for name, level, colour in (("tone6", -6, "tab:blue"), ("tone60", -60, "tab:green")):
-        signal = records[name]["i_total_ua"]
+        signal = records[name]["i_average_ua"]
         frequency, power = bin_dbfs(signal)
         thdn = spectrum.thdn_db(signal, model_bench.TONE_CYCLES, low, high)
         inside = (frequency >= low) & (frequency <= high)

@@ -63,12 +63,12 @@ class ModelRunTest(unittest.TestCase):
         shutil.rmtree(cls.folder, ignore_errors=True)
 
     @classmethod
-    def run_model(cls, name, image=None, samples=SAMPLES, level=-60.0, noise=0, seed=1):
-        log(f"running {name}: {samples} samples at {level:g} dBFS, noise {noise}, seed {seed}")
+    def run_model(cls, name, image=None, samples=SAMPLES, level=-60.0, noise=0, seed=1, weights=None, edges="none"):
+        log(f"running {name}: {samples} samples at {level:g} dBFS, noise {noise}, seed {seed}, edge terms {edges}")
         out = cls.folder / f"{name}.txt"
         printed = murdac_model.run(image or cls.image, {
-            "weights": cls.weights, "out": out, "samples": samples, "warmup": 1024, "cycles": CYCLES,
-            "amplitude_db": level, "noise": noise, "seed": seed})
+            "weights": weights or cls.weights, "edges": edges, "out": out, "samples": samples, "warmup": 1024,
+            "cycles": CYCLES, "amplitude_db": level, "noise": noise, "seed": seed})
         return printed, spectrum.load_record(out, minimum=samples)
 
     def test_record_length_and_figures(self):
@@ -118,6 +118,37 @@ class ModelRunTest(unittest.TestCase):
         self.assertTrue(np.array_equal(first["i_total_ua"], again["i_total_ua"]))
         self.assertFalse(np.array_equal(first["i_total_ua"], other["i_total_ua"]))
 
+    def test_bias_noise_follows_the_signed_code(self):
+        # Only the common term is on, so the main path's noise is (2m - 32) times one white draw
+        weights = self.folder / "bias_weights.txt"
+        murdac_model.write_weights(weights, murdac_model.ideal_weights(bias_floor_pa=NOISE_FLOOR_PA))
+        _, quiet = self.run_model("bias_quiet", level=-6.0, noise=0, weights=weights)
+        _, noisy = self.run_model("bias_noisy", level=-6.0, noise=1, seed=3, weights=weights)
+        signed_code = quiet["i_main_ua"] / 16.0
+        noise = noisy["i_main_ua"] - quiet["i_main_ua"]
+        away = signed_code != 0
+        self.assertTrue(np.array_equal(noise[~away], np.zeros((~away).sum())), "the term must vanish at mid code")
+        draw = noise[away] / signed_code[away]
+        expected = (NOISE_FLOOR_PA * 1e-6) ** 2 * CLOCK_HZ / 2
+        log(f"bias draw variance {np.var(draw):.4g} uA^2 against {expected:.4g}, {away.sum()} samples off mid code")
+        self.assertAlmostEqual(np.var(draw) / expected, 1.0, delta=0.05)
+        np.testing.assert_allclose(noisy["i_total_ua"] - noisy["i_main_ua"], quiet["i_total_ua"] - quiet["i_main_ua"],
+                                   atol=2e-6, err_msg="the DIFF-DAC takes no bias term")
+
+    def test_edge_terms_in_the_tone_record(self):
+        # Only the main loss is on, so each edge takes tau * |m step| * mean level
+        edges = self.folder / "edges.txt"
+        murdac_model.write_edges(edges, {name: 0.01 if name == "quad_loss_main_ns" else 0.0
+                                         for name in murdac_model.EDGE_NAMES})
+        _, record = self.run_model("edges", samples=4096, level=-6.0, edges=edges)
+        total, main = record["i_total_ua"], record["i_main_ua"]
+        switched = np.abs(np.diff(main)) / 32.0
+        expected = -0.01 * switched * 0.5 * (total[1:] + total[:-1])
+        charge = (record["i_average_ua"] - total)[1:] * 1e9 / CLOCK_HZ
+        log(f"edge charge of the -6 dBFS record: worst {np.abs(expected).max():.1f} fC")
+        self.assertGreater(np.abs(expected).max(), 2.0)
+        np.testing.assert_allclose(charge, expected, atol=0.01)
+
     def test_range_aware_quantizer_clips_less(self):
         plain_image = self.folder / "plain.vvp"
         murdac_model.build(murdac_model.MODEL_SOURCES, plain_image, {"SHAPER_RANGE_AWARE": 0})
@@ -128,9 +159,9 @@ class ModelRunTest(unittest.TestCase):
         self.assertGreater(plain["clipped_samples"], 2 * ranged["clipped_samples"])
 
     def test_missing_settings_fail(self):
-        settings = {"weights": self.weights, "out": self.folder / "x.txt", "samples": 100, "warmup": 0,
-                    "cycles": 1, "amplitude_db": -60}
-        for missing in ("weights", "out", "samples", "amplitude_db"):
+        settings = {"weights": self.weights, "edges": "none", "out": self.folder / "x.txt", "samples": 100,
+                    "warmup": 0, "cycles": 1, "amplitude_db": -60}
+        for missing in ("weights", "edges", "out", "samples", "amplitude_db"):
             with self.subTest(missing=missing):
                 with self.assertRaisesRegex(ModelError, f"\\+{missing}="):
                     murdac_model.run(self.image, {name: value for name, value in settings.items() if name != missing})
@@ -146,8 +177,9 @@ class BenchFigureTest(unittest.TestCase):
     def tearDownClass(cls):
         shutil.rmtree(cls.folder, ignore_errors=True)
 
-    def write_record(self, name, main, total):
-        lines = [f"{index} {a:.6f} {b:.6f}" for index, (a, b) in enumerate(zip(main, total))]
+    def write_record(self, name, main, total, average=None):
+        average = total if average is None else average
+        lines = [f"{index} {a:.6f} {b:.6f} {c:.6f}" for index, (a, b, c) in enumerate(zip(main, total, average))]
         (self.folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
 
     @staticmethod
@@ -166,7 +198,8 @@ class BenchFigureTest(unittest.TestCase):
     def test_known_figures(self):
         log("bench figures from made-up records")
         self.write_record("tone60", self.tone(-60) + self.out_of_band(-30), self.tone(-60) + self.out_of_band(-62))
-        self.write_record("tone6", self.tone(-6), self.tone(-6) + self.tone(-76, cycles=3 * CYCLES))
+        self.write_record("tone6", self.tone(-6), self.tone(-6) + self.tone(-86, cycles=3 * CYCLES),
+                          self.tone(-6) + self.tone(-76, cycles=3 * CYCLES))
         self.write_record("ideal60", self.tone(-60), self.tone(-60) + self.out_of_band(-66))
         figures = model_bench.spectrum_figures(self.folder, self.statistics(), SAMPLES)
         self.assertAlmostEqual(figures["obn_main_dbfs"], -30.0, delta=0.05)
@@ -174,6 +207,7 @@ class BenchFigureTest(unittest.TestCase):
         self.assertAlmostEqual(figures["reduction_db"], 32.0, delta=0.1)
         self.assertAlmostEqual(figures["obn_ideal_dbfs"], -66.0, delta=0.05)
         self.assertAlmostEqual(figures["thdn_db"], -70.0, delta=0.05)
+        self.assertAlmostEqual(figures["thdn_settled_db"], -80.0, delta=0.05)
         self.assertEqual(figures["clipped_samples_m60"], 3)
         self.assertEqual(figures["clipped_samples_m6"], 4)
 

@@ -13,6 +13,7 @@ from unittest import mock
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+EDGES_LOG = ROOT / "tests" / "cases" / "switching" / "edges.log"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import model_blocks  # noqa: E402
@@ -65,7 +66,7 @@ class DcDeckTest(unittest.TestCase):
         self.assertIn('.include "/x/header.spice"', deck)
         self.assertIn('.include "/x/cells.spice"', deck)
         self.assertIn("set num_threads=1", deck)
-        self.assertIn("iref vdda iref dc 8u\nriref vdda iref 10meg", deck)
+        self.assertIn("iref vdda iref dc 8u\nxbias vdda 0 iref vbp vbn murdac_bias\n", deck)
         self.assertEqual(len(re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn sw swn op\d+ on\d+ murdac_unit$", deck)), 32)
         for name in model_blocks.DC_NAMES:
             self.assertIn(f"print {name}\n", deck)
@@ -83,6 +84,44 @@ class DcDeckTest(unittest.TestCase):
         self.assertIn("vspb3 pb3 mid 0\nvsnb3 mid nb3 0", deck)
         self.assertIn("let unit_sink_7 = i(vsn7)*1e6", deck)
         self.assertIn("let b_source_3 = i(vspb3)*1e6", deck)
+
+    def test_instances_match_their_cells(self):
+        # Each block's instance line is written in one place, with the ports of its cell
+        source = (ROOT / "tools" / "model_blocks.py").read_text()
+        self.assertEqual(source.count(' murdac_bias"'), 1)
+        self.assertEqual(source.count(' murdac_unit"'), 1)
+        bias = model_blocks.bias_instance().split()[1:-1]
+        unit = model_blocks.unit_instance("xunit", "sw", "swb", "outp", "outn").split()[1:-1]
+        self.assertEqual(len(bias), len(subckt_ports(ROOT / "cells" / "murdac_bias.spice", "murdac_bias")))
+        self.assertEqual(len(unit), len(subckt_ports(ROOT / "cells" / "murdac_unit.spice", "murdac_unit")))
+
+    def test_code_noise_decks(self):
+        log("noise decks at full scale and mid code")
+        for units_up in (32, 16):
+            with self.subTest(units_up=units_up):
+                deck = model_blocks.code_noise_deck("/x/header.spice", "/x/cells.spice", "spectrum.txt", units_up)
+                self.assertTrue(deck.startswith(f"Murdac model noise at main code {units_up}\n"))
+                self.assertIn("option sparse", deck)
+                self.assertIn("set num_threads=1", deck)
+                self.assertIn("wrdata spectrum.txt onoise_spectrum", deck)
+                self.assertIn("print code_steered_ua", deck)
+                self.assertNotRegex(deck, r"(?m)^c\w+ vb[pn] \w+ 1$", "the bias noise must stay in")
+                up = re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn sw swn outp outn murdac_unit$", deck)
+                down = re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn swn sw outp outn murdac_unit$", deck)
+                self.assertEqual((len(up), len(down)), (units_up, 32 - units_up))
+
+    def test_switching_deck(self):
+        deck = model_blocks.switching_deck("/x/header.spice", "/x/cells.spice")
+        bench = (ROOT / "benches" / "switching.sp").read_text().split("\n")
+        self.assertTrue(deck.startswith("Murdac model switching run\n"))
+        self.assertLess(deck.index('.include "/x/header.spice"'), deck.index(bench[2]))
+        self.assertIn('.include "/x/cells.spice"', deck)
+        self.assertNotIn(bench[0], deck, "the bench's title line is replaced")
+        self.assertTrue(deck.endswith("\n".join(bench[1:])))
+
+    def test_missing_switching_deck_fails(self):
+        with self.assertRaisesRegex(ModelError, "cannot read the switching deck"):
+            model_blocks.switching_deck("/x/header.spice", "/x/cells.spice", deck="/nonexistent/switching.sp")
 
     def test_noise_deck(self):
         deck = model_blocks.noise_deck("/x/header.spice", "/x/cells.spice", "spectrum.txt")
@@ -121,11 +160,72 @@ class CurrentParseTest(unittest.TestCase):
 
     def test_steered_check(self):
         self.assertAlmostEqual(model_blocks.check_steered("unit_steered_ua = 1.6178e+01\n"), 16.178)
+        self.assertAlmostEqual(model_blocks.check_steered("code_steered_ua = 5.12e+02\n", "code_steered_ua", 512.0, 256.0),
+                               512.0)
+        with self.assertRaisesRegex(ModelError, "not about 0 uA"):
+            model_blocks.check_steered("code_steered_ua = 1.6e+01\n", "code_steered_ua", 0.0, 8.0)
         for text, message in (("unit_steered_ua = 2.0e-03\n", "not steered"), ("nothing\n", "printed no"),
                               ("unit_steered_ua = x\n", "printed unit_steered_ua = x")):
             with self.subTest(text=text):
                 with self.assertRaisesRegex(ModelError, message):
                     model_blocks.check_steered(text)
+
+
+class EdgeParseTest(unittest.TestCase):
+
+    def test_stand_in_log(self):
+        log(f"parsing {EDGES_LOG.name}")
+        edges = model_blocks.parse_edges(EDGES_LOG.read_text())
+        self.assertEqual(edges, {"quad_loss_main_ns": 0.003412, "quad_loss_msb_ns": 0.004025,
+                                 "quad_loss_lsb_ns": 0.01863, "quad_charge_main_fc": -0.231,
+                                 "quad_charge_msb_fc": 0.107, "quad_charge_lsb_fc": -0.044})
+
+    def test_every_missing_term_fails(self):
+        lines = EDGES_LOG.read_text().splitlines()
+        for name in murdac_model.EDGE_NAMES:
+            with self.subTest(term=name):
+                text = "\n".join(line for line in lines if not line.strip().startswith(name))
+                with self.assertRaisesRegex(ModelError, f"printed no {name}, so the model has no edge terms"):
+                    model_blocks.parse_edges(text)
+
+    def test_garbled_term_fails(self):
+        text = EDGES_LOG.read_text()
+        for old, new, message in (("1.07000e-01", "1.07000e-0x", "not a number"), ("1.07000e-01", "nan", "= nan"),
+                                  ("3.41200e-03", "3.41200e+00", "unit is wrong")):
+            with self.subTest(value=new):
+                with self.assertRaisesRegex(ModelError, message):
+                    model_blocks.parse_edges(text.replace(old, new))
+
+
+class BiasNoiseTest(unittest.TestCase):
+
+    def test_known_common_term(self):
+        # 32 units of 5 pA each, against a common term of 2 pA per unit with a 1 kHz corner
+        frequency = 10 ** np.arange(1.0, 7.01, 0.1)
+        unit = np.full(frequency.size, 5e-12)
+        common = 2e-12 * np.sqrt(1 + 1e3 / frequency)
+        full = np.sqrt(32 * unit ** 2 + (32 * common) ** 2)
+        mid = np.sqrt(32) * unit
+        inside, density = model_blocks.bias_density((frequency, full), (frequency, mid))
+        self.assertTrue(np.all(inside >= 20.0) and np.all(inside <= 20e3))
+        np.testing.assert_allclose(density, common[(frequency >= 20.0) & (frequency <= 20e3)], rtol=1e-9)
+        floor, corner = model_blocks.fit_noise(inside, density, band=model_blocks.BIAS_FIT_HZ)
+        self.assertAlmostEqual(floor / 2e-12, 1.0, places=6)
+        self.assertAlmostEqual(corner / 1e3, 1.0, places=6)
+
+    def test_quieter_full_scale_fails(self):
+        frequency = 10 ** np.arange(1.0, 7.01, 0.1)
+        mid = np.full(frequency.size, 30e-12)
+        full = mid.copy()
+        full[frequency > 1e3] *= 0.99
+        with self.assertRaisesRegex(ModelError, "not above the mid-code noise"):
+            model_blocks.bias_density((frequency, full), (frequency, mid))
+
+    def test_unlike_frequencies_fail(self):
+        frequency = 10 ** np.arange(1.0, 7.01, 0.1)
+        density = np.full(frequency.size, 30e-12)
+        with self.assertRaisesRegex(ModelError, "do not share their frequencies"):
+            model_blocks.bias_density((frequency, density), (frequency[:-1], density[:-1]))
 
 
 class NoiseFitTest(unittest.TestCase):
@@ -209,8 +309,9 @@ class FigureTest(unittest.TestCase):
 
     def test_ideal_weights_give_unity_ratios(self):
         weights = murdac_model.ideal_weights()
-        figures = model_blocks.figures(weights, 1e-12, 5e3, 0.2e-9)
+        figures = model_blocks.figures(weights, 1e-12, 5e3, 0.2e-9, 0.1e-9)
         self.assertAlmostEqual(figures["unit_mean_ua"], 8.0)
+        self.assertAlmostEqual(figures["bias_noise_fs_na"], 3.2)
         self.assertAlmostEqual(figures["unit_sigma_pct"], 0.0)
         for element in "ab":
             self.assertAlmostEqual(figures[f"diff_msb_ratio_{element}"], 1.0)
@@ -221,7 +322,7 @@ class FigureTest(unittest.TestCase):
     def test_a_large_msb_raises_its_ratio_and_gain(self):
         weights = murdac_model.ideal_weights()
         weights["b_source"][6] = 9.0
-        figures = model_blocks.figures(weights, 1e-12, 5e3, 0.2e-9)
+        figures = model_blocks.figures(weights, 1e-12, 5e3, 0.2e-9, 0.1e-9)
         self.assertAlmostEqual(figures["diff_msb_ratio_b"], 17.0 / 16.0)
         self.assertAlmostEqual(figures["diff_gain_b"], (31.75 + 1.0) / 31.75)
         self.assertAlmostEqual(figures["diff_msb_ratio_a"], 1.0)
@@ -229,7 +330,7 @@ class FigureTest(unittest.TestCase):
     def test_missing_environment_fails(self):
         with mock.patch.dict(os.environ, {}, clear=True):
             with self.assertRaisesRegex(ModelError, "SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER not set"):
-                model_blocks.block_runs(Path("weights.txt"))
+                model_blocks.block_runs(Path("weights.txt"), Path("edges.txt"))
 
 
 if __name__ == "__main__":

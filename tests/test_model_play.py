@@ -18,6 +18,13 @@ from murdac_model import ModelError  # noqa: E402
 PLAYER = ROOT / "tools" / "model_play.py"
 RECORD = ROOT / "build" / "record.txt"
 DIFF_RESET = 64
+RESET_UNITS = 16
+CLOCK_NS = 160.0
+
+# Unequal terms for every quad type, so that a swapped type, sign or factor shows
+KNOWN_EDGES = {"quad_loss_main_ns": 0.003, "quad_loss_msb_ns": 0.011, "quad_loss_lsb_ns": 0.017,
+               "quad_charge_main_fc": 0.5, "quad_charge_msb_fc": -1.5, "quad_charge_lsb_fc": 2.5}
+NO_EDGES = {name: 0.0 for name in murdac_model.EDGE_NAMES}
 
 
 def log(message):
@@ -43,6 +50,27 @@ def element_codes(diff_codes):
     return code_a, code_b
 
 
+def ones(values):
+    return np.array([bin(int(value)).count("1") for value in values])
+
+
+def expected_edges(main_codes, diff_codes, total, edges):
+    """Edge charge (fC) of every row, counting the quads that switch from the reset state on."""
+    code_a, code_b = element_codes(diff_codes)
+    previous_main = np.concatenate(([RESET_UNITS], main_codes[:-1]))
+    previous_a = np.concatenate(([DIFF_RESET], code_a[:-1]))
+    previous_b = np.concatenate(([DIFF_RESET - 1], code_b[:-1]))
+    previous_total = np.concatenate(([0.0], total[:-1]))
+    switched = {
+        "main": np.abs(main_codes - previous_main),
+        "msb": ((code_a ^ previous_a) >> 6) + ((code_b ^ previous_b) >> 6),
+        "lsb": ones((code_a ^ previous_a) & 63) + ones((code_b ^ previous_b) & 63),
+    }
+    level = 0.5 * (total + previous_total)
+    return sum(switched[quad] * (edges[f"quad_charge_{quad}_fc"] - edges[f"quad_loss_{quad}_ns"] * level)
+               for quad in murdac_model.QUAD_TYPES), switched
+
+
 class PlayerTest(unittest.TestCase):
 
     @classmethod
@@ -55,24 +83,32 @@ class PlayerTest(unittest.TestCase):
         cls.folder = Path(tempfile.mkdtemp(prefix="murdac_play_test_"))
         cls.ideal = cls.folder / "ideal_weights.txt"
         murdac_model.write_weights(cls.ideal, murdac_model.ideal_weights())
+        cls.no_edges = cls.folder / "no_edges.txt"
+        murdac_model.write_edges(cls.no_edges, NO_EDGES)
+        cls.known_edges = cls.folder / "known_edges.txt"
+        murdac_model.write_edges(cls.known_edges, KNOWN_EDGES)
         cls.main_codes, cls.diff_codes = read_codes(RECORD)
 
     @classmethod
     def tearDownClass(cls):
         shutil.rmtree(cls.folder, ignore_errors=True)
 
-    def play(self, weights, codes=RECORD, name="out.txt"):
+    def play(self, weights, codes=RECORD, name="out.txt", edges=None):
         out = self.folder / name
-        done = subprocess.run([sys.executable, str(PLAYER), "--weights", str(weights), "--codes", str(codes),
+        done = subprocess.run([sys.executable, str(PLAYER), "--weights", str(weights),
+                               "--edges", str(edges or self.no_edges), "--codes", str(codes),
                                "--out", str(out)], capture_output=True, text=True, timeout=120)
         return done, out
 
-    def play_table(self, weights, codes=RECORD):
-        done, out = self.play(weights, codes)
+    def play_table(self, weights, codes=RECORD, edges=None, average=False):
+        done, out = self.play(weights, codes, edges=edges)
         self.assertEqual(done.returncode, 0, done.stderr)
         table = np.loadtxt(out, ndmin=2)
+        self.assertEqual(table.shape[1], 4)
         self.assertTrue(np.array_equal(table[:, 0], np.arange(table.shape[0])))
-        return table[:, 1], table[:, 2]
+        if edges is None:
+            self.assertTrue(np.array_equal(table[:, 2], table[:, 3]), "zero edge terms move the average")
+        return (table[:, 1], table[:, 2], table[:, 3]) if average else (table[:, 1], table[:, 2])
 
     def weights_with(self, name, index, value):
         weights = murdac_model.ideal_weights()
@@ -116,6 +152,55 @@ class PlayerTest(unittest.TestCase):
                 self.assertTrue(np.array_equal(main, ideal_main))
                 self.assertTrue(np.allclose(total - ideal_total, -(2.0 * msb - 1.0), atol=1e-6))
 
+    def test_edge_terms_known_answer(self):
+        log("edge terms of the record against a count of switching quads")
+        main, total, average = self.play_table(self.ideal, edges=self.known_edges, average=True)
+        ideal_main, ideal_total = ideal_output(self.main_codes, self.diff_codes)
+        self.assertTrue(np.array_equal(total, ideal_total), "edge terms must leave the settled samples alone")
+        expected, switched = expected_edges(self.main_codes, self.diff_codes, ideal_total, KNOWN_EDGES)
+        model = (average - total) * CLOCK_NS
+        log(f"quads switching per edge: main {switched['main'].mean():.2f}, MSB {switched['msb'].mean():.2f}, "
+            f"LSB {switched['lsb'].mean():.2f}; worst edge {np.abs(expected).max():.1f} fC")
+        self.assertGreater(switched["msb"].mean() + switched["lsb"].mean(), 8.0, "the swapper flips most bits")
+        self.assertGreater(np.abs(expected).max(), 50.0)
+        np.testing.assert_allclose(model, expected, atol=2e-4 * CLOCK_NS)
+
+    def test_edge_terms_by_quad_type(self):
+        # One term at a time, so that a term given to the wrong type of quad shows
+        _, ideal_total = ideal_output(self.main_codes, self.diff_codes)
+        for name in murdac_model.EDGE_NAMES:
+            with self.subTest(term=name):
+                edges = dict(NO_EDGES, **{name: KNOWN_EDGES[name]})
+                path = self.folder / f"edges_{name}.txt"
+                murdac_model.write_edges(path, edges)
+                _, total, average = self.play_table(self.ideal, edges=path, average=True)
+                expected, _ = expected_edges(self.main_codes, self.diff_codes, ideal_total, edges)
+                self.assertGreater(np.abs(expected).max(), 0.4)
+                np.testing.assert_allclose((average - total) * CLOCK_NS, expected, atol=2e-4 * CLOCK_NS)
+
+    def test_bad_edge_terms_fail(self):
+        good = self.known_edges.read_text().splitlines()
+        cases = {
+            "missing": (None, "cannot read edge terms"),
+            "lacking": ([line for line in good if not line.startswith("quad_loss_msb_ns")], "lack quad_loss_msb_ns"),
+            "letters": ([line.replace("quad_charge_lsb_fc 2.5", "quad_charge_lsb_fc 2.5x") for line in good],
+                        "not a number"),
+            "unknown": (good + ["quad_loss_dummy_ns 0.1"], "unknown term quad_loss_dummy_ns"),
+            "repeated": (good + ["quad_loss_main_ns 0.003"], "repeats quad_loss_main_ns"),
+            "unit": ([line.replace("quad_loss_main_ns 0.003", "quad_loss_main_ns 3.4") for line in good],
+                     "so its unit is wrong"),
+        }
+        for name, (lines, message) in cases.items():
+            with self.subTest(case=name):
+                path = self.folder / f"edges_bad_{name}.txt"
+                if lines is not None:
+                    path.write_text("\n".join(lines) + "\n")
+                done, out = self.play(self.ideal, name=f"out_edges_{name}.txt", edges=path)
+                log(f"edge terms {name}: {done.stderr.strip()}")
+                self.assertEqual(done.returncode, 1)
+                self.assertIn(message, done.stderr)
+                self.assertFalse(out.exists(), "a failed run leaves no output")
+
     def test_dummy_adds_to_the_total(self):
         main, total = self.play_table(self.weights_with("dummy", 0, 0.25))
         ideal_main, ideal_total = ideal_output(self.main_codes, self.diff_codes)
@@ -128,6 +213,17 @@ class PlayerTest(unittest.TestCase):
         main, total = self.play_table(self.ideal, codes)
         self.assertTrue(np.array_equal(main, [512.0, -512.0, 0.0]))
         self.assertTrue(np.array_equal(total, [512.0 - 31.5, -512.0 + 63.5, -32.0]))
+
+    def test_short_record_edge_charges(self):
+        # From reset: 16 main quads and 13 DIFF-DAC bits at the first edge, all 32 main quads at the second
+        codes = self.folder / "three_edges.txt"
+        codes.write_text("0 32 127\n1 0 0\n2 16 64\n")
+        edges = dict(NO_EDGES, quad_loss_main_ns=0.01)
+        path = self.folder / "main_edges.txt"
+        murdac_model.write_edges(path, edges)
+        _, total, average = self.play_table(self.ideal, codes, edges=path, average=True)
+        levels = 0.5 * (np.array([0.0, total[0], total[1]]) + total)
+        np.testing.assert_allclose((average - total) * CLOCK_NS, -0.01 * np.array([16, 32, 16]) * levels, atol=0.01)
 
     def test_bad_codes_fail(self):
         good = RECORD.read_text().splitlines()
@@ -187,6 +283,13 @@ class WeightsFileTest(unittest.TestCase):
             text = path.read_text()
             self.assertTrue(text.startswith("# Murdac block weights\n# a comment\n"))
             self.assertEqual(murdac_model.read_weights(path), weights)
+
+    def test_edge_terms_round_trip(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "edges.txt"
+            murdac_model.write_edges(path, KNOWN_EDGES, ["a comment"])
+            self.assertTrue(path.read_text().startswith("# Murdac edge terms\n# a comment\n"))
+            self.assertEqual(murdac_model.read_edges(path), KNOWN_EDGES)
 
     def test_ideal_weights(self):
         weights = murdac_model.ideal_weights()

@@ -145,7 +145,8 @@ class RecordTest(unittest.TestCase):
     def setUpClass(cls):
         cls.spectrum = load(SPECTRUM, "spectrum_records")
         cls.folder = Path(tempfile.mkdtemp(prefix="murdac_spectrum_"))
-        cls.good = [f"{index} {value:.6f} {value + 1:.6f}" for index, value in enumerate(tone(-6.0, 5, samples=2048))]
+        cls.good = [f"{index} {value:.6f} {value + 1:.6f} {value + 1.25:.6f}"
+                    for index, value in enumerate(tone(-6.0, 5, samples=2048))]
 
     @classmethod
     def tearDownClass(cls):
@@ -160,15 +161,16 @@ class RecordTest(unittest.TestCase):
         record = self.spectrum.load_record(self.write("good.txt", self.good))
         self.assertEqual(record["n"].size, 2048)
         self.assertAlmostEqual(record["i_total_ua"][5] - record["i_main_ua"][5], 1.0, places=6)
+        self.assertAlmostEqual(record["i_average_ua"][5] - record["i_main_ua"][5], 1.25, places=6)
 
     def test_bad_records_fail(self):
         cases = {
             "missing": (None, "cannot read record"),
             "short": (self.good[:100], "100 lines, at least 1024 needed"),
-            "letters": (self.good[:7] + ["7 1.0 abc"] + self.good[8:], "line 8 holds a value that is not a number"),
-            "fields": (self.good[:9] + ["9 1.0"] + self.good[10:], "line 10 has 2 fields, 3 expected"),
-            "sequence": (self.good[:3] + self.good[4:] + ["2047 0 0"], "line 4 is sample 4, 3 expected"),
-            "nan": (self.good[:2] + ["2 nan 0.0"] + self.good[3:], "line 3 holds NaN or infinity"),
+            "letters": (self.good[:7] + ["7 1.0 abc 1.0"] + self.good[8:], "line 8 holds a value that is not a number"),
+            "fields": (self.good[:9] + ["9 1.0 1.0"] + self.good[10:], "line 10 has 3 fields, 4 expected"),
+            "sequence": (self.good[:3] + self.good[4:] + ["2047 0 0 0"], "line 4 is sample 4, 3 expected"),
+            "nan": (self.good[:2] + ["2 nan 0.0 0.0"] + self.good[3:], "line 3 holds NaN or infinity"),
         }
         for name, (lines, message) in cases.items():
             with self.subTest(case=name):

@@ -20,6 +20,7 @@ DECK = ROOT / "benches" / "dac.sp"
 CORE = ROOT / "cells" / "murdac_core.spice"
 STIMULUS = ROOT / "build" / "dac_stimulus.vvp"
 MAIN_LSB_UA = 32.0
+CLOCK_NS = 160.0
 
 
 class AgreeError(Exception):
@@ -73,14 +74,30 @@ def run_transient(header, netlist, folder):
     return wave
 
 
-def transistor_samples(wave_path, main_codes):
-    wave = dac_post.load_wave(wave_path)
-    _, _, read_times, _, _ = dac_post.sample_times(wave, main_codes.size)
+def transistor_samples(wave, samples):
+    _, _, read_times, _, _ = dac_post.sample_times(wave, samples)
     output = wave["i_outp"] - wave["i_outn"]
     return np.interp(read_times, wave["time"], output) * 1e6
 
 
+def transistor_edges(wave, samples):
+    """Charge (fC) that each edge adds to its period, against a step at the switching instant.
+
+    The dac bench's glitch fit gives the switching instant as one delay after the clock's
+    falling edge. Without it a code step would count its own delay as charge, 38 fC for
+    a main LSB at 1.2 ns.
+    """
+    _, edges, read_times, _, _ = dac_post.sample_times(wave, samples)
+    time = wave["time"]
+    output = wave["i_outp"] - wave["i_outn"]
+    read = np.interp(read_times, time, output)
+    missing, _, step = dac_post.edge_charges(time, output, edges, read_times, read)
+    _, delay, _ = dac_post.glitch(time, output, edges, read_times, read)
+    return -(missing - delay * step) * 1e15, delay * 1e9
+
+
 def load_model(path, samples):
+    """Settled samples (uA) and edge charges (fC) of the model's output."""
     try:
         rows = [line.split() for line in pathlib.Path(path).read_text().split("\n") if line.strip()]
     except OSError as error:
@@ -88,14 +105,15 @@ def load_model(path, samples):
     if len(rows) != samples:
         raise AgreeError(f"the model's output {path} has {len(rows)} lines, {samples} expected")
     total = np.zeros(samples)
+    average = np.zeros(samples)
     for index, fields in enumerate(rows):
         try:
-            sample, _, total[index] = int(fields[0]), float(fields[1]), float(fields[2])
+            sample, _, total[index], average[index] = int(fields[0]), float(fields[1]), float(fields[2]), float(fields[3])
         except (ValueError, IndexError):
-            raise AgreeError(f"the model's output {path} line {index + 1} is not 'n i_main_ua i_total_ua'")
-        if sample != index or len(fields) != 3 or not np.isfinite(total[index]):
+            raise AgreeError(f"the model's output {path} line {index + 1} is not 'n i_main_ua i_total_ua i_average_ua'")
+        if sample != index or len(fields) != 4 or not np.isfinite(total[index]) or not np.isfinite(average[index]):
             raise AgreeError(f"the model's output {path} line {index + 1} is garbled")
-    return total
+    return total, (average - total) * CLOCK_NS
 
 
 # Take the worst sample difference, with no fit, in main LSB
@@ -116,21 +134,39 @@ def agreement(transistors_ua, model_ua):
     }
 
 
+# Compare the edge charges as an rms over the edges
+def edge_agreement(transistors_fc, model_fc):
+    transistors_fc = np.asarray(transistors_fc, dtype=float)
+    model_fc = np.asarray(model_fc, dtype=float)
+    if transistors_fc.shape != model_fc.shape or transistors_fc.size == 0:
+        raise AgreeError(f"{transistors_fc.size} transistor edges against {model_fc.size} model edges")
+    if not (np.all(np.isfinite(transistors_fc)) and np.all(np.isfinite(model_fc))):
+        raise AgreeError("an edge charge is NaN or infinite")
+    difference = transistors_fc - model_fc
+    return {
+        "agree_edge_fc": float(np.sqrt(np.mean(difference ** 2))),
+        "agree_edge_mean_fc": float(np.mean(difference)),
+        "edge_rms_fc": float(np.sqrt(np.mean(transistors_fc ** 2))),
+        "model_edge_rms_fc": float(np.sqrt(np.mean(model_fc ** 2))),
+    }
+
+
 def run_blocks(folder):
     weights = folder / "weights.txt"
-    print("agree: running the block runs for the model's weights", file=sys.stderr, flush=True)
+    edges = folder / "edges.txt"
+    print("agree: running the block runs for the model's weights and edge terms", file=sys.stderr, flush=True)
     try:
-        model_blocks.block_runs(weights)
+        model_blocks.block_runs(weights, edges)
     except ModelError as error:
         raise AgreeError(f"the block runs failed, so the model has no weights: {error}")
-    return weights
+    return weights, edges
 
 
-def run_model(weights, record, folder):
+def run_model(weights, edges, record, folder):
     output = folder / "model_record.txt"
     print("agree: playing the record through the model", file=sys.stderr, flush=True)
     try:
-        model_play.play(weights, record, output, folder)
+        model_play.play(weights, edges, record, output, folder)
     except ModelError as error:
         raise AgreeError(f"the model failed on the record: {error}")
     return output
@@ -147,20 +183,24 @@ def main(argv=None):
         netlist = environment("SIGNOFF_NETLIST")
         main_codes, diff_codes = dac_post.load_record(args.record)
 
-        weights = run_blocks(folder)
-        model = load_model(run_model(weights, args.record, folder), main_codes.size)
-        transistors = transistor_samples(run_transient(header, netlist, folder), main_codes)
-        results = agreement(transistors, model)
+        weights, edges = run_blocks(folder)
+        model, model_edges = load_model(run_model(weights, edges, args.record, folder), main_codes.size)
+        wave = dac_post.load_wave(run_transient(header, netlist, folder))
+        transistors = transistor_samples(wave, main_codes.size)
+        transistor_edge_fc, delay_ns = transistor_edges(wave, main_codes.size)
+        print(f"agree: edges taken at {delay_ns:.3f} ns after the clock's falling edge", file=sys.stderr, flush=True)
+        results = agreement(transistors, model) | edge_agreement(transistor_edge_fc, model_edges)
     except (AgreeError, dac_post.PostError) as error:
         print(f"agree: error: {error}", file=sys.stderr)
         return 1
 
     ideal = dac_post.ideal_current(main_codes, diff_codes) * 1e6
     with open(folder / "agree_record.txt", "w") as handle:
-        handle.write("# n m d ideal_ua transistors_ua model_ua\n")
+        handle.write("# n m d ideal_ua transistors_ua model_ua transistors_edge_fc model_edge_fc\n")
         for sample in range(main_codes.size):
             handle.write(f"{sample} {main_codes[sample]} {diff_codes[sample]} {ideal[sample]:.4f} "
-                         f"{transistors[sample]:.4f} {model[sample]:.4f}\n")
+                         f"{transistors[sample]:.4f} {model[sample]:.4f} "
+                         f"{transistor_edge_fc[sample]:.3f} {model_edges[sample]:.3f}\n")
 
     for name, value in results.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")

@@ -150,16 +150,20 @@ def integral(time, values, start, stop):
     return np.sum(0.5 * (window_values[1:] + window_values[:-1]) * np.diff(window_time))
 
 
-# Fit the charge missing at each switching edge, against an ideal step at the clock's falling edge, as
-# glitch * level + delay * step. The delay term moves the ideal step to the real switching instant.
-def glitch(time, output, edges, read_times, read):
+# Take the charge missing at each switching edge against an ideal step at the clock's falling edge,
+# with the mean level and the step across the edge
+def edge_charges(time, output, edges, read_times, read):
     before = np.interp(edges - GLITCH_LEAD, time, output)
     after = read
     ideal_charge = before * GLITCH_LEAD + after * (read_times - edges)
     charge = np.array([integral(time, output, edge - GLITCH_LEAD, stop) for edge, stop in zip(edges, read_times)])
-    missing = ideal_charge - charge
-    level = 0.5 * (before + after)
-    step = after - before
+    return ideal_charge - charge, 0.5 * (before + after), after - before
+
+
+# Fit the missing charge as glitch * level + delay * step. The delay term moves the ideal step to
+# the real switching instant.
+def glitch(time, output, edges, read_times, read):
+    missing, level, step = edge_charges(time, output, edges, read_times, read)
     if np.ptp(level) == 0:
         raise PostError("record holds a single output level, so no glitch can be fitted")
     design = np.column_stack((level, step))

@@ -14,22 +14,38 @@ import numpy as np
 import murdac_model
 from murdac_model import BITS, ELEMENTS, UNITS, ModelError
 
+ROOT = Path(__file__).resolve().parent.parent
+SWITCHING_DECK = ROOT / "benches" / "switching.sp"
 LOAD_OHM = 100.0
 NOISE_FIT_HZ = (10.0, 1e6)
 AUDIO_HZ = (20.0, 20e3)
 DAC_NOISE_SHARES = 36
-STEERED_UA = (8.0, 24.0)
+BIAS_FIT_HZ = AUDIO_HZ
 VALUE = re.compile(r"^(\w+) = (\S+)$")
+MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|Timestep too small|no such command", re.I)
 BIT_NAMES = [f"{element}_{side}_{bit}" for element in ELEMENTS for side in ("source", "sink") for bit in range(BITS)]
 DC_NAMES = [f"unit_{side}_{unit}" for side in ("source", "sink") for unit in range(UNITS)] + BIT_NAMES + ["dummy"]
 
-SUPPLIES = """\
+# Bias lines that run from murdac_bias to every unit
+BIAS_NETS = ("vbp", "vbn")
+
+
+def bias_instance():
+    return f"xbias vdda 0 iref {' '.join(BIAS_NETS)} murdac_bias"
+
+
+def unit_instance(name, sw, swb, outp, outn):
+    return f"{name} vdda 0 {' '.join(BIAS_NETS)} {sw} {swb} {outp} {outn} murdac_unit"
+
+
+def supplies(ac=""):
+    return f"""\
 * supplies and reference
 vvdda vdda 0 {{vdd}}
 vmid mid 0 {{vdd/2}}
 iref vdda iref dc 8u{ac}
-xbias vdda 0 iref vbp vbn murdac_bias
+{bias_instance()}
 """
 
 
@@ -38,13 +54,13 @@ def includes(header, netlist):
 
 
 def dc_deck(header, netlist):
-    lines = ["Murdac model block currents", "", includes(header, netlist), SUPPLIES.format(ac="")]
+    lines = ["Murdac model block currents", "", includes(header, netlist), supplies()]
 
     # Steer every unit one way, with its source and sink sensed at mid supply
     lines.append("* 32 units, outputs held at mid supply and sensed")
     lines += ["vsw sw 0 {vdd}", "vswn swn 0 0"]
     for unit in range(UNITS):
-        lines += [f"xunit{unit} vdda 0 vbp vbn sw swn op{unit} on{unit} murdac_unit",
+        lines += [unit_instance(f"xunit{unit}", "sw", "swn", f"op{unit}", f"on{unit}"),
                   f"vsp{unit} op{unit} mid 0", f"vsn{unit} mid on{unit} 0"]
 
     # Sense every bit of both elements as benches/array.sp does
@@ -72,30 +88,15 @@ def dc_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(header, netlist, spectrum_path):
-    return f"""Murdac model unit noise
-
-{includes(header, netlist)}
-{SUPPLIES.format(ac=" ac 1")}
-* The bias block sets the operating point, and 1 F on each bias line keeps its noise out.
-* In the DAC that noise reaches every unit alike and cancels at mid code.
-cbp vbp vdda 1
-cbn vbn 0 1
-
-* one unit steered one way into noiseless loads, which stand for the virtual ground
-vsw sw 0 {{vdd}}
-vswn swn 0 0
-xunit vdda 0 vbp vbn sw swn outp outn murdac_unit
-rlp outp mid {LOAD_OHM:g} noisy=0
-rln outn mid {LOAD_OHM:g} noisy=0
-
+def noise_control(spectrum_path, steered):
+    return f"""\
 .control
 set num_threads=1
 * KLU breaks .noise
 option sparse
 op
-let unit_steered_ua = (v(outp) - v(outn))/{LOAD_OHM:g}*1e6
-print unit_steered_ua
+let {steered} = (v(outp) - v(outn))/{LOAD_OHM:g}*1e6
+print {steered}
 noise v(outp,outn) iref dec 10 {NOISE_FIT_HZ[0]:g} 10meg 1
 setplot noise1
 wrdata {spectrum_path} onoise_spectrum
@@ -103,6 +104,47 @@ wrdata {spectrum_path} onoise_spectrum
 
 .end
 """
+
+
+def noise_deck(header, netlist, spectrum_path):
+    capacitors = "\n".join(f"c{net} {net} {'vdda' if net.startswith('vbp') else '0'} 1" for net in BIAS_NETS)
+    return f"""Murdac model unit noise
+
+{includes(header, netlist)}
+{supplies(ac=" ac 1")}
+* The bias block sets the operating point, and 1 F on each bias line keeps its noise out.
+* In the DAC that noise reaches every unit alike and the bias runs take it instead.
+{capacitors}
+
+* one unit steered one way into noiseless loads, which stand for the virtual ground
+vsw sw 0 {{vdd}}
+vswn swn 0 0
+{unit_instance("xunit", "sw", "swn", "outp", "outn")}
+rlp outp mid {LOAD_OHM:g} noisy=0
+rln outn mid {LOAD_OHM:g} noisy=0
+
+{noise_control(spectrum_path, "unit_steered_ua")}"""
+
+
+def code_noise_deck(header, netlist, spectrum_path, units_up):
+    """32 units with their bias noise, units_up of them steered to outp, into the DAC's own loads."""
+    lines = [f"Murdac model noise at main code {units_up}", "", includes(header, netlist), supplies(ac=" ac 1"),
+             "* every unit on the shared outputs, loads noiseless as in the unit run",
+             "vsw sw 0 {vdd}", "vswn swn 0 0"]
+    for unit in range(UNITS):
+        sw, swb = ("sw", "swn") if unit < units_up else ("swn", "sw")
+        lines.append(unit_instance(f"xunit{unit}", sw, swb, "outp", "outn"))
+    lines += [f"rlp outp mid {LOAD_OHM:g} noisy=0", f"rln outn mid {LOAD_OHM:g} noisy=0", ""]
+    return "\n".join(lines) + "\n" + noise_control(spectrum_path, "code_steered_ua")
+
+
+def switching_deck(header, netlist, deck=SWITCHING_DECK):
+    """The switching bench's own deck behind this bench's header and netlist."""
+    try:
+        lines = Path(deck).read_text().split("\n")
+    except OSError as error:
+        raise ModelError(f"cannot read the switching deck {deck}: {error.strerror}")
+    return "\n".join(["Murdac model switching run", "", includes(header, netlist), *lines[1:]])
 
 
 def run_ngspice(deck_path, log_path):
@@ -151,17 +193,31 @@ def parse_currents(text):
     return weights
 
 
-def check_steered(text):
+def check_steered(text, name="unit_steered_ua", expected_ua=16.0, tolerance_ua=8.0):
     printed = printed_values(text)
-    if "unit_steered_ua" not in printed:
-        raise ModelError("the noise run printed no unit_steered_ua")
+    if name not in printed:
+        raise ModelError(f"the noise run printed no {name}")
     try:
-        steered = float(printed["unit_steered_ua"])
+        steered = float(printed[name])
     except ValueError:
-        raise ModelError(f"the noise run printed unit_steered_ua = {printed['unit_steered_ua']}")
-    if not STEERED_UA[0] < steered < STEERED_UA[1]:
-        raise ModelError(f"the noise run's unit gives {steered:g} uA, not about 16 uA, so it is not steered")
+        raise ModelError(f"the noise run printed {name} = {printed[name]}")
+    if not abs(steered - expected_ua) < tolerance_ua:
+        raise ModelError(f"the noise run's units give {steered:g} uA, not about {expected_ua:g} uA, so they are not steered")
     return steered
+
+
+def parse_edges(text):
+    """The six edge terms from the switching run's printed lines."""
+    printed = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            printed[match[1].lower()] = match[2]
+    missing = [name for name in murdac_model.EDGE_NAMES if name not in printed]
+    if missing:
+        raise ModelError(f"the switching run printed no {', '.join(missing)}, so the model has no edge terms")
+    return {name: murdac_model.check_edge_term(name, printed[name], "the switching run")
+            for name in murdac_model.EDGE_NAMES}
 
 
 def read_spectrum(path):
@@ -182,6 +238,25 @@ def read_spectrum(path):
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or np.any(density <= 0):
         raise ModelError(f"noise spectrum {path} is not a rising frequency with positive densities")
     return frequency, density
+
+
+def bias_density(full_scale, mid_code):
+    """Common bias noise per unit of signed code (A/rtHz) from the runs at full scale and mid code.
+
+    Full scale carries 32 units' worth of it and mid code none, while the units' own noise is
+    the same in both runs.
+    """
+    frequency, full_density = full_scale
+    mid_frequency, mid_density = mid_code
+    if frequency.shape != mid_frequency.shape or np.any(np.abs(frequency / mid_frequency - 1) > 1e-6):
+        raise ModelError("the full-scale and mid-code noise runs do not share their frequencies")
+    excess = full_density ** 2 - mid_density ** 2
+    inside = (frequency >= BIAS_FIT_HZ[0]) & (frequency <= BIAS_FIT_HZ[1])
+    if np.any(excess[inside] <= 0):
+        worst = frequency[inside][np.argmin(excess[inside])]
+        raise ModelError(f"the full-scale noise is not above the mid-code noise at {worst:g} Hz, "
+                         "so the bias term cannot be taken from their difference")
+    return frequency[inside], np.sqrt(excess[inside]) / UNITS
 
 
 def fit_noise(frequency, density, band=NOISE_FIT_HZ):
@@ -219,7 +294,7 @@ def fitted_rms(floor, corner, low, high):
     return floor * math.sqrt((high - low) + corner * math.log(high / low))
 
 
-def figures(weights, floor, corner, measured_rms):
+def figures(weights, floor, corner, measured_rms, bias_rms):
     units = np.array(weights["unit_source"]) + np.array(weights["unit_sink"])
     unit_mean = units.mean() / 2
     result = {
@@ -237,6 +312,11 @@ def figures(weights, floor, corner, measured_rms):
         "unit_noise_na": measured_rms * 1e9,
         "unit_noise_fit_na": fitted_rms(floor, corner, *AUDIO_HZ) * 1e9,
         "dac_noise_na": math.sqrt(DAC_NOISE_SHARES) * fitted_rms(floor, corner, *AUDIO_HZ) * 1e9,
+        "bias_floor_pa": weights["bias_floor_pa"],
+        "bias_corner_hz": weights["bias_corner_hz"],
+        "bias_noise_fs_na": UNITS * bias_rms * 1e9,
+        "bias_noise_fs_fit_na": UNITS * fitted_rms(weights["bias_floor_pa"] * 1e-12, weights["bias_corner_hz"],
+                                                   *AUDIO_HZ) * 1e9,
     })
     return result
 
@@ -249,8 +329,18 @@ def environment():
     return {name: os.environ[name] for name in names} | {"SIGNOFF_SEED": os.environ.get("SIGNOFF_SEED", "")}
 
 
-def block_runs(weights_path):
-    """Run both decks at the bench's corner and seed, write the weights file, return the figures."""
+def run_spectrum(folder, name, text, steered, expected_ua, tolerance_ua):
+    """Run one noise deck and read its spectrum, after checking how its units are steered."""
+    deck = folder / f"{name}.sp"
+    spectrum = folder / f"{name}.txt"
+    spectrum.unlink(missing_ok=True)
+    deck.write_text(text(spectrum.name))
+    check_steered(run_ngspice(deck, folder / f"{name}.log"), steered, expected_ua, tolerance_ua)
+    return read_spectrum(spectrum)
+
+
+def block_runs(weights_path, edges_path):
+    """Run every deck at the bench's corner and seed, write the weights and edge terms, return the figures."""
     told = environment()
     folder = Path(told["SIGNOFF_DIR"])
     header, netlist = told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"]
@@ -262,31 +352,49 @@ def block_runs(weights_path):
     deck.write_text(dc_deck(header, netlist))
     weights = parse_currents(run_ngspice(deck, folder / "blocks_dc.log"))
 
-    # Run the noise deck and fit it
-    print("model_blocks: noise run", file=sys.stderr)
-    deck = folder / "blocks_noise.sp"
-    spectrum = folder / "blocks_noise.txt"
-    spectrum.unlink(missing_ok=True)
-    deck.write_text(noise_deck(header, netlist, spectrum.name))
-    check_steered(run_ngspice(deck, folder / "blocks_noise.log"))
-    frequency, density = read_spectrum(spectrum)
+    # Run the unit noise deck and fit it
+    print("model_blocks: unit noise run", file=sys.stderr)
+    frequency, density = run_spectrum(folder, "blocks_noise", lambda path: noise_deck(header, netlist, path),
+                                      "unit_steered_ua", 16.0, 8.0)
     floor, corner = fit_noise(frequency, density)
     weights.update(noise_floor_pa=floor * 1e12, noise_corner_hz=corner)
 
-    murdac_model.write_weights(weights_path, weights, [
-        f"Written by tools/model_blocks.py at corner {told['SIGNOFF_CORNER']}, seed {seed}."])
+    # Run the noise at full scale and mid code and fit their difference
+    print("model_blocks: noise runs at full scale and mid code", file=sys.stderr)
+    full_scale = run_spectrum(folder, "blocks_noise_full",
+                              lambda path: code_noise_deck(header, netlist, path, UNITS),
+                              "code_steered_ua", 512.0, 256.0)
+    mid_code = run_spectrum(folder, "blocks_noise_mid",
+                            lambda path: code_noise_deck(header, netlist, path, UNITS // 2),
+                            "code_steered_ua", 0.0, 8.0)
+    bias_frequency, bias = bias_density(full_scale, mid_code)
+    bias_floor, bias_corner = fit_noise(bias_frequency, bias, band=BIAS_FIT_HZ)
+    weights.update(bias_floor_pa=bias_floor * 1e12, bias_corner_hz=bias_corner)
+
+    # Run the switching deck for the edge terms
+    print("model_blocks: switching run for the edge terms", file=sys.stderr)
+    deck = folder / "blocks_switching.sp"
+    deck.write_text(switching_deck(header, netlist))
+    edges = parse_edges(run_ngspice(deck, folder / "blocks_switching.log"))
+
+    written = f"Written by tools/model_blocks.py at corner {told['SIGNOFF_CORNER']}, seed {seed}."
+    murdac_model.write_weights(weights_path, weights, [written])
     murdac_model.read_weights(weights_path)
-    return figures(weights, floor, corner, band_rms(frequency, density, *AUDIO_HZ))
+    murdac_model.write_edges(edges_path, edges, [written])
+    murdac_model.read_edges(edges_path)
+    return figures(weights, floor, corner, band_rms(frequency, density, *AUDIO_HZ),
+                   band_rms(bias_frequency, bias, *AUDIO_HZ)) | edges
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DC and .noise runs of the blocks that the Murdac model needs")
     parser.add_argument("--weights", help="weights file to write (default: weights.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--edges", help="edge terms file to write (default: edges.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
     try:
-        path = args.weights or Path(environment()["SIGNOFF_DIR"]) / "weights.txt"
-        results = block_runs(path)
+        folder = Path(environment()["SIGNOFF_DIR"])
+        results = block_runs(args.weights or folder / "weights.txt", args.edges or folder / "edges.txt")
     except ModelError as error:
         print(f"model_blocks: error: {error}", file=sys.stderr)
         return 1

@@ -10,15 +10,16 @@ import murdac_model
 from murdac_model import ModelError
 
 
-def play(weights_path, codes_path, out_path, folder):
+def play(weights_path, edges_path, codes_path, out_path, folder):
     rows = murdac_model.read_codes(codes_path)
     murdac_model.read_weights(weights_path)
+    murdac_model.read_edges(edges_path)
     image = Path(folder) / "murdac_play.vvp"
     murdac_model.build(murdac_model.PLAY_SOURCES, image)
     out = Path(out_path)
     out.unlink(missing_ok=True)
-    murdac_model.run(image, {"weights": Path(weights_path).resolve(), "codes": Path(codes_path).resolve(),
-                             "out": out.resolve(), "noise": 0})
+    murdac_model.run(image, {"weights": Path(weights_path).resolve(), "edges": Path(edges_path).resolve(),
+                             "codes": Path(codes_path).resolve(), "out": out.resolve(), "noise": 0})
 
     # Check what Icarus wrote, row by row
     try:
@@ -29,7 +30,7 @@ def play(weights_path, codes_path, out_path, folder):
         raise ModelError(f"the player wrote {len(lines)} rows for {len(rows)} codes")
     for index, line in enumerate(lines):
         fields = line.split()
-        if len(fields) != 3 or fields[0] != str(index):
+        if len(fields) != 4 or fields[0] != str(index):
             raise ModelError(f"the player's row {index} is garbled: {line!r}")
     return len(rows)
 
@@ -37,13 +38,14 @@ def play(weights_path, codes_path, out_path, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Play a record of codes through murdac_select and the weighted DAC")
     parser.add_argument("--weights", required=True, help="weights file of tools/model_blocks.py")
+    parser.add_argument("--edges", required=True, help="edge terms file of tools/model_blocks.py")
     parser.add_argument("--codes", required=True, help='record of lines "n m d", as build/record.txt')
-    parser.add_argument("--out", required=True, help='output, lines "n i_main_ua i_total_ua"')
+    parser.add_argument("--out", required=True, help='output, lines "n i_main_ua i_total_ua i_average_ua"')
     args = parser.parse_args(argv)
 
     try:
         with tempfile.TemporaryDirectory(prefix="murdac_play_") as folder:
-            count = play(args.weights, args.codes, args.out, folder)
+            count = play(args.weights, args.edges, args.codes, args.out, folder)
     except ModelError as error:
         print(f"model_play: error: {error}", file=sys.stderr)
         return 1

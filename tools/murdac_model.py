@@ -25,10 +25,23 @@ FORMAT = (
     "dummy 0: what the dummies of both elements leave on outp, sources less sinks, uA",
     "noise_floor_pa 0: white density of one unit's differential output current, pA/rtHz",
     "noise_corner_hz 0: frequency at which the unit's 1/f part equals that floor, Hz",
+    "bias_floor_pa 0: white density of the bias noise common to every main unit, per unit of signed code, pA/rtHz",
+    "bias_corner_hz 0: frequency at which that common term's 1/f part equals its floor, Hz",
 )
+# Edge terms file: per quad type, the loss (ns of output level) and the charge (fC) at each switch
+QUAD_TYPES = ("main", "msb", "lsb")
+EDGE_NAMES = tuple(f"quad_loss_{quad}_ns" for quad in QUAD_TYPES) + tuple(f"quad_charge_{quad}_fc" for quad in QUAD_TYPES)
+EDGE_FORMAT = (
+    "Each line is 'name value', and a line that begins with # is a comment.",
+    "quad_loss_TYPE_ns: charge taken per switching quad, in ns times the output level (uA), so fC",
+    "quad_charge_TYPE_fc: charge per switching quad that does not follow the level, fC",
+    "TYPE is main (a main unit), msb (a DIFF-DAC MSB) or lsb (one of the six DIFF-DAC LSB quads).",
+)
+EDGE_LIMITS = {"ns": 1.0, "fc": 1000.0}
+
 ARRAYS = {"unit_source": UNITS, "unit_sink": UNITS,
           **{f"{element}_{side}": BITS for element in ELEMENTS for side in ("source", "sink")}}
-SCALARS = ("dummy", "noise_floor_pa", "noise_corner_hz")
+SCALARS = ("dummy", "noise_floor_pa", "noise_corner_hz", "bias_floor_pa", "bias_corner_hz")
 LINE = re.compile(r"^(\w+) (\d+) (\S+)$")
 
 
@@ -36,12 +49,13 @@ class ModelError(Exception):
     pass
 
 
-def ideal_weights(noise_floor_pa=0.0, noise_corner_hz=0.0):
+def ideal_weights(noise_floor_pa=0.0, noise_corner_hz=0.0, bias_floor_pa=0.0, bias_corner_hz=0.0):
     weights = {"unit_source": [UNIT_UA] * UNITS, "unit_sink": [UNIT_UA] * UNITS}
     for element in ELEMENTS:
         for side in ("source", "sink"):
             weights[f"{element}_{side}"] = [BIT_UA * 2 ** bit for bit in range(BITS)]
-    weights.update(dummy=0.0, noise_floor_pa=noise_floor_pa, noise_corner_hz=noise_corner_hz)
+    weights.update(dummy=0.0, noise_floor_pa=noise_floor_pa, noise_corner_hz=noise_corner_hz,
+                   bias_floor_pa=bias_floor_pa, bias_corner_hz=bias_corner_hz)
     return weights
 
 
@@ -89,9 +103,53 @@ def read_weights(path):
     currents = [value for name in ARRAYS for value in weights[name]]
     if min(currents) <= 0:
         raise ModelError(f"weights {path} hold a current that is not positive")
-    if weights["noise_floor_pa"] < 0 or weights["noise_corner_hz"] < 0:
+    if min(weights[name] for name in SCALARS[1:]) < 0:
         raise ModelError(f"weights {path} hold a negative noise figure")
     return weights
+
+
+def write_edges(path, edges, comments=()):
+    lines = ["# Murdac edge terms", *(f"# {comment}" for comment in (*comments, *EDGE_FORMAT))]
+    lines += [f"{name} {edges[name]:.12g}" for name in EDGE_NAMES]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_edges(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read edge terms {path}: {error.strerror}")
+    edges = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise ModelError(f"edge terms {path} line {number} is not 'name value'")
+        name, value = fields
+        if name not in EDGE_NAMES:
+            raise ModelError(f"edge terms {path} line {number} names an unknown term {name}")
+        if name in edges:
+            raise ModelError(f"edge terms {path} line {number} repeats {name}")
+        edges[name] = check_edge_term(name, value, f"edge terms {path} line {number}")
+    missing = [name for name in EDGE_NAMES if name not in edges]
+    if missing:
+        raise ModelError(f"edge terms {path} lack {', '.join(missing)}")
+    return edges
+
+
+def check_edge_term(name, text, where):
+    """One edge term as a number, refused when it cannot be a loss in ns or a charge in fC."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ModelError(f"{where} gives {name} = {text}, which is not a number")
+    if not math.isfinite(value):
+        raise ModelError(f"{where} gives {name} = {text}")
+    limit = EDGE_LIMITS[name.rsplit("_", 1)[1]]
+    if abs(value) > limit:
+        raise ModelError(f"{where} gives {name} = {text}, beyond {limit:g} in size, so its unit is wrong")
+    return value
 
 
 def read_codes(path):

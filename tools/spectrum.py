@@ -10,7 +10,7 @@ import numpy as np
 CLOCK_HZ = 6.25e6
 FULL_SCALE_PEAK_UA = 512.0
 FULL_SCALE_POWER = FULL_SCALE_PEAK_UA ** 2 / 2.0
-COLUMNS = ("n", "i_main_ua", "i_total_ua")
+COLUMNS = ("n", "i_main_ua", "i_total_ua", "i_average_ua")
 MINIMUM_SAMPLES = 1024
 
 # Hann window: a coherent tone lies in its bin and the two beside it, and bins two or
@@ -23,7 +23,7 @@ class SpectrumError(Exception):
 
 
 def load_record(path, minimum=MINIMUM_SAMPLES):
-    """Columns of a record with lines "n i_main_ua i_total_ua", n counting from 0."""
+    """Columns of a record with lines "n i_main_ua i_total_ua i_average_ua", n counting from 0."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -125,8 +125,8 @@ def thdn_db(signal_ua, tone_bin, low_hz, high_hz, clock_hz=CLOCK_HZ):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Band power of a Murdac model record")
-    parser.add_argument("record", help='record with lines "n i_main_ua i_total_ua"')
-    parser.add_argument("--column", choices=COLUMNS[1:], default="i_total_ua")
+    parser.add_argument("record", help='record with lines "n i_main_ua i_total_ua i_average_ua"')
+    parser.add_argument("--column", choices=COLUMNS[1:], default="i_average_ua")
     parser.add_argument("--band", nargs=2, type=float, metavar=("LOW_HZ", "HIGH_HZ"), default=(20e3, 3.125e6))
     parser.add_argument("--tone-bin", type=int, help="the tone's bin, for tone power and THD+N")
     args = parser.parse_args(argv)

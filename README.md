@@ -75,7 +75,19 @@ The picture is written from the built GDS by `make layout-png` (`$PYTHON_EXE scr
 
 ### Model
 
-The `model` bench (`tools/model_bench.py`) is a command bench that runs at every corner with three fixed seeds. At its corner and seed it first simulates the blocks through the bench's own netlist (`tools/model_blocks.py`): a DC run of the bias, the 32 units and the extracted array gives the source and sink current of every unit and of every bit of both DIFF-DAC elements, and a `.noise` run of one unit at mid code gives its white floor and flicker corner. The real-number model then runs in Icarus (`model/murdac_model.sv`): the shaper (`model/murdac_shaper.sv`), `rtl/murdac_select.sv` itself, and a weighted DAC (`model/murdac_dac.sv`) that sums the measured currents of the units and bits that are on and adds noise from a seeded generator. The noise is that of 36 unit shares (32 main units and, per element, the MSB and the LSB group), each with the measured floor and a 1/f part below the measured corner. The bias noise is left out, because it cancels at mid code.
+The `model` bench (`tools/model_bench.py`) is a command bench that runs at every corner with three fixed seeds. At its corner and seed it first simulates the blocks through the bench's own netlist (`tools/model_blocks.py`): a DC run of the bias, the 32 units and the extracted array gives the source and sink current of every unit and of every bit of both DIFF-DAC elements, a `.noise` run of one unit with its bias lines held gives its white floor and flicker corner, two `.noise` runs of the bias and all 32 units give the bias noise, and the switching deck (`benches/switching.sp`) gives the edge terms. The real-number model then runs in Icarus (`model/murdac_model.sv`): the shaper (`model/murdac_shaper.sv`), `rtl/murdac_select.sv` itself, and a weighted DAC (`model/murdac_dac.sv`) that sums the measured currents of the units and bits that are on and adds noise from a seeded generator. The noise is that of 36 unit shares (32 main units and, per element, the MSB and the LSB group), each with the measured floor and a 1/f part below the measured corner, and a bias term.
+
+The bias term is noise common to every main unit. At code m it reaches the output as 2m - 32 times one unit's share, so it cancels at mid code and is largest at full scale. The block runs take it from the difference between the output noise with all 32 units steered to one side and with 16 to each side, divided by 32, and fit a floor and a corner to it over 20 Hz to 20 kHz. Above about 300 kHz the bias lines filter it, so the fitted white floor overstates it in the OBN band. The model bench keeps the term on. `--bias-noise 0` on `tools/model_bench.py` leaves it out for a comparison.
+
+The weights file (`weights.txt` in the run folder) holds the currents and both noise terms, and the edge terms file (`edges.txt`) holds six numbers from the switching run:
+
+| Edge term | Unit | Quad |
+|---|---|---|
+| `quad_loss_main_ns`, `quad_charge_main_fc` | ns, fC | main unit |
+| `quad_loss_msb_ns`, `quad_charge_msb_fc` | ns, fC | DIFF-DAC MSB |
+| `quad_loss_lsb_ns`, `quad_charge_lsb_fc` | ns, fC | each of the six DIFF-DAC LSB quads |
+
+Every quad that switches at a clock edge adds q0 - tau i_out to the charge of the period that follows, where tau is the loss, q0 the charge and i_out the mean of the settled output before and after the edge. A main quad switches when its thermometer bit changes and a DIFF-DAC quad when its bit changes. Note that the swapper inverts the code of each element between samples, so all 14 DIFF-DAC quads switch whenever D holds still, and about 10 of them at an average edge of the 100-code record. Each output row holds the settled sample (`i_total_ua`), which is unchanged, and the period average (`i_average_ua`), which adds the edge charge over 160 ns. The spectra of the combined output are taken from the period average. Only the record with ideal weights runs without edge terms. The block runs fail when the switching run does not print all six terms. `benches/switching.sp` does not print them yet, so the model and agree benches fail until it does (`tests/cases/switching/edges.log` stands in for its log in the tests).
 
 Three records of 2^16 samples follow 4,096 samples of warm-up: a -60 dBFS tone in FFT bin 11 (1049 Hz) with the block weights and noise, the same tone with ideal weights and no noise, and a -6 dBFS tone with the block weights and noise. `tools/spectrum.py` takes a Hann-windowed FFT and integrates each band. The OBN band is 20 kHz to 3.125 MHz, THD+N is taken over 20 Hz to 20 kHz without the tone's own bins, and 0 dBFS is a sine of 512 uA peak.
 
@@ -88,9 +100,19 @@ The correction integral peaks near 1.2 LSB, beyond the elements' +-0.99 LSB. The
 
 The 146 samples that still clip are those where both adjacent levels leave the range. The 100-code record of the dac bench never reaches the range (peak integral 0.82 LSB), so it is the same with either quantizer. THD+N misses its stretch row at every corner and seed (-67.1 to -72.2 dB), because the main path has no element rotation and 0.19 to 0.22 % unit mismatch makes the thermometer DAC a fixed nonlinearity (design review, finding 9).
 
-`make obn` runs the bench at tt and draws `doc/obn_spectrum.png` and `doc/inband_spectrum.png` from its first seed (matplotlib). One model run takes 33 to 40 s of CPU.
+`make obn` runs the bench at tt and draws `doc/obn_spectrum.png` and `doc/inband_spectrum.png` from its first seed (matplotlib). One model run takes 72 to 73 s of CPU with the noise and switching runs.
 
-The `agree` bench (`tools/agree.py`) runs the block runs and the 100-code transient of the dac bench again at tt, plays the same codes through the model with the tt block weights and no noise (`tools/model_play.py`), and prints the worst sample difference with no fit. `make agree-png` draws `doc/agree_record.png` from its record.
+The model rows of the results table were run before the bias and edge terms were added. Both terms were tried at tt on a copy of the project whose switching deck printed provisional edge terms instead of measured ones (0.0034 ns for a main quad, 0.0186 ns for every DIFF-DAC quad, no charge), `signoff sim signoff/murdac.toml model --corner tt` and the same bench with `--bias-noise 0`, 2026-12-22. The blocks are schematic with the extracted array:
+
+| Seed | `obn_dbfs` | `reduction_db` | `thdn_db` with the bias term | `thdn_db` without it |
+|---|---|---|---|---|
+| 1 | -65.08 | 34.93 | -70.49 | -71.34 |
+| 2 | -63.30 | 33.37 | -67.32 | -67.63 |
+| 3 | -63.01 | 32.92 | -68.00 | -68.08 |
+
+The bias term adds 75.4 to 76.8 nA rms from 20 Hz to 20 kHz at full scale (`bias_noise_fs_na`, floor 9.5 to 9.7 pA/rtHz per unit, corner 5.8 kHz), mostly the flicker noise of the reference mirror devices `xmref` and `xmpull` in `murdac_bias` (one `.noise` contribution listing at 1 kHz). The unit mismatch still sets THD+N today. With ideal weights at -6 dBFS, one-off model runs of one seed give -78.5 dB from the bias term alone and -104.2 dB from the units' own noise alone, so the bias term would limit a rotation mode.
+
+The `agree` bench (`tools/agree.py`) runs the block runs and the 100-code transient of the dac bench again at tt, plays the same codes through the model with the tt block weights, its edge terms and no noise (`tools/model_play.py`), and prints the worst sample difference with no fit (`agree_lsb`). It also compares the edges. For each of the 100 edges it integrates the transistor output less the settled sample over the period, with the step placed at the switching instant that the dac bench's glitch fit gives (1.20 ns after the clock's falling edge at tt), and takes the model's edge charge from its period average. `agree_edge_fc` is the rms of their difference. Without the shifted step a main LSB step would count 38 fC of delay as charge. `make agree-png` draws `doc/agree_record.png` from its record.
 
 ### Logic and flow
 
