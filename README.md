@@ -114,6 +114,8 @@ The bias term adds 75.4 to 76.8 nA rms from 20 Hz to 20 kHz at full scale (`bias
 
 The `agree` bench (`tools/agree.py`) runs the block runs and the 100-code transient of the dac bench again at tt, plays the same codes through the model with the tt block weights, its edge terms and no noise (`tools/model_play.py`), and prints the worst sample difference with no fit (`agree_lsb`). It also compares the edges. For each of the 100 edges it integrates the transistor output less the settled sample over the period, with the step placed at the switching instant that the dac bench's glitch fit gives (1.20 ns after the clock's falling edge at tt), and takes the model's edge charge from its period average. `agree_edge_fc` is the rms of their difference. Without the shifted step a main LSB step would count 38 fC of delay as charge. `make agree-png` draws `doc/agree_record.png` from its record.
 
+On the copy with provisional edge terms (`signoff sim signoff/murdac.toml agree --corner tt`, schematic blocks with the extracted array, 2026-12-22) the bench gave `agree_lsb` = 0.0160 main LSB and `agree_edge_fc` = 24.3 fC, against an rms edge charge of 91.2 fC on the transistors and 68.7 fC in the model. A least-squares fit to the same transistor charges gives 0.0248 ns per switching DIFF-DAC quad, none per main quad, and leaves 10.4 fC (read once outside the bench). The edge figure will mean more once the switching deck measures the terms.
+
 ### Logic and flow
 
 The `logic` bench (`benches/logic.sh`) runs two benches in Icarus. `benches/logic_tb.sv` drives `murdac_select` from the model's shaper over 16,384 samples, with a reset in mid-record and 168 injected codes above 32, and checks every output at every sample against the model's reference functions (`model/murdac_reference.svh`): the thermometer code and its count of units, the overrange flag, and each element's code in its phase. `benches/logic_reset_tb.sv` starts with nothing initialised and counts every output bit that is X or Z during and after reset.
@@ -186,8 +188,8 @@ The `switching` bench runs the bias, one latch, one driver and one unit with the
 | `signoff sim signoff/murdac.toml dac --corner tt`, extracted array | 12.5 min (751 s) |
 | `signoff sim signoff/murdac.toml dac --corner ss_cold`, extracted array | 14.1 min (844 s) |
 | `signoff sim signoff/murdac.toml dac --corner ff_hot`, extracted array | 12.6 min (759 s) |
-| `signoff sim signoff/murdac.toml agree --corner tt` (block runs, the transient, the model) | 14.1 min (848 s) |
-| `signoff sim signoff/murdac.toml model --corner CORNER --samples 3`, one sample | 33 to 40 s |
+| `signoff sim signoff/murdac.toml agree --corner tt` (block runs, the transient, the model), with the edge terms (2026-12-22) | 12.9 min (772 s) |
+| `signoff sim signoff/murdac.toml model --corner tt`, one sample, with the bias and switching runs (2026-12-22) | 72 to 73 s |
 | `signoff sim signoff/murdac.toml flow --corner tt` | 1.8 min (109 s user) on two cores, 92 s of wall time |
 | `signoff run signoff/murdac_diff_array.toml` (DRC, LVS, extraction, array bench, layout fault) | about 20 s |
 | `signoff run signoff/murdac.toml`, whole, with its three faults | 94.2 min of user CPU, 23.0 min of wall time on 8 cores (2026-12-22) |
