@@ -66,8 +66,8 @@ class DcDeckTest(unittest.TestCase):
         self.assertIn('.include "/x/header.spice"', deck)
         self.assertIn('.include "/x/cells.spice"', deck)
         self.assertIn("set num_threads=1", deck)
-        self.assertIn("iref vdda iref dc 8u\nxbias vdda 0 iref vbp vbn murdac_bias\n", deck)
-        self.assertEqual(len(re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn sw swn op\d+ on\d+ murdac_unit$", deck)), 32)
+        self.assertIn("iref vdda iref dc 8u\nxbias vdda 0 iref vbp vbn vbpc vbnc murdac_bias\n", deck)
+        self.assertEqual(len(re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn vbpc vbnc sw swn op\d+ on\d+ murdac_unit$", deck)), 32)
         for name in model_blocks.DC_NAMES:
             self.assertIn(f"print {name}\n", deck)
 
@@ -81,7 +81,7 @@ class DcDeckTest(unittest.TestCase):
 
         # Sources and sinks are both sensed so that their currents read positive
         self.assertIn("vsp7 op7 mid 0\nvsn7 mid on7 0", deck)
-        self.assertIn("vspb3 pb3 mid 0\nvsnb3 mid nb3 0", deck)
+        self.assertIn("xswb3 vdda 0 vbpc vbnc sw swn pb3 nb3 spb3 snb3 murdac_diff_switch\nvspb3 spb3 mid 0\nvsnb3 mid snb3 0", deck)
         self.assertIn("let unit_sink_7 = i(vsn7)*1e6", deck)
         self.assertIn("let b_source_3 = i(vspb3)*1e6", deck)
 
@@ -105,9 +105,9 @@ class DcDeckTest(unittest.TestCase):
                 self.assertIn("set num_threads=1", deck)
                 self.assertIn("wrdata spectrum.txt onoise_spectrum", deck)
                 self.assertIn("print code_steered_ua", deck)
-                self.assertNotRegex(deck, r"(?m)^c\w+ vb[pn] \w+ 1$", "the bias noise must stay in")
-                up = re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn sw swn outp outn murdac_unit$", deck)
-                down = re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn swn sw outp outn murdac_unit$", deck)
+                self.assertNotRegex(deck, r"(?m)^c\w+ vb[pn]c? \w+ 1$", "the bias noise must stay in")
+                up = re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit$", deck)
+                down = re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn vbpc vbnc swn sw outp outn murdac_unit$", deck)
                 self.assertEqual((len(up), len(down)), (units_up, 32 - units_up))
 
     def test_switching_deck(self):

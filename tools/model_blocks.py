@@ -28,7 +28,7 @@ BIT_NAMES = [f"{element}_{side}_{bit}" for element in ELEMENTS for side in ("sou
 DC_NAMES = [f"unit_{side}_{unit}" for side in ("source", "sink") for unit in range(UNITS)] + BIT_NAMES + ["dummy"]
 
 # Bias lines that run from murdac_bias to every unit
-BIAS_NETS = ("vbp", "vbn")
+BIAS_NETS = ("vbp", "vbn", "vbpc", "vbnc")
 
 
 def bias_instance():
@@ -63,8 +63,8 @@ def dc_deck(header, netlist):
         lines += [unit_instance(f"xunit{unit}", "sw", "swn", f"op{unit}", f"on{unit}"),
                   f"vsp{unit} op{unit} mid 0", f"vsn{unit} mid on{unit} 0"]
 
-    # Sense every bit of both elements as benches/array.sp does
-    lines += ["", "* DIFF-DAC pair, every output held at mid supply and sensed",
+    # Sense every bit of both elements through its cascoded switch, as the core wires it
+    lines += ["", "* DIFF-DAC pair, every bit steered one way, its outputs held at mid supply and sensed",
               "xarray vdda 0 vbp vbn outp"]
     for element in ELEMENTS:
         for side in "pn":
@@ -72,7 +72,9 @@ def dc_deck(header, netlist):
     lines += ["+ murdac_diff_array", "vsoutp outp mid 0"]
     for element in ELEMENTS:
         for bit in range(BITS):
-            lines += [f"vsp{element}{bit} p{element}{bit} mid 0", f"vsn{element}{bit} mid n{element}{bit} 0"]
+            lines += [f"xsw{element}{bit} vdda 0 vbpc vbnc sw swn p{element}{bit} n{element}{bit} "
+                      f"sp{element}{bit} sn{element}{bit} murdac_diff_switch",
+                      f"vsp{element}{bit} sp{element}{bit} mid 0", f"vsn{element}{bit} mid sn{element}{bit} 0"]
 
     # Print every current in uA
     lines += ["", ".control", "set num_threads=1", "op"]
