@@ -1,4 +1,19 @@
-Murdac one-cell switching
+Murdac quad switching
+
+* cell ports
+* Only these three lines follow the cells' port lists. The cascode gates vbpc
+* and vbnc are passed through and left open until the cells take them.
+.subckt bias_cell vdda vssa iref vbp vbn vbpc vbnc
+xcell vdda vssa iref vbp vbn murdac_bias
+.ends bias_cell
+
+.subckt unit_cell vdda vssa vbp vbn vbpc vbnc sw swb outp outn
+xcell vdda vssa vbp vbn sw swb outp outn murdac_unit
+.ends unit_cell
+
+.subckt bit_cell vdda vssa vbpc vbnc sw swb p n outp outn
+xcell vssa sw swb p n outp outn murdac_diff_switch
+.ends bit_cell
 
 * supplies
 vvdda vdda 0 {vdd}
@@ -20,10 +35,10 @@ vdata datasrc 0 pulse(0 {vddd} 13n 0.3n 0.3n 159.7n 320n)
 rdata datasrc d 1k
 
 * one cell
-xbias vdda vssa iref vbp vbn murdac_bias
+xbias vdda vssa iref vbp vbn vbpc vbnc bias_cell
 xlatch vdda vssa clk d q qb murdac_latch
 xdriver vdda vssa q qb sw swb murdac_driver
-xunit vdda vssa vbp vbn sw swb outp outn murdac_unit
+xunit vdda vssa vbp vbn vbpc vbnc sw swb outp outn unit_cell
 
 * switch gate wiring
 csw sw 0 10f
@@ -35,31 +50,158 @@ routn outn mid 100
 coutp outp 0 1p
 coutn outn 0 1p
 
-.tran 10p 650n
+* held-code quads at full scale
+* Two copies run side by side, one at +512 uA and one at -512 uA. In each, a
+* main unit, the DIFF-DAC MSB (a6) and an LSB (a0) of the extracted array
+* switch in turn through their own latch and driver, one pair of edges each,
+* while an ideal source holds the rest of the code. The DIFF-DAC is wired
+* crossed, as in the core.
+vhold hold_high 0 {vdd}
+
+* data for each quad
+vdata_main dmainsrc 0 pwl(0 0 333n 0 333.3n {vddd} 493n {vddd} 493.3n 0)
+rdata_main dmainsrc d_main 1k
+vdata_msb dmsbsrc 0 pwl(0 0 653n 0 653.3n {vddd} 813n {vddd} 813.3n 0)
+rdata_msb dmsbsrc d_msb 1k
+vdata_lsb dlsbsrc 0 pwl(0 0 973n 0 973.3n {vddd} 1133n {vddd} 1133.3n 0)
+rdata_lsb dlsbsrc d_lsb 1k
+
+* held output current in each quad's window
+* The nominal share of i(outp) - i(outn) is 16 uA for a unit or an MSB and
+* 0.25 uA for an LSB, and the held bits (a5 to a1 and b0 low, b6 to b1 high)
+* sum to -15.75 uA. The held source puts the quad's full-scale state at
+* exactly +-512 uA with these shares; the DIFF-DAC bits subtract when high.
+.param fs = 512u unit_share = 16u lsb_share = 0.25u bits_share = -15.75u
+.param static_main = {unit_share + lsb_share + bits_share}
+.param static_msb = {-unit_share + lsb_share + bits_share}
+.param static_lsb = {bits_share}
+.param held_main_pos = {fs - unit_share - static_main}
+.param held_main_neg = {-fs + unit_share - static_main}
+.param held_msb_pos = {fs - unit_share - static_msb}
+.param held_msb_neg = {-fs + unit_share - static_msb}
+.param held_lsb_pos = {fs - lsb_share - static_lsb}
+.param held_lsb_neg = {-fs + lsb_share - static_lsb}
+
+* +full-scale copy: bias, clock buffer and loads
+iref_pos vdda iref_pos 8u
+xbias_pos vdda vssa iref_pos vbp_pos vbn_pos vbpc_pos vbnc_pos bias_cell
+rclk_pos clksrc clka_pos 200
+xclkbuf_pos clka_pos vssa vssa vddd vddd clk_pos sky130_fd_sc_hd__clkbuf_2
+routp_pos outp_pos mid 100
+routn_pos outn_pos mid 100
+coutp_pos outp_pos 0 1p
+coutn_pos outn_pos 0 1p
+iheld_pos outn_pos outp_pos pwl(0 {held_main_pos/2} 650n {held_main_pos/2} 660n {held_msb_pos/2}
++ 970n {held_msb_pos/2} 980n {held_lsb_pos/2})
+xlatch_main_pos vdda vssa clk_pos d_main q_main_pos qb_main_pos murdac_latch
+xdriver_main_pos vdda vssa q_main_pos qb_main_pos sw_main_pos swb_main_pos murdac_driver
+csw_main_pos sw_main_pos 0 10f
+cswb_main_pos swb_main_pos 0 10f
+xlatch_msb_pos vdda vssa clk_pos d_msb q_msb_pos qb_msb_pos murdac_latch
+xdriver_msb_pos vdda vssa q_msb_pos qb_msb_pos sw_msb_pos swb_msb_pos murdac_driver
+csw_msb_pos sw_msb_pos 0 10f
+cswb_msb_pos swb_msb_pos 0 10f
+xlatch_lsb_pos vdda vssa clk_pos d_lsb q_lsb_pos qb_lsb_pos murdac_latch
+xdriver_lsb_pos vdda vssa q_lsb_pos qb_lsb_pos sw_lsb_pos swb_lsb_pos murdac_driver
+csw_lsb_pos sw_lsb_pos 0 10f
+cswb_lsb_pos swb_lsb_pos 0 10f
+xmain_pos vdda vssa vbp_pos vbn_pos vbpc_pos vbnc_pos sw_main_pos swb_main_pos outp_pos outn_pos unit_cell
+xarray_pos vdda vssa vbp_pos vbn_pos outp_pos
++ pa6_pos pa5_pos pa4_pos pa3_pos pa2_pos pa1_pos pa0_pos
++ na6_pos na5_pos na4_pos na3_pos na2_pos na1_pos na0_pos
++ pb6_pos pb5_pos pb4_pos pb3_pos pb2_pos pb1_pos pb0_pos
++ nb6_pos nb5_pos nb4_pos nb3_pos nb2_pos nb1_pos nb0_pos
++ murdac_diff_array
+xmsb_pos vdda vssa vbpc_pos vbnc_pos sw_msb_pos swb_msb_pos pa6_pos na6_pos outn_pos outp_pos bit_cell
+xlsb_pos vdda vssa vbpc_pos vbnc_pos sw_lsb_pos swb_lsb_pos pa0_pos na0_pos outn_pos outp_pos bit_cell
+xa5_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa5_pos na5_pos outn_pos outp_pos bit_cell
+xa4_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa4_pos na4_pos outn_pos outp_pos bit_cell
+xa3_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa3_pos na3_pos outn_pos outp_pos bit_cell
+xa2_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa2_pos na2_pos outn_pos outp_pos bit_cell
+xa1_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa1_pos na1_pos outn_pos outp_pos bit_cell
+xb6_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb6_pos nb6_pos outn_pos outp_pos bit_cell
+xb5_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb5_pos nb5_pos outn_pos outp_pos bit_cell
+xb4_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb4_pos nb4_pos outn_pos outp_pos bit_cell
+xb3_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb3_pos nb3_pos outn_pos outp_pos bit_cell
+xb2_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb2_pos nb2_pos outn_pos outp_pos bit_cell
+xb1_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb1_pos nb1_pos outn_pos outp_pos bit_cell
+xb0_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pb0_pos nb0_pos outn_pos outp_pos bit_cell
+
+* -full-scale copy: bias, clock buffer and loads
+iref_neg vdda iref_neg 8u
+xbias_neg vdda vssa iref_neg vbp_neg vbn_neg vbpc_neg vbnc_neg bias_cell
+rclk_neg clksrc clka_neg 200
+xclkbuf_neg clka_neg vssa vssa vddd vddd clk_neg sky130_fd_sc_hd__clkbuf_2
+routp_neg outp_neg mid 100
+routn_neg outn_neg mid 100
+coutp_neg outp_neg 0 1p
+coutn_neg outn_neg 0 1p
+iheld_neg outn_neg outp_neg pwl(0 {held_main_neg/2} 650n {held_main_neg/2} 660n {held_msb_neg/2}
++ 970n {held_msb_neg/2} 980n {held_lsb_neg/2})
+xlatch_main_neg vdda vssa clk_neg d_main q_main_neg qb_main_neg murdac_latch
+xdriver_main_neg vdda vssa q_main_neg qb_main_neg sw_main_neg swb_main_neg murdac_driver
+csw_main_neg sw_main_neg 0 10f
+cswb_main_neg swb_main_neg 0 10f
+xlatch_msb_neg vdda vssa clk_neg d_msb q_msb_neg qb_msb_neg murdac_latch
+xdriver_msb_neg vdda vssa q_msb_neg qb_msb_neg sw_msb_neg swb_msb_neg murdac_driver
+csw_msb_neg sw_msb_neg 0 10f
+cswb_msb_neg swb_msb_neg 0 10f
+xlatch_lsb_neg vdda vssa clk_neg d_lsb q_lsb_neg qb_lsb_neg murdac_latch
+xdriver_lsb_neg vdda vssa q_lsb_neg qb_lsb_neg sw_lsb_neg swb_lsb_neg murdac_driver
+csw_lsb_neg sw_lsb_neg 0 10f
+cswb_lsb_neg swb_lsb_neg 0 10f
+xmain_neg vdda vssa vbp_neg vbn_neg vbpc_neg vbnc_neg sw_main_neg swb_main_neg outp_neg outn_neg unit_cell
+xarray_neg vdda vssa vbp_neg vbn_neg outp_neg
++ pa6_neg pa5_neg pa4_neg pa3_neg pa2_neg pa1_neg pa0_neg
++ na6_neg na5_neg na4_neg na3_neg na2_neg na1_neg na0_neg
++ pb6_neg pb5_neg pb4_neg pb3_neg pb2_neg pb1_neg pb0_neg
++ nb6_neg nb5_neg nb4_neg nb3_neg nb2_neg nb1_neg nb0_neg
++ murdac_diff_array
+xmsb_neg vdda vssa vbpc_neg vbnc_neg sw_msb_neg swb_msb_neg pa6_neg na6_neg outn_neg outp_neg bit_cell
+xlsb_neg vdda vssa vbpc_neg vbnc_neg sw_lsb_neg swb_lsb_neg pa0_neg na0_neg outn_neg outp_neg bit_cell
+xa5_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa5_neg na5_neg outn_neg outp_neg bit_cell
+xa4_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa4_neg na4_neg outn_neg outp_neg bit_cell
+xa3_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa3_neg na3_neg outn_neg outp_neg bit_cell
+xa2_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa2_neg na2_neg outn_neg outp_neg bit_cell
+xa1_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa1_neg na1_neg outn_neg outp_neg bit_cell
+xb6_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb6_neg nb6_neg outn_neg outp_neg bit_cell
+xb5_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb5_neg nb5_neg outn_neg outp_neg bit_cell
+xb4_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb4_neg nb4_neg outn_neg outp_neg bit_cell
+xb3_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb3_neg nb3_neg outn_neg outp_neg bit_cell
+xb2_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb2_neg nb2_neg outn_neg outp_neg bit_cell
+xb1_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb1_neg nb1_neg outn_neg outp_neg bit_cell
+xb0_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pb0_neg nb0_neg outn_neg outp_neg bit_cell
+
+* Cap the step at 1 ns and tighten the truncation and relative tolerances
+* instead of capping at 10 ps. With two extracted arrays a 10 ps cap runs for
+* tens of minutes, while these settings keep the one-cell figures within 1 %
+* of the 10 ps run (skew_ps within 0.2 ps). KLU is faster on this many devices.
+.tran 10p 1290n 0 1n
+.options trtol=1 reltol=1e-4 klu
 
 * settled values before and after both switching edges
 * The edges at 410 ns (sw rising) and 570 ns (sw falling) are used, so the
 * bias has settled and the latch has been written twice before.
-.meas tran a_pre1 find v(xunit.a) at=405n
-.meas tran a_post1 find v(xunit.a) at=480n
-.meas tran a_pre2 find v(xunit.a) at=565n
-.meas tran a_post2 find v(xunit.a) at=640n
-.meas tran b_pre1 find v(xunit.b) at=405n
-.meas tran b_post1 find v(xunit.b) at=480n
-.meas tran b_pre2 find v(xunit.b) at=565n
-.meas tran b_post2 find v(xunit.b) at=640n
+.meas tran a_pre1 find v(xunit.xcell.a) at=405n
+.meas tran a_post1 find v(xunit.xcell.a) at=480n
+.meas tran a_pre2 find v(xunit.xcell.a) at=565n
+.meas tran a_post2 find v(xunit.xcell.a) at=640n
+.meas tran b_pre1 find v(xunit.xcell.b) at=405n
+.meas tran b_post1 find v(xunit.xcell.b) at=480n
+.meas tran b_pre2 find v(xunit.xcell.b) at=565n
+.meas tran b_post2 find v(xunit.xcell.b) at=640n
 .meas tran out_pre1 find par('v(outp)-v(outn)') at=405n
 .meas tran out_post1 find par('v(outp)-v(outn)') at=480n
 
 * extremes around each edge
-.meas tran a_max1 max v(xunit.a) from=405n to=450n
-.meas tran a_min1 min v(xunit.a) from=405n to=450n
-.meas tran a_max2 max v(xunit.a) from=565n to=610n
-.meas tran a_min2 min v(xunit.a) from=565n to=610n
-.meas tran b_max1 max v(xunit.b) from=405n to=450n
-.meas tran b_min1 min v(xunit.b) from=405n to=450n
-.meas tran b_max2 max v(xunit.b) from=565n to=610n
-.meas tran b_min2 min v(xunit.b) from=565n to=610n
+.meas tran a_max1 max v(xunit.xcell.a) from=405n to=450n
+.meas tran a_min1 min v(xunit.xcell.a) from=405n to=450n
+.meas tran a_max2 max v(xunit.xcell.a) from=565n to=610n
+.meas tran a_min2 min v(xunit.xcell.a) from=565n to=610n
+.meas tran b_max1 max v(xunit.xcell.b) from=405n to=450n
+.meas tran b_min1 min v(xunit.xcell.b) from=405n to=450n
+.meas tran b_max2 max v(xunit.xcell.b) from=565n to=610n
+.meas tran b_min2 min v(xunit.xcell.b) from=565n to=610n
 
 * peak excursions beyond the settled band
 .meas tran a_peak1 param='max(a_max1-max(a_pre1,a_post1), min(a_pre1,a_post1)-a_min1)'
@@ -98,9 +240,15 @@ coutn outn 0 1p
 .meas tran rise_ns param='1e9*sw_rise'
 .meas tran fall_ns param='1e9*sw_fall'
 
-* save the nodes and the thresholds of both source-side switches
-.save all @m.xunit.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xunit.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+* save the nodes and the thresholds of the source-side switches
+.save all @m.xunit.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xunit.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xmain_pos.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmain_pos.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xmsb_pos.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmsb_pos.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xlsb_pos.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xlsb_pos.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xmain_neg.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmain_neg.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xmsb_neg.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmsb_neg.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xlsb_neg.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xlsb_neg.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
 
 * The overlap needs each edge's threshold as a number, so it is measured in
 * a control block, which also runs the transient and the measures above.
@@ -111,8 +259,8 @@ run
 * A switch turns on when its gate passes its output by the model's own
 * threshold (vth) at the settled bias before each edge, with V_SB near VDDA/2.
 * The devices are read by name, so murdac_unit must be a schematic here.
-let vt_outp = @m.xunit.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vt_outn = @m.xunit.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vt_outp = @m.xunit.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vt_outn = @m.xunit.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
 let on_outp = v(outp) + vt_outp
 let on_outn = v(outn) + vt_outn
 meas tran on_outp1 find on_outp at=405n
@@ -135,6 +283,114 @@ let overlap1_ns = 1e9*(on_fall1 - on_rise1)
 let overlap2_ns = 1e9*(on_fall2 - on_rise2)
 let overlap_ns = (overlap1_ns + overlap2_ns + abs(overlap1_ns - overlap2_ns))/2
 print threshold_v overlap1_ns overlap2_ns overlap_ns
+
+* switched nodes and source-side thresholds of the held-code quads
+* Node a of a DIFF-DAC bit is the array's drain port while the switch cell
+* holds no cascode.
+foreach copy pos neg
+  let a_main_{$copy} = v(xmain_{$copy}.xcell.a)
+  let a_msb_{$copy} = v(pa6_{$copy})
+  let a_lsb_{$copy} = v(pa0_{$copy})
+  foreach quad main msb lsb
+    let vt_outp_{$quad}_{$copy} = @m.x{$quad}_{$copy}.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
+    let vt_outn_{$quad}_{$copy} = @m.x{$quad}_{$copy}.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+  end
+  let i_out_{$copy} = (v(outp_{$copy}) - v(outn_{$copy}))/100
+end
+
+* charge, crossing and node a at each held-code edge
+* Each quad switches on at its first edge and back at its second, 160 ns
+* later. The charge error is the output charge less that of an ideal step at
+* the gate crossing, from 5 ns before the clock edge to 70 ns after it.
+let quad_index = 0
+foreach quad main msb lsb
+  foreach copy pos neg
+    foreach edge 1 2
+      let t_edge = 410e-9 + 320e-9*quad_index + 160e-9*($edge - 1)
+      let t_start = t_edge - 5e-9
+      let t_stop = t_edge + 70e-9
+      let t_peak = t_edge + 40e-9
+      meas tran t_cross_{$quad}_{$copy}_$edge when v(sw_{$quad}_{$copy})=v(swb_{$quad}_{$copy}) td=$&t_start cross=1
+      meas tran v_cross_{$quad}_{$copy}_$edge find v(sw_{$quad}_{$copy}) when v(sw_{$quad}_{$copy})=v(swb_{$quad}_{$copy}) td=$&t_start cross=1
+      meas tran i_before_{$quad}_{$copy}_$edge find i_out_{$copy} at=$&t_start
+      meas tran i_after_{$quad}_{$copy}_$edge find i_out_{$copy} at=$&t_stop
+      meas tran charge_{$quad}_{$copy}_$edge integ i_out_{$copy} from=$&t_start to=$&t_stop
+      let q_{$quad}_{$copy}_$edge = charge_{$quad}_{$copy}_$edge - i_before_{$quad}_{$copy}_$edge*(t_cross_{$quad}_{$copy}_$edge - t_start) - i_after_{$quad}_{$copy}_$edge*(t_stop - t_cross_{$quad}_{$copy}_$edge)
+      let level_{$quad}_{$copy}_$edge = (i_before_{$quad}_{$copy}_$edge + i_after_{$quad}_{$copy}_$edge)/2
+
+      * switch threshold toward the higher output, settled before the edge
+      let on_outp = v(outp_{$copy}) + vt_outp_{$quad}_{$copy}
+      let on_outn = v(outn_{$copy}) + vt_outn_{$quad}_{$copy}
+      meas tran on_outp_{$quad}_{$copy}_$edge find on_outp at=$&t_start
+      meas tran on_outn_{$quad}_{$copy}_$edge find on_outn at=$&t_start
+      let on_{$quad}_{$copy}_$edge = (on_outp_{$quad}_{$copy}_$edge + on_outn_{$quad}_{$copy}_$edge + abs(on_outp_{$quad}_{$copy}_$edge - on_outn_{$quad}_{$copy}_$edge))/2
+
+      * node a beyond its settled band
+      meas tran a_pre_{$quad}_{$copy}_$edge find a_{$quad}_{$copy} at=$&t_start
+      meas tran a_post_{$quad}_{$copy}_$edge find a_{$quad}_{$copy} at=$&t_stop
+      meas tran a_max_{$quad}_{$copy}_$edge max a_{$quad}_{$copy} from=$&t_start to=$&t_peak
+      meas tran a_min_{$quad}_{$copy}_$edge min a_{$quad}_{$copy} from=$&t_start to=$&t_peak
+      let band_high = (a_pre_{$quad}_{$copy}_$edge + a_post_{$quad}_{$copy}_$edge + abs(a_pre_{$quad}_{$copy}_$edge - a_post_{$quad}_{$copy}_$edge))/2
+      let band_low = (a_pre_{$quad}_{$copy}_$edge + a_post_{$quad}_{$copy}_$edge - abs(a_pre_{$quad}_{$copy}_$edge - a_post_{$quad}_{$copy}_$edge))/2
+      let above = a_max_{$quad}_{$copy}_$edge - band_high
+      let below = band_low - a_min_{$quad}_{$copy}_$edge
+      let a_peak_{$quad}_{$copy}_$edge = (above + below + abs(above - below))/2
+    end
+  end
+  let quad_index = quad_index + 1
+end
+
+* fit q = -tau*i_out + q0 over both levels, edge by edge
+foreach quad main msb lsb
+  foreach edge 1 2
+    let tau_$edge = -(q_{$quad}_pos_$edge - q_{$quad}_neg_$edge)/(level_{$quad}_pos_$edge - level_{$quad}_neg_$edge)
+    let q0_$edge = (q_{$quad}_pos_$edge + q_{$quad}_neg_$edge)/2 + tau_$edge*(level_{$quad}_pos_$edge + level_{$quad}_neg_$edge)/2
+  end
+  let quad_loss_{$quad}_ns = 1e9*(tau_1 + tau_2)/2
+  let quad_charge_{$quad}_fc = 1e15*(q0_1 + q0_2)/2
+
+  * make-before-break against the full-scale threshold, worst edge and level
+  foreach copy pos neg
+    let on_full = (on_{$quad}_{$copy}_1 + on_{$quad}_{$copy}_2 + abs(on_{$quad}_{$copy}_1 - on_{$quad}_{$copy}_2))/2
+    let cross_low = (v_cross_{$quad}_{$copy}_1 + v_cross_{$quad}_{$copy}_2 - abs(v_cross_{$quad}_{$copy}_1 - v_cross_{$quad}_{$copy}_2))/2
+    let margin_$copy = cross_low - on_full
+    let peak_$copy = (a_peak_{$quad}_{$copy}_1 + a_peak_{$quad}_{$copy}_2 + abs(a_peak_{$quad}_{$copy}_1 - a_peak_{$quad}_{$copy}_2))/2
+  end
+  let mbb_margin_{$quad}_mv = 1000*(margin_pos + margin_neg - abs(margin_pos - margin_neg))/2
+  let node_excursion_{$quad}_mv = 1000*(peak_pos + peak_neg + abs(peak_pos - peak_neg))/2
+  print quad_loss_{$quad}_ns quad_charge_{$quad}_fc mbb_margin_{$quad}_mv node_excursion_{$quad}_mv
+end
+
+* worst of the three quads
+let quad_loss_ns = quad_loss_main_ns
+let quad_charge_fc = quad_charge_main_fc
+let mbb_margin_mv = mbb_margin_main_mv
+let node_excursion_mv = node_excursion_main_mv
+* An if condition takes no loop variable, so each candidate is copied first.
+foreach quad msb lsb
+  let loss = quad_loss_{$quad}_ns
+  let charge = quad_charge_{$quad}_fc
+  let margin = mbb_margin_{$quad}_mv
+  let excursion = node_excursion_{$quad}_mv
+  if abs(loss) > abs(quad_loss_ns)
+    let quad_loss_ns = loss
+  end
+  if abs(charge) > abs(quad_charge_fc)
+    let quad_charge_fc = charge
+  end
+  if margin < mbb_margin_mv
+    let mbb_margin_mv = margin
+  end
+  if excursion > node_excursion_mv
+    let node_excursion_mv = excursion
+  end
+end
+print quad_loss_ns quad_charge_fc mbb_margin_mv node_excursion_mv
+
+* full-scale levels of the main quad's window
+let fullscale_pos_ua = 1e6*i_after_main_pos_1
+let fullscale_neg_ua = 1e6*i_before_main_neg_1
+print fullscale_pos_ua fullscale_neg_ua
 quit
 .endc
 
