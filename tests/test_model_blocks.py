@@ -65,7 +65,8 @@ class DcDeckTest(unittest.TestCase):
         self.assertIn('.include "/x/header.spice"', deck)
         self.assertIn('.include "/x/cells.spice"', deck)
         self.assertIn("set num_threads=1", deck)
-        self.assertIn("iref vdda iref dc 8u\nriref vdda iref 10meg", deck)
+        self.assertIn("iref vdda iref dc 8u\nxbias", deck)
+        self.assertNotIn("riref", deck)
         self.assertEqual(len(re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn sw swn op\d+ on\d+ murdac_unit$", deck)), 32)
         for name in model_blocks.DC_NAMES:
             self.assertIn(f"print {name}\n", deck)
