@@ -25,7 +25,7 @@ ARRAY_GDS := $(BUILD)/layout/murdac_diff_array.gds
 OBN_RUN := $(BUILD)/obn
 
 .PHONY: all tools typ corners mc noise noise-png headroom switching startup test signoff ntf core-check \
-        crossings crossing-dac tied-bit gds layout layout-png logic flow model obn agree agree-png datasheet clean
+        crossings crossing-dac tied-bit quad-mismatch gds layout layout-png logic flow model obn agree agree-png datasheet clean
 
 all: $(RECORD) $(STIMULUS)
 
@@ -78,6 +78,10 @@ switching:
 
 startup:
 	@for corner in $(CORNERS); do $(SIGNOFF_SIM) startup --corner $$corner || exit 1; done
+
+# run the once-off 100-seed threshold spread of the quad's switch pairs at ss_cold
+quad-mismatch:
+	$(SIGNOFF_SIM) quad_mismatch --corner ss_cold --samples 100 -j 2
 
 test: all
 	python3 -m unittest discover -s tests -v

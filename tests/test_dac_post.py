@@ -323,6 +323,82 @@ class GlitchTest(unittest.TestCase):
             self.figures(drop_fall=FIRST_SAMPLE_EDGE + 40)
 
 
+# Return a record of high-level pairs split by mid codes, with a fixed correction code, so every edge
+# between the two codes of a pair keeps its level and no other edge starts beyond 300 uA
+def make_pair_record(high_codes):
+    main_codes = []
+    for code in high_codes:
+        main_codes += [code, code, 16, 16]
+    main_codes = np.array(main_codes[:SAMPLES])
+    return main_codes, np.full(main_codes.size, 64)
+
+
+class DipTest(unittest.TestCase):
+
+    def setUp(self):
+        self.main_codes, self.diff_codes = make_pair_record([32, 0, 31, 1, 30, 2, 27, 5] * 4)
+        self.levels = output_levels(self.main_codes, self.diff_codes)
+        self.paired = np.nonzero((np.arange(SAMPLES) % 4 == 1) & (np.abs(self.levels) > 300e-6))[0]
+
+    def figures(self, fractions):
+        charge = fractions * self.levels * (DIP_WIDTH + DIP_RAMP)
+        return dac_post.figures(make_wave(self.main_codes, self.diff_codes, missing_charge=charge),
+                                self.main_codes, self.diff_codes)
+
+    def test_clean_steps(self):
+        print("\nplain steps have no dip", flush=True)
+        figures = dac_post.figures(make_wave(*make_record()), *make_record())
+        print(f"  dip_pct = {figures['dip_pct']:.2e}, dip_worst_pct = {figures['dip_worst_pct']:.2e}", flush=True)
+        self.assertLess(figures["dip_worst_pct"], 1e-3)
+
+    def test_known_dips(self):
+        print("\ndips of 10 to 34 % at the paired edges", flush=True)
+        fractions = np.zeros(SAMPLES)
+        fractions[self.paired] = np.linspace(0.10, 0.34, self.paired.size)
+        figures = self.figures(fractions)
+        expected = np.median(fractions[self.paired]) * 100
+        print(f"  dip_pct = {figures['dip_pct']:.4f} ({expected:.4f} expected), "
+              f"dip_worst_pct = {figures['dip_worst_pct']:.4f} (34 expected)", flush=True)
+        self.assertAlmostEqual(figures["dip_pct"], expected, delta=1e-3)
+        self.assertAlmostEqual(figures["dip_worst_pct"], 34.0, delta=1e-3)
+
+    def test_worst_in_both_orders(self):
+        print("\none deep dip first or last", flush=True)
+        for position in (0, -1):
+            with self.subTest(position=position):
+                fractions = np.zeros(SAMPLES)
+                fractions[self.paired] = 0.05
+                fractions[self.paired[position]] = 0.30
+                figures = self.figures(fractions)
+                print(f"  deep dip at edge {self.paired[position]}: dip_pct = {figures['dip_pct']:.4f}, "
+                      f"dip_worst_pct = {figures['dip_worst_pct']:.4f}", flush=True)
+                self.assertAlmostEqual(figures["dip_pct"], 5.0, delta=1e-3)
+                self.assertAlmostEqual(figures["dip_worst_pct"], 30.0, delta=1e-3)
+
+    def test_bump_is_no_dip(self):
+        print("\nbumps away from zero", flush=True)
+        fractions = np.zeros(SAMPLES)
+        fractions[self.paired] = -0.2
+        figures = self.figures(fractions)
+        self.assertLess(figures["dip_worst_pct"], 1e-3)
+
+    def test_low_levels_ignored(self):
+        print("\ndeep dips below 300 uA are left out", flush=True)
+        self.main_codes, self.diff_codes = make_pair_record([32, 26, 0, 6, 24] * 7)
+        self.levels = output_levels(self.main_codes, self.diff_codes)
+        fractions = np.where(np.abs(self.levels) > 300e-6, 0.12, 0.8)
+        figures = self.figures(fractions)
+        print(f"  dip_pct = {figures['dip_pct']:.4f}, dip_worst_pct = {figures['dip_worst_pct']:.4f}", flush=True)
+        self.assertAlmostEqual(figures["dip_pct"], 12.0, delta=1e-3)
+        self.assertAlmostEqual(figures["dip_worst_pct"], 12.0, delta=1e-3)
+
+    def test_no_high_level(self):
+        print("\nrecord that never leaves 300 uA", flush=True)
+        main_codes, diff_codes = make_pair_record([20, 12, 25, 7] * 7)
+        with self.assertRaisesRegex(dac_post.PostError, "no dip can be read"):
+            dac_post.figures(make_wave(main_codes, diff_codes), main_codes, diff_codes)
+
+
 class CommandTest(unittest.TestCase):
 
     def setUp(self):
@@ -350,7 +426,8 @@ class CommandTest(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = parse_figures(result.stdout)
         self.assertEqual(set(figures), {"error_lsb", "settle_lsb", "power_mw", "gain", "offset_ua", "fullscale_ua",
-                                        "glitch_ns", "glitch_resid_fc", "switch_delay_ns", "record_m_min", "record_m_max", "record_max_step_d"})
+                                        "glitch_ns", "glitch_resid_fc", "switch_delay_ns", "dip_pct", "dip_worst_pct",
+                                        "record_m_min", "record_m_max", "record_max_step_d"})
         self.assertAlmostEqual(figures["gain"], GAIN, delta=1e-5)
         self.assertAlmostEqual(figures["power_mw"], SUPPLY * SUPPLY_CURRENT * 1e3, delta=1e-5)
         self.assertLess(figures["error_lsb"], 1e-4)
@@ -411,6 +488,13 @@ class CommandTest(unittest.TestCase):
         print("\ncommand line on a wave that lacks a falling clock edge", flush=True)
         write_wave(self.wave, make_wave(self.main_codes, self.diff_codes, drop_fall=FIRST_SAMPLE_EDGE + 60))
         self.assertFails(run_post(self.wave, self.record), "lacks a clock edge")
+
+    def test_no_high_level(self):
+        print("\ncommand line on a record that never leaves 300 uA", flush=True)
+        main_codes, diff_codes = make_pair_record([20, 12, 25, 7] * 7)
+        write_record(self.record, main_codes, diff_codes)
+        write_wave(self.wave, make_wave(main_codes, diff_codes))
+        self.assertFails(run_post(self.wave, self.record), "no dip can be read")
 
     def test_short_wave(self):
         print("\ncommand line on a wave too short for the record", flush=True)

@@ -18,6 +18,7 @@ DIFF_MAX = 127
 FULL_SCALE_UA = 512.0
 READ_LEAD = 1e-9
 GLITCH_LEAD = 3e-9
+DIP_LEVEL = 300e-6
 PERIOD_TOLERANCE = 0.01
 
 
@@ -168,6 +169,30 @@ def glitch(time, output, edges, read_times, read):
     return time_per_level, delay, np.sqrt(np.mean(residual ** 2))
 
 
+def window_min(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return min(ends.min(), values[inside].min()) if np.any(inside) else ends.min()
+
+
+# Read the deepest fall toward zero after each switching edge whose settled levels on both sides lie beyond
+# DIP_LEVEL with one sign, as a fraction of the level after the edge. The fall is counted from the lower of
+# the two settled levels, so a plain step is no dip.
+def dips(time, output, edges, read_times, read):
+    before = np.interp(edges - GLITCH_LEAD, time, output)
+    sign = np.sign(read)
+    high = (np.abs(before) > DIP_LEVEL) & (np.abs(read) > DIP_LEVEL) & (np.sign(before) == sign)
+    if not np.any(high):
+        raise PostError(f"no switching edge has both settled levels beyond {DIP_LEVEL * 1e6:.0f} uA, so no dip can be read")
+    drops = []
+    for edge, stop, level_before, level_after, polarity in zip(edges[high], read_times[high], before[high],
+                                                               read[high], sign[high]):
+        lowest = window_min(time, polarity * output, edge, stop)
+        reference = min(polarity * level_before, polarity * level_after)
+        drops.append((reference - lowest) / abs(level_after))
+    return float(np.median(drops)), float(np.max(drops))
+
+
 def fit_gain(ideal, measured):
     if np.ptp(ideal) == 0:
         raise PostError("record holds a single ideal level, so no gain can be fitted")
@@ -201,6 +226,7 @@ def figures(wave, main_codes, diff_codes):
     gain, offset = fit_gain(ideal, read)
     power = mean_power(time, wave["v_vdda"] * wave["i_vdda"], start, stop)
     glitch_time, switch_delay, glitch_residual = glitch(time, output, edges, read_times, read)
+    dip_median, dip_worst = dips(time, output, edges, read_times, read)
 
     return {
         "error_lsb": error_lsb(ideal, read, gain, offset),
@@ -212,6 +238,8 @@ def figures(wave, main_codes, diff_codes):
         "glitch_ns": glitch_time * 1e9,
         "glitch_resid_fc": glitch_residual * 1e15,
         "switch_delay_ns": switch_delay * 1e9,
+        "dip_pct": dip_median * 100,
+        "dip_worst_pct": dip_worst * 100,
         "record_m_min": int(main_codes.min()),
         "record_m_max": int(main_codes.max()),
         "record_max_step_d": int(np.max(np.abs(diff_codes - previous_diff(diff_codes)))),

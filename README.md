@@ -55,6 +55,8 @@ The dac bench plays the model's 100-code record (a 62.5 kHz sine at -0.4 dBFS fr
 
 `glitch_ns` fits the charge missing at each of the 100 switching edges, against an ideal step at the switching instant, as a time times the mean output level across the edge, and `glitch_resid_fc` is the rms of what the fit leaves. The aim was a tenth of the first driver's 0.44 ns. The present driver reaches 0.26 ns on the extracted array (0.154, 0.086 and 0.181 ns at tt, ss_cold and ff_hot with the array's schematic, `signoff sim ... dac`). The first driver gave 0.514 ns and 13.1 fC on the extracted array at tt and 0.434 ns and 7.5 fC with the array's schematic. The aim is not met, and `signoff/pending` lists it. What is left comes from the remaining overlap and from the charge of the switched nodes, which move with the output and are charged through the 100 Ohm loads. With no overlap at all, a one-off deck with the array's schematic still gave about 0.06 ns (design notes), and the extracted array's wiring adds to those nodes. Of the 15.8 fC rms left at tt, a fit to the number of DIFF-DAC bits that change, times the output level, explains all but 10.6 fC (the signoff run's tt waveform, read once outside CI).
 
+`dip_pct` is the deepest fall of the differential output toward zero after a switching edge, as a percentage of the level that it settles to. It is read at every edge whose settled levels before and after both lie beyond 300 uA with one sign, and it is counted from the lower of the two levels, so a plain step is no dip. `dip_pct` is the median over those edges and `dip_worst_pct` the largest.
+
 ### Drawn DIFF-DAC array
 
 `make layout` draws the array from `layout/murdac_diff_array.tcl` in Magic and runs `signoff run signoff/murdac_diff_array.toml`.
@@ -147,15 +149,57 @@ The dac bench ran at ss_passive_low, where the gate crossing has the least margi
 
 `make tied-bit` copies the project, applies `tests/faults/unit31_bit_tied.patch` (unit 31's latch reads vssa in place of therm31) and runs the dac bench at ss_cold. On 2026-12-21 it gave `error_lsb` = 0.967 main LSB, so `error_every_corner` (0.5) failed as it must.
 
-### One-cell switching
+### Switching
 
-The `switching` bench runs the bias, one latch, one driver and one unit with the data toggling every period (`make switching`, schematic, 2026-12-21). The switch threshold is the output voltage plus the lvt switch's own threshold at its bias, and `overlap_ns` is the longer of the two edges' times with both gates above it.
+The `switching` bench (`make switching`) runs two cases in one transient. In the first, the bias, one latch, one driver and one unit switch with the data toggling every period, and the outputs stay within 1 mV of mid supply. The switch threshold is the output voltage plus the lvt switch's own threshold at its bias, and `overlap_ns` is the longer of the two edges' times with both gates above it. The figures below are from `signoff sim --out build/signoff/switching_CORNER signoff/murdac.toml switching --corner CORNER` on 2026-12-22 (schematic). They lie within 1 % of the run of 2026-12-21, which took every step at 10 ps or less.
 
 | Corner | Threshold (V) | Gate crossing (V) | `overlap_ns` | Node a, node b (mV) | Gate rise, fall 10 to 90 % (ns) |
 |---|---|---|---|---|---|
-| tt | 1.571 | 1.749 | 0.064 | 25.7, 15.6 | 0.102, 0.068 |
-| ss_cold | 1.592 | 1.597 | 0.011 | 42.4, 22.1 | 0.137, 0.078 |
-| ff_hot | 1.549 | 1.893 | 0.065 | 25.8, 16.3 | 0.088, 0.062 |
+| tt | 1.571 | 1.749 | 0.064 | 25.6, 15.6 | 0.101, 0.068 |
+| ss_cold | 1.592 | 1.597 | 0.011 | 42.5, 22.1 | 0.137, 0.078 |
+| ff_hot | 1.549 | 1.894 | 0.065 | 25.7, 16.4 | 0.088, 0.062 |
+
+The second case measures what one switching quad costs at full-scale output. Two copies run side by side, one held at +512 uA and one at -512 uA, each with its own bias, kit clock buffer, 100 Ohm loads and 1 pF on each output. In each copy a main unit (`murdac_unit`), the DIFF-DAC MSB (a6) and an LSB (a0) of the extracted array switch in turn through their own latch and driver, at 410 and 570 ns, 730 and 890 ns, and 1050 and 1210 ns. The other DIFF-DAC bits are held through their own `murdac_diff_switch` with fixed gates, and an ideal current between the outputs holds the rest of the code, so that the quad's full-scale state reads 511.9 to 512.0 uA. The held units are ideal, so the kick of a switching quad on vbp and vbn reaches its own source and the array of its copy, but no other unit.
+
+The charge error of an edge is the output charge, i(outp) - i(outn) through the loads, from 5 ns before the clock's falling edge to 70 ns after it, less that of an ideal step at the gate crossing. For each edge the two levels give q = -tau * i_out + q0, where i_out is the mean of the settled levels before and after the edge.
+
+| Figure | Definition |
+|---|---|
+| `quad_loss_main_ns`, `quad_loss_msb_ns`, `quad_loss_lsb_ns` (ns) | tau, mean of both edges; positive when charge is missing |
+| `quad_charge_main_fc`, `quad_charge_msb_fc`, `quad_charge_lsb_fc` (fC) | q0, mean of both edges |
+| `quad_loss_ns`, `quad_charge_fc` | the largest magnitude of the three quads |
+| `mbb_margin_main_mv` and the same for msb and lsb (mV) | the lower gate crossing of the two edges less the switch threshold at full scale, worst of both levels |
+| `mbb_margin_mv` | the lowest of the three |
+| `node_excursion_main_mv` and the same for msb and lsb (mV) | node a beyond its settled band within 40 ns of an edge, worst of both edges and levels |
+| `node_excursion_mv` | the largest of the three |
+
+The switch threshold at full scale is the higher output plus the source-side switch's vth, read before each edge, and the larger of the two edges. A negative margin means that both switches of the quad are off while they hand over. The figures of the present cells, from the runs named above and `signoff sim --out build/signoff/switching_ss_passive_low crossings/crossings.toml switching --corner ss_passive_low` (2026-12-22, schematic blocks with the extracted array):
+
+| Figure | tt | ss_cold | ff_hot | ss_passive_low |
+|---|---|---|---|---|
+| `quad_loss_main_ns` | 0.0188 | 0.0141 | 0.0232 | 0.0141 |
+| `quad_loss_msb_ns` | 0.0372 | 0.0355 | 0.0395 | 0.0359 |
+| `quad_loss_lsb_ns` | 0.0159 | 0.0096 | 0.0211 | 0.0095 |
+| `quad_charge_main_fc` | 0.001 | -0.033 | 0.001 | -0.031 |
+| `quad_charge_msb_fc` | -0.111 | -0.124 | -0.104 | -0.120 |
+| `quad_charge_lsb_fc` | -0.003 | -0.003 | 0.004 | -0.002 |
+| `mbb_margin_main_mv`, msb, lsb | 150.5, 157.0, 153.5 | -21.0, -14.9, -19.6 | 316.9, 322.9, 319.5 | -20.9, -14.9, -19.6 |
+| `node_excursion_main_mv`, msb, lsb | 18.4, 12.4, 19.6 | 29.0, 11.7, 40.3 | 19.8, 13.7, 20.5 | 29.0, 11.7, 40.3 |
+
+Every DIFF-DAC quad switches at every edge of the dac bench, so its `glitch_ns` should be close to the sum over two MSBs and twelve LSBs. The sum is 0.265 ns at tt against 0.261 ns, and 0.186 and 0.332 ns at ss_cold and ff_hot against 0.239 and 0.276 ns. At ss_cold and ss_passive_low every quad breaks before it makes at full scale. The pair's 100-seed threshold spread (below) asks for at least three sigma, 22 mV, on top of that.
+
+Most of a quad's loss falls on the edge that moves the output away from mid. At tt the main quad's charge error at 496 uA is -17.5 fC on that edge and -1.2 fC on the other one. The fit puts the difference into q0 of opposite signs on the two edges (about 8 fC), which cancel in the mean.
+
+The transient runs with a 1 ns step ceiling, `trtol=1`, `reltol=1e-4` and KLU. A 10 ps ceiling on the two extracted arrays would take tens of minutes, and these settings keep the one-cell figures within 1 % of the 10 ps run. A corner takes 84 to 96 s of wall time, with two corners side by side. Node a of a DIFF-DAC bit is read on the array's drain port (pa6, pa0) while `murdac_diff_switch` has no cascode. The cells' ports appear only in three small subcircuits at the top of the deck (`bias_cell`, `unit_cell` and `bit_cell`), so a change of ports is made there and in the two lines that read node a.
+
+### Quad switch mismatch
+
+`benches/quad_mismatch.sp` holds one unit with both gates high and its outputs at mid supply, so that each pair of switches shares its bias, and prints the threshold difference of the source-side pair (`source_dvth_mv`, xsap less xsan) and of the sink-side pair (`sink_dvth_mv`, xsbn less xsbp) from a DC run with mismatch on. It is a once-off run outside CI (`make quad-mismatch`). With no mismatch both differences are exactly zero. `signoff sim --out build/signoff/quad_mismatch_ss_cold_100 signoff/murdac.toml quad_mismatch --corner ss_cold --samples 100` gave the figures below (2026-12-22, schematic unit, fixed seeds 1 to 100).
+
+| Pair | Sigma (mV) | Mean (mV) | Range (mV) |
+|---|---|---|---|
+| Source side, 8 / 0.15 um lvt | 7.41 | -0.69 | -19.7 to 16.4 |
+| Sink side, 4 / 0.15 um lvt | 10.2 | 1.76 | -28.3 to 30.1 |
 
 ### CPU time
 
@@ -195,7 +239,8 @@ make test
 | `make typ` | the whole DAC on the 100-code record at tt |
 | `make corners` | the same bench at tt, ss_cold and ff_hot |
 | `make mc` | the fixed-seed unit mismatch run (10 seeds at tt; `make mc SAMPLES=100` for the long run) |
-| `make noise`, `make headroom`, `make switching`, `make startup` | the noise, gate-headroom, one-cell switching and bias start-up benches at every corner |
+| `make noise`, `make headroom`, `make switching`, `make startup` | the noise, gate-headroom, switching and bias start-up benches at every corner |
+| `make quad-mismatch` | the once-off 100-seed threshold spread of the quad's switch pairs at ss_cold |
 | `make signoff` | `signoff run signoff/murdac.toml`, the whole configuration |
 | `make gds` | draws the DIFF-DAC array, `build/layout/murdac_diff_array.gds`, with Magic |
 | `make layout` | draws the array, runs `signoff run signoff/murdac_diff_array.toml` (DRC, LVS, extraction, `msb_ratio` at every corner, the missing-contact fault), then the dac bench at tt on the extracted array |
