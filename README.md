@@ -55,7 +55,7 @@ The dac bench plays the model's 100-code record (a 62.5 kHz sine at -0.4 dBFS fr
 
 `glitch_ns` fits the charge missing at each of the 100 switching edges, against an ideal step at the switching instant, as a time times the mean output level across the edge, and `glitch_resid_fc` is the rms of what the fit leaves. The aim was a tenth of the first driver's 0.44 ns. The present driver reaches 0.26 ns on the extracted array (0.154, 0.086 and 0.181 ns at tt, ss_cold and ff_hot with the array's schematic, `signoff sim ... dac`). The first driver gave 0.514 ns and 13.1 fC on the extracted array at tt and 0.434 ns and 7.5 fC with the array's schematic. The aim is not met, and `signoff/pending` lists it. What is left comes from the remaining overlap and from the charge of the switched nodes, which move with the output and are charged through the 100 Ohm loads. With no overlap at all, a one-off deck with the array's schematic still gave about 0.06 ns (design notes), and the extracted array's wiring adds to those nodes. Of the 15.8 fC rms left at tt, a fit to the number of DIFF-DAC bits that change, times the output level, explains all but 10.6 fC (the signoff run's tt waveform, read once outside CI).
 
-`dip_pct` is the deepest fall of the differential output toward zero after a switching edge, as a percentage of the level that it settles to. It is read at every edge whose settled levels before and after both lie beyond 300 uA with one sign, and it is counted from the lower of the two levels, so a plain step is no dip. `dip_pct` is the median over those edges and `dip_worst_pct` the largest.
+`dip_pct` is the deepest fall of the differential output toward zero after a switching edge, as a percentage of the level that it settles to. It is read at every edge whose settled levels before and after both lie beyond 300 uA with one sign, and it is counted from the lower of the two levels, so a plain step is no dip. `dip_pct` is the median over those edges and `dip_worst_pct` the largest. On the extracted array at tt, `dip_pct` is 39.6 % and `dip_worst_pct` 48.8 % (`signoff sim --out build/signoff/dac_tt signoff/murdac.toml dac --corner tt`, 2026-12-22), against an aim of 10 %.
 
 ### Drawn DIFF-DAC array
 
@@ -166,7 +166,7 @@ The charge error of an edge is the output charge, i(outp) - i(outn) through the 
 | Figure | Definition |
 |---|---|
 | `quad_loss_main_ns`, `quad_loss_msb_ns`, `quad_loss_lsb_ns` (ns) | tau, mean of both edges; positive when charge is missing |
-| `quad_charge_main_fc`, `quad_charge_msb_fc`, `quad_charge_lsb_fc` (fC) | q0, mean of both edges |
+| `quad_charge_main_fc`, `quad_charge_msb_fc`, `quad_charge_lsb_fc` (fC) | q0, mean of both edges; negative when charge is missing |
 | `quad_loss_ns`, `quad_charge_fc` | the largest magnitude of the three quads |
 | `mbb_margin_main_mv` and the same for msb and lsb (mV) | the lower gate crossing of the two edges less the switch threshold at full scale, worst of both levels |
 | `mbb_margin_mv` | the lowest of the three |
