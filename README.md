@@ -186,9 +186,9 @@ The switch threshold at full scale is the higher output plus the source-side swi
 | `mbb_margin_main_mv`, msb, lsb | 150.5, 157.0, 153.5 | -21.0, -14.9, -19.6 | 316.9, 322.9, 319.5 | -20.9, -14.9, -19.6 |
 | `node_excursion_main_mv`, msb, lsb | 18.4, 12.4, 19.6 | 29.0, 11.7, 40.3 | 19.8, 13.7, 20.5 | 29.0, 11.7, 40.3 |
 
-Every DIFF-DAC quad switches at every edge of the dac bench, so its `glitch_ns` should be close to the sum over two MSBs and twelve LSBs. The sum is 0.265 ns at tt against 0.261 ns, and 0.186 and 0.332 ns at ss_cold and ff_hot against 0.239 and 0.276 ns. At ss_cold and ss_passive_low every quad breaks before it makes at full scale. The pair's 100-seed threshold spread (below) asks for at least three sigma, 22 mV, on top of that.
+Every DIFF-DAC quad switches at every edge of the dac bench, so the dac bench's `glitch_ns` should be close to the sum over two MSBs and twelve LSBs. The sum is 0.265 ns at tt against 0.261 ns, and 0.186 and 0.332 ns at ss_cold and ff_hot against 0.239 and 0.276 ns. At ss_cold and ss_passive_low every quad breaks before it makes at full scale. The pair's 100-seed threshold spread (below) asks for at least three sigma, 22 mV, on top of that.
 
-Most of a quad's loss falls on the edge that moves the output away from mid. At tt the main quad's charge error at 496 uA is -17.5 fC on that edge and -1.2 fC on the other one. The fit puts the difference into q0 of opposite signs on the two edges (about 8 fC), which cancel in the mean.
+Most of the loss of a main or MSB quad falls on the edge that moves the output away from mid, while an LSB quad loses about the same on both edges. At tt the main quad's charge error at 496 uA is -17.5 fC on that edge and -1.2 fC on the other one. The fit puts the difference into q0 of opposite signs on the two edges (about 8 fC), which cancel in the mean.
 
 The transient runs with a 1 ns step ceiling, `trtol=1`, `reltol=1e-4` and KLU. A 10 ps ceiling on the two extracted arrays would take tens of minutes, and these settings keep the one-cell figures within 1 % of the 10 ps run. A corner takes 84 to 96 s of wall time, with two corners side by side. Node a of a DIFF-DAC bit is read on the array's drain port (pa6, pa0) while `murdac_diff_switch` has no cascode. The cells' ports appear only in three small subcircuits at the top of the deck (`bias_cell`, `unit_cell` and `bit_cell`), so a change of ports is made there and in the two lines that read node a.
 
