@@ -68,6 +68,7 @@ class DcDeckTest(unittest.TestCase):
         self.assertIn("set num_threads=1", deck)
         self.assertIn("iref vdda iref dc 8u\nxbias vdda 0 iref vbp vbn vbpc vbnc murdac_bias\n", deck)
         self.assertEqual(len(re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn vbpc vbnc sw swn op\d+ on\d+ murdac_unit$", deck)), 32)
+        self.assertNotIn("riref", deck)
         for name in model_blocks.DC_NAMES:
             self.assertIn(f"print {name}\n", deck)
 
