@@ -1,20 +1,5 @@
 Murdac quad switching
 
-* cell ports
-* Only these three lines follow the cells' port lists. The cascode gates vbpc
-* and vbnc are passed through and left open until the cells take them.
-.subckt bias_cell vdda vssa iref vbp vbn vbpc vbnc
-xcell vdda vssa iref vbp vbn murdac_bias
-.ends bias_cell
-
-.subckt unit_cell vdda vssa vbp vbn vbpc vbnc sw swb outp outn
-xcell vdda vssa vbp vbn sw swb outp outn murdac_unit
-.ends unit_cell
-
-.subckt bit_cell vdda vssa vbpc vbnc sw swb p n outp outn
-xcell vssa sw swb p n outp outn murdac_diff_switch
-.ends bit_cell
-
 * supplies
 vvdda vdda 0 {vdd}
 vvssa vssa 0 0
@@ -35,10 +20,10 @@ vdata datasrc 0 pulse(0 {vddd} 13n 0.3n 0.3n 159.7n 320n)
 rdata datasrc d 1k
 
 * one cell
-xbias vdda vssa iref vbp vbn vbpc vbnc bias_cell
+xbias vdda vssa iref vbp vbn vbpc vbnc murdac_bias
 xlatch vdda vssa clk d q qb murdac_latch
 xdriver vdda vssa q qb sw swb murdac_driver
-xunit vdda vssa vbp vbn vbpc vbnc sw swb outp outn unit_cell
+xunit vdda vssa vbp vbn vbpc vbnc sw swb outp outn murdac_unit
 
 * switch gate wiring
 csw sw 0 10f
@@ -84,7 +69,7 @@ rdata_lsb dlsbsrc d_lsb 1k
 
 * +full-scale copy: bias, clock buffer and loads
 iref_pos vdda iref_pos 8u
-xbias_pos vdda vssa iref_pos vbp_pos vbn_pos vbpc_pos vbnc_pos bias_cell
+xbias_pos vdda vssa iref_pos vbp_pos vbn_pos vbpc_pos vbnc_pos murdac_bias
 rclk_pos clksrc clka_pos 200
 xclkbuf_pos clka_pos vssa vssa vddd vddd clk_pos sky130_fd_sc_hd__clkbuf_2
 routp_pos outp_pos mid 100
@@ -105,31 +90,31 @@ xlatch_lsb_pos vdda vssa clk_pos d_lsb q_lsb_pos qb_lsb_pos murdac_latch
 xdriver_lsb_pos vdda vssa q_lsb_pos qb_lsb_pos sw_lsb_pos swb_lsb_pos murdac_driver
 csw_lsb_pos sw_lsb_pos 0 10f
 cswb_lsb_pos swb_lsb_pos 0 10f
-xmain_pos vdda vssa vbp_pos vbn_pos vbpc_pos vbnc_pos sw_main_pos swb_main_pos outp_pos outn_pos unit_cell
+xmain_pos vdda vssa vbp_pos vbn_pos vbpc_pos vbnc_pos sw_main_pos swb_main_pos outp_pos outn_pos murdac_unit
 xarray_pos vdda vssa vbp_pos vbn_pos outp_pos
 + pa6_pos pa5_pos pa4_pos pa3_pos pa2_pos pa1_pos pa0_pos
 + na6_pos na5_pos na4_pos na3_pos na2_pos na1_pos na0_pos
 + pb6_pos pb5_pos pb4_pos pb3_pos pb2_pos pb1_pos pb0_pos
 + nb6_pos nb5_pos nb4_pos nb3_pos nb2_pos nb1_pos nb0_pos
 + murdac_diff_array
-xmsb_pos vdda vssa vbpc_pos vbnc_pos sw_msb_pos swb_msb_pos pa6_pos na6_pos outn_pos outp_pos bit_cell
-xlsb_pos vdda vssa vbpc_pos vbnc_pos sw_lsb_pos swb_lsb_pos pa0_pos na0_pos outn_pos outp_pos bit_cell
-xa5_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa5_pos na5_pos outn_pos outp_pos bit_cell
-xa4_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa4_pos na4_pos outn_pos outp_pos bit_cell
-xa3_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa3_pos na3_pos outn_pos outp_pos bit_cell
-xa2_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa2_pos na2_pos outn_pos outp_pos bit_cell
-xa1_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa1_pos na1_pos outn_pos outp_pos bit_cell
-xb6_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb6_pos nb6_pos outn_pos outp_pos bit_cell
-xb5_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb5_pos nb5_pos outn_pos outp_pos bit_cell
-xb4_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb4_pos nb4_pos outn_pos outp_pos bit_cell
-xb3_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb3_pos nb3_pos outn_pos outp_pos bit_cell
-xb2_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb2_pos nb2_pos outn_pos outp_pos bit_cell
-xb1_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb1_pos nb1_pos outn_pos outp_pos bit_cell
-xb0_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pb0_pos nb0_pos outn_pos outp_pos bit_cell
+xmsb_pos vdda vssa vbpc_pos vbnc_pos sw_msb_pos swb_msb_pos pa6_pos na6_pos outn_pos outp_pos murdac_diff_switch
+xlsb_pos vdda vssa vbpc_pos vbnc_pos sw_lsb_pos swb_lsb_pos pa0_pos na0_pos outn_pos outp_pos murdac_diff_switch
+xa5_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa5_pos na5_pos outn_pos outp_pos murdac_diff_switch
+xa4_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa4_pos na4_pos outn_pos outp_pos murdac_diff_switch
+xa3_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa3_pos na3_pos outn_pos outp_pos murdac_diff_switch
+xa2_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa2_pos na2_pos outn_pos outp_pos murdac_diff_switch
+xa1_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa1_pos na1_pos outn_pos outp_pos murdac_diff_switch
+xb6_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb6_pos nb6_pos outn_pos outp_pos murdac_diff_switch
+xb5_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb5_pos nb5_pos outn_pos outp_pos murdac_diff_switch
+xb4_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb4_pos nb4_pos outn_pos outp_pos murdac_diff_switch
+xb3_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb3_pos nb3_pos outn_pos outp_pos murdac_diff_switch
+xb2_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb2_pos nb2_pos outn_pos outp_pos murdac_diff_switch
+xb1_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb1_pos nb1_pos outn_pos outp_pos murdac_diff_switch
+xb0_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pb0_pos nb0_pos outn_pos outp_pos murdac_diff_switch
 
 * -full-scale copy: bias, clock buffer and loads
 iref_neg vdda iref_neg 8u
-xbias_neg vdda vssa iref_neg vbp_neg vbn_neg vbpc_neg vbnc_neg bias_cell
+xbias_neg vdda vssa iref_neg vbp_neg vbn_neg vbpc_neg vbnc_neg murdac_bias
 rclk_neg clksrc clka_neg 200
 xclkbuf_neg clka_neg vssa vssa vddd vddd clk_neg sky130_fd_sc_hd__clkbuf_2
 routp_neg outp_neg mid 100
@@ -150,27 +135,27 @@ xlatch_lsb_neg vdda vssa clk_neg d_lsb q_lsb_neg qb_lsb_neg murdac_latch
 xdriver_lsb_neg vdda vssa q_lsb_neg qb_lsb_neg sw_lsb_neg swb_lsb_neg murdac_driver
 csw_lsb_neg sw_lsb_neg 0 10f
 cswb_lsb_neg swb_lsb_neg 0 10f
-xmain_neg vdda vssa vbp_neg vbn_neg vbpc_neg vbnc_neg sw_main_neg swb_main_neg outp_neg outn_neg unit_cell
+xmain_neg vdda vssa vbp_neg vbn_neg vbpc_neg vbnc_neg sw_main_neg swb_main_neg outp_neg outn_neg murdac_unit
 xarray_neg vdda vssa vbp_neg vbn_neg outp_neg
 + pa6_neg pa5_neg pa4_neg pa3_neg pa2_neg pa1_neg pa0_neg
 + na6_neg na5_neg na4_neg na3_neg na2_neg na1_neg na0_neg
 + pb6_neg pb5_neg pb4_neg pb3_neg pb2_neg pb1_neg pb0_neg
 + nb6_neg nb5_neg nb4_neg nb3_neg nb2_neg nb1_neg nb0_neg
 + murdac_diff_array
-xmsb_neg vdda vssa vbpc_neg vbnc_neg sw_msb_neg swb_msb_neg pa6_neg na6_neg outn_neg outp_neg bit_cell
-xlsb_neg vdda vssa vbpc_neg vbnc_neg sw_lsb_neg swb_lsb_neg pa0_neg na0_neg outn_neg outp_neg bit_cell
-xa5_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa5_neg na5_neg outn_neg outp_neg bit_cell
-xa4_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa4_neg na4_neg outn_neg outp_neg bit_cell
-xa3_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa3_neg na3_neg outn_neg outp_neg bit_cell
-xa2_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa2_neg na2_neg outn_neg outp_neg bit_cell
-xa1_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa1_neg na1_neg outn_neg outp_neg bit_cell
-xb6_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb6_neg nb6_neg outn_neg outp_neg bit_cell
-xb5_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb5_neg nb5_neg outn_neg outp_neg bit_cell
-xb4_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb4_neg nb4_neg outn_neg outp_neg bit_cell
-xb3_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb3_neg nb3_neg outn_neg outp_neg bit_cell
-xb2_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb2_neg nb2_neg outn_neg outp_neg bit_cell
-xb1_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb1_neg nb1_neg outn_neg outp_neg bit_cell
-xb0_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pb0_neg nb0_neg outn_neg outp_neg bit_cell
+xmsb_neg vdda vssa vbpc_neg vbnc_neg sw_msb_neg swb_msb_neg pa6_neg na6_neg outn_neg outp_neg murdac_diff_switch
+xlsb_neg vdda vssa vbpc_neg vbnc_neg sw_lsb_neg swb_lsb_neg pa0_neg na0_neg outn_neg outp_neg murdac_diff_switch
+xa5_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa5_neg na5_neg outn_neg outp_neg murdac_diff_switch
+xa4_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa4_neg na4_neg outn_neg outp_neg murdac_diff_switch
+xa3_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa3_neg na3_neg outn_neg outp_neg murdac_diff_switch
+xa2_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa2_neg na2_neg outn_neg outp_neg murdac_diff_switch
+xa1_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa1_neg na1_neg outn_neg outp_neg murdac_diff_switch
+xb6_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb6_neg nb6_neg outn_neg outp_neg murdac_diff_switch
+xb5_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb5_neg nb5_neg outn_neg outp_neg murdac_diff_switch
+xb4_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb4_neg nb4_neg outn_neg outp_neg murdac_diff_switch
+xb3_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb3_neg nb3_neg outn_neg outp_neg murdac_diff_switch
+xb2_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb2_neg nb2_neg outn_neg outp_neg murdac_diff_switch
+xb1_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb1_neg nb1_neg outn_neg outp_neg murdac_diff_switch
+xb0_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pb0_neg nb0_neg outn_neg outp_neg murdac_diff_switch
 
 * Cap the step at 1 ns and tighten the truncation and relative tolerances
 * instead of capping at 10 ps. With two extracted arrays a 10 ps cap runs for
@@ -182,26 +167,26 @@ xb0_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pb0_neg nb0_neg outn_neg outp_ne
 * settled values before and after both switching edges
 * The edges at 410 ns (sw rising) and 570 ns (sw falling) are used, so the
 * bias has settled and the latch has been written twice before.
-.meas tran a_pre1 find v(xunit.xcell.a) at=405n
-.meas tran a_post1 find v(xunit.xcell.a) at=480n
-.meas tran a_pre2 find v(xunit.xcell.a) at=565n
-.meas tran a_post2 find v(xunit.xcell.a) at=640n
-.meas tran b_pre1 find v(xunit.xcell.b) at=405n
-.meas tran b_post1 find v(xunit.xcell.b) at=480n
-.meas tran b_pre2 find v(xunit.xcell.b) at=565n
-.meas tran b_post2 find v(xunit.xcell.b) at=640n
+.meas tran a_pre1 find v(xunit.a) at=405n
+.meas tran a_post1 find v(xunit.a) at=480n
+.meas tran a_pre2 find v(xunit.a) at=565n
+.meas tran a_post2 find v(xunit.a) at=640n
+.meas tran b_pre1 find v(xunit.b) at=405n
+.meas tran b_post1 find v(xunit.b) at=480n
+.meas tran b_pre2 find v(xunit.b) at=565n
+.meas tran b_post2 find v(xunit.b) at=640n
 .meas tran out_pre1 find par('v(outp)-v(outn)') at=405n
 .meas tran out_post1 find par('v(outp)-v(outn)') at=480n
 
 * extremes around each edge
-.meas tran a_max1 max v(xunit.xcell.a) from=405n to=450n
-.meas tran a_min1 min v(xunit.xcell.a) from=405n to=450n
-.meas tran a_max2 max v(xunit.xcell.a) from=565n to=610n
-.meas tran a_min2 min v(xunit.xcell.a) from=565n to=610n
-.meas tran b_max1 max v(xunit.xcell.b) from=405n to=450n
-.meas tran b_min1 min v(xunit.xcell.b) from=405n to=450n
-.meas tran b_max2 max v(xunit.xcell.b) from=565n to=610n
-.meas tran b_min2 min v(xunit.xcell.b) from=565n to=610n
+.meas tran a_max1 max v(xunit.a) from=405n to=450n
+.meas tran a_min1 min v(xunit.a) from=405n to=450n
+.meas tran a_max2 max v(xunit.a) from=565n to=610n
+.meas tran a_min2 min v(xunit.a) from=565n to=610n
+.meas tran b_max1 max v(xunit.b) from=405n to=450n
+.meas tran b_min1 min v(xunit.b) from=405n to=450n
+.meas tran b_max2 max v(xunit.b) from=565n to=610n
+.meas tran b_min2 min v(xunit.b) from=565n to=610n
 
 * peak excursions beyond the settled band
 .meas tran a_peak1 param='max(a_max1-max(a_pre1,a_post1), min(a_pre1,a_post1)-a_min1)'
@@ -241,14 +226,14 @@ xb0_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pb0_neg nb0_neg outn_neg outp_ne
 .meas tran fall_ns param='1e9*sw_fall'
 
 * save the nodes and the thresholds of the source-side switches
-.save all @m.xunit.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xunit.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xmain_pos.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmain_pos.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xmsb_pos.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmsb_pos.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xlsb_pos.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xlsb_pos.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xmain_neg.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmain_neg.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xmsb_neg.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmsb_neg.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xlsb_neg.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xlsb_neg.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save all @m.xunit.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xunit.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xmain_pos.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmain_pos.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xmsb_pos.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmsb_pos.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xlsb_pos.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xlsb_pos.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xmain_neg.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmain_neg.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xmsb_neg.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmsb_neg.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xlsb_neg.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xlsb_neg.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
 
 * The overlap needs each edge's threshold as a number, so it is measured in
 * a control block, which also runs the transient and the measures above.
@@ -259,8 +244,8 @@ run
 * A switch turns on when its gate passes its output by the model's own
 * threshold (vth) at the settled bias before each edge, with V_SB near VDDA/2.
 * The devices are read by name, so murdac_unit must be a schematic here.
-let vt_outp = @m.xunit.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vt_outn = @m.xunit.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vt_outp = @m.xunit.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vt_outn = @m.xunit.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
 let on_outp = v(outp) + vt_outp
 let on_outn = v(outn) + vt_outn
 meas tran on_outp1 find on_outp at=405n
@@ -285,15 +270,13 @@ let overlap_ns = (overlap1_ns + overlap2_ns + abs(overlap1_ns - overlap2_ns))/2
 print threshold_v overlap1_ns overlap2_ns overlap_ns
 
 * switched nodes and source-side thresholds of the held-code quads
-* Node a of a DIFF-DAC bit is the array's drain port while the switch cell
-* holds no cascode.
 foreach copy pos neg
-  let a_main_{$copy} = v(xmain_{$copy}.xcell.a)
-  let a_msb_{$copy} = v(pa6_{$copy})
-  let a_lsb_{$copy} = v(pa0_{$copy})
+  let a_main_{$copy} = v(xmain_{$copy}.a)
+  let a_msb_{$copy} = v(xmsb_{$copy}.a)
+  let a_lsb_{$copy} = v(xlsb_{$copy}.a)
   foreach quad main msb lsb
-    let vt_outp_{$quad}_{$copy} = @m.x{$quad}_{$copy}.xcell.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
-    let vt_outn_{$quad}_{$copy} = @m.x{$quad}_{$copy}.xcell.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+    let vt_outp_{$quad}_{$copy} = @m.x{$quad}_{$copy}.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
+    let vt_outn_{$quad}_{$copy} = @m.x{$quad}_{$copy}.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
   end
   let i_out_{$copy} = (v(outp_{$copy}) - v(outn_{$copy}))/100
 end
