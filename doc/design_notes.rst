@@ -233,3 +233,153 @@ caught. The fault's own ``make gds`` ran in signoff's copy of the project but
 took the calling make's variables from ``MAKEFLAGS``, so it drew the patched
 array into the other build folder and LVS read an unpatched one. The
 datasheet target now starts ``signoff run`` without the make variables.
+
+Unit current short of the reference under the first cascodes
+-------------------------------------------------------------
+
+With the cascodes in the unit and their gates from the bias, but the bias
+replicas left as they were, the ``headroom`` bench (schematic) read the unit
+source 0.27 to 0.58 % and the unit sink 0.50 to 0.86 % below the 8 uA that
+enters iref over tt, ss_cold and ff_hot. The cascodes lift the unit's spread
+drains to about VDDA - 0.45 V, while the replicas still held their drains
+near the old switched-node level, so the replica and the unit saw drain
+voltages 0.4 to 0.6 V apart.
+
+Each replica now carries a copy of the unit's own cascode on the same gate
+(vbpc or vbnc), including the source copy that feeds the sink replica. The
+replica drains then sit at the unit's spread-drain level, and the unit
+currents lie within 0.25 % of iref at every corner and crossing.
+
+DIFF-DAC MSB read against cascoded units
+----------------------------------------
+
+After the cascodes went in, the ``mismatch`` bench read ``msb_ratio_a`` of
+1.0044 to 1.0097 (10 seeds at tt, schematic units), because it sensed the
+array's MSB with its drains at mid supply while the units' spread drains had
+moved up by about 0.45 V. The model's block runs sensed the DIFF-DAC bits the
+same way. Both now sense every bit through its own ``murdac_diff_switch``,
+as the core wires it, and the ratio reads 0.996 to 1.004.
+
+Held-quad charge read at each copy's own output crossing
+--------------------------------------------------------
+
+A first held-quad measurement, run outside the benches, placed the ideal
+output step at each copy's own crossing of the output midpoint. The charge
+that a quad takes from the output also delays that crossing by an amount that
+follows the level, so part of the loss was read as delay and ``quad_loss``
+came out at about half its value (0.0031 against 0.0063 ns for the main quad
+at tt on the same waveforms). The ``switching`` bench places the step at the
+gate crossing, which is the same for both levels.
+
+Charge per switching quad above its aim
+---------------------------------------
+
+The aim is at most 0.001 ns of loss per switching quad (``quad_loss_main``,
+``quad_loss_msb`` and ``quad_loss_lsb`` rows, at most 10 fF moving with the
+output). Before the cascodes the ``switching`` bench read 0.0188, 0.0372 and
+0.0159 ns (main, MSB, LSB) at tt. Four designs were run with the bench at tt
+and ss_cold (schematic blocks with the extracted array, 2026-12-22). The
+make-before-break margin must stay above three sigma of the source-side
+pair's threshold difference at ss_cold, 42.9 mV for 2 um switches (14.3 mV,
+``make quad-mismatch``, 100 seeds) and 48 mV for 1.5 um ones (16.1 mV, a
+100-seed DC run of the pair outside the benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - quad_loss main, MSB, LSB at tt (ns)
+     - at ss_cold (ns)
+     - Margin at ss_cold (mV)
+   * - 1. Cascodes, source switches 2 um in a p-well tied to the output, sink switches 2 um
+     - 0.0076, 0.0088, 0.0074
+     - 0.0042, 0.0056, 0.0044
+     - 49.4
+   * - 2. As 1 with 1 um sink switches (kept)
+     - 0.0063, 0.0075, 0.0061
+     - 0.0037, 0.0052, 0.0040
+     - 51.0
+   * - 3. As 2 with a faster driver sense (sense devices 3 and 0.6 um, enable pull-up 3 um)
+     - 0.0044, 0.0056, 0.0042
+     - 0.0024, 0.0038, 0.0026
+     - 28.8
+   * - 4. As 2 with 1.5 um source switches
+     - 0.0052, 0.0064, 0.0050
+     - 0.0033, 0.0055, 0.0032
+     - 43.9
+
+Designs 3 and 4 lose less but break the margin, so design 2 is kept. Most of
+what is left is the gate overlap. With ideal gate edges of 0.1 ns and no
+overlap, the same cells gave 0.0015, 0.0017 and 0.0014 ns for the main quad
+at tt, ss_cold and ff_hot (a one-off held-quad deck with ideal current holds,
+step at the gate crossing), which is the switches' and the cascode drain's
+own charge and already above the aim. The driver's sense trips at a fixed
+fraction of VDDA, while the switch threshold stays near 1.5 V at every
+corner, so the overlap that make-before-break needs at ss_cold is about
+0.07 ns at tt and ff_hot as well. A driver whose trip follows the output
+level plus a switch threshold would be the next step. The rows stay in
+``signoff/pending`` with their best figures.
+
+Sink-side cascodes of the small DIFF-DAC bits near the edge of saturation
+-------------------------------------------------------------------------
+
+The sink cascode of every DIFF-DAC bit is the unit's own 4 um device on the
+same gate, so at 1/64 of a unit's current its V_GS is about 0.1 V lower and
+its source sits higher. A DC run of the schematic array with every bit
+through its switch at full-scale output gave the LSB's sink cascode 75 mV of
+V_DS beyond its V_DSAT at ss_cold and 100 mV at tt, but -35 mV at the ss_hot
+crossing and 2 mV at ff_passive_high. There the smallest bits' cascodes run
+at the edge of saturation and their node n moves with the output. The
+``switching`` bench reads the LSB quad's loss within that of the main quad at
+the three corners, so the cascode is kept the same for every bit.
+
+Switching bench run time
+------------------------
+
+With two copies of the extracted array, the ``switching`` bench took about 7
+minutes for every 200 ns under a 10 ps step limit. It now runs with a 1 ns
+step limit and ``trtol=1 reltol=1e-4``, and the one-cell figures lie within
+1 % of the 10 ps run. An explicit ``.save`` list first dropped the vectors
+behind the ``par()`` measures, so the bench saves everything again, which is
+affordable with fewer time points.
+
+Worst-of figures that took the first candidate
+----------------------------------------------
+
+An ngspice ``if`` does not take a name built from a loop variable, so the
+``switching`` bench's worst-of figures first reported the main quad's values
+whatever the others were. Each candidate is now copied into a plain vector
+before the comparison.
+
+Edge charges never counted in the model
+---------------------------------------
+
+Icarus 13 treats ``$isunknown`` on a concatenation of ports as unknown, so the
+model never started counting switching quads and every edge charge was zero.
+Each vector is now tested on its own.
+
+Bias noise at full scale
+------------------------
+
+The model bench's ``.noise`` runs at full-scale and mid code give a bias noise
+term of about 75 nA rms at full scale (20 Hz to 20 kHz, tt, schematic), mostly
+flicker noise of the reference mirror devices ``xmref`` and ``xmpull``, which
+reaches every unit alike and cancels only at mid code. It costs 0.1 to 0.9 dB
+of THD+N at -6 dBFS today, where unit mismatch dominates, but with ideal
+weights it alone gives -78.5 dB (model, seed 1), so it must come down before
+a rotation mode can reach its aim.
+
+A sink-side threshold margin that measured nothing
+--------------------------------------------------
+
+A sink-side make-before-break margin was added to the ``switching`` bench in
+the same form as the source side's, node b plus the switch's vth against the
+gate crossing. It read 54 mV at ss_cold for the main quad, under three sigma
+of the 1 um pair (20.7 mV, ``make quad-mismatch``), and -60 mV for the LSB
+quad, whose 0.125 uA needs no gate drive above threshold at all. The figure
+does not describe a break. A sink-side switch has node b as its source, and
+b follows the gates down until one switch carries the sink's current, while
+the cascode below keeps 0.14 V of headroom at ss_cold. Only the source-side
+switches, whose source is the output, can both be off at once. The margin was
+taken out again, and the bench reads node b's excursion in its one-cell case
+(``b_peak_mv``, 39 mV at ss_cold).

@@ -165,3 +165,77 @@ form as above.
        datasheet gives the analog power, the logic's and their sum.
      - ``logic_power_uw`` printed by the ``flow`` bench (typical Liberty,
        clock tree and leakage included).
+
+Review of the drawn array, the model, the logic and the flow
+------------------------------------------------------------
+
+The landed design with its drawn DIFF-DAC array, model, agreement, logic and
+flow benches was reviewed once both configurations signed off. The dac
+waveforms were read edge by edge at every corner against the 100-code record,
+and the noise densities were integrated with A-weighting. The table keeps
+the five findings in the same form as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E
+     - Every quad that switches takes charge from the output in proportion
+       to the output level, because its nodes a and b move by 100 Ohm times
+       the output current and about 55 fF of spread drains and wiring moves
+       with them. At full scale the output dips by a median 41 % at tt after
+       every edge, and ``glitch_ns`` reads 0.24 to 0.28 ns.
+     - Serious
+     - A cascode between each source's and each sink's spread drains and
+       its quad, in ``murdac_unit`` and in ``murdac_diff_switch``, with
+       gates from ``murdac_bias``. The source-side switches sit in a p-well
+       tied to their output and the sink-side switches are 1 um. The main
+       quad's loss fell from 0.0188 to 0.0063 ns at tt, and ``glitch_ns``
+       from 0.261 to 0.066 ns. The 0.001 ns aim is not met (design notes).
+     - ``quad_loss_main``, ``quad_loss_msb`` and ``quad_loss_lsb`` rows of
+       the ``switching`` bench, listed in ``signoff/pending``, with
+       ``quad_charge_*_fc``, and ``glitch_ns`` and ``dip_pct`` of the
+       ``dac`` bench at every corner (README).
+   * - F
+     - At ss the gates cross below the source-side switch's threshold toward
+       the higher output of a full-scale record, so a quad hands over
+       break-before-make (-21 mV at ss_cold and ss_passive_low).
+     - Serious
+     - The p-well tied to the output removes the switch's body bias. The
+       margin at full scale is about 51 mV at ss_cold against three sigma
+       of 42.9 mV for the source-side pair.
+     - ``mbb_margin_mv`` and ``node_excursion_mv`` of the ``switching``
+       bench at every corner and crossing, and the pair's sigma from
+       ``make quad-mismatch`` (100 seeds, run once).
+   * - G
+     - The model leaves out the bias noise, which reaches every unit alike
+       and does not cancel away from mid code.
+     - Minor
+     - The model bench runs ``.noise`` at full-scale and mid code and adds
+       the difference as a term common to every unit times the signed code.
+       The model also adds each switching quad's edge charge to the
+       sample's period average.
+     - ``bias_noise_fs_na`` and ``thdn_db`` of the ``model`` bench, THD+N
+       without the bias term run once (README), and ``agree_edge_fc`` of
+       the ``agree`` bench.
+   * - H
+     - The datasheet carries no dynamic range, A-weighted noise, INL or
+       DNL.
+     - Minor
+     - The noise bench prints ``noise_a_na`` and ``dr_a_db`` from its own
+       density, and the mismatch bench the INL and DNL of the 33 levels.
+     - ``noise`` bench at every corner, ``mismatch`` bench with 10 seeds in
+       sign-off and 100 seeds once (README), and the known-answer decks of
+       ``tests/test_bench_figures.py``.
+   * - I
+     - The bench reference had 10 MOhm across it, so 8.08 to 8.13 uA entered
+       iref and the full scale read 516 to 521 uA before the fit.
+     - Minor
+     - The benches feed 8 uA into iref with no shunt.
+     - ``iref_ua`` of the ``headroom`` bench and ``fullscale_ua`` of the
+       ``dac`` bench at every corner (README).
