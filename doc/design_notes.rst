@@ -320,6 +320,14 @@ corner, so the overlap that make-before-break needs at ss_cold is about
 level plus a switch threshold would be the next step. The rows stay in
 ``signoff/pending`` with their best figures.
 
+The six small DIFF-DAC bits carry 4 uA down to 0.125 uA through the unit's
+quad. With every bit switch at 1 um (source side) and 0.5 um (sink side) the
+LSB quad read 0.0033 ns at tt, and with 0.42 um on both sides 0.0019 ns
+(``switching`` bench at tt, 2026-12-22, on copies of the project). Bit 5
+carries half a unit's current, so 1 um gives it the unit's current density
+but 1.41 times the threshold spread of the pair, 61 mV at three sigma,
+against about 51 mV of margin at ss_cold. The bits keep the unit's quad.
+
 Sink-side cascodes of the small DIFF-DAC bits near the edge of saturation
 -------------------------------------------------------------------------
 
@@ -330,8 +338,9 @@ through its switch at full-scale output gave the LSB's sink cascode 75 mV of
 V_DS beyond its V_DSAT at ss_cold and 100 mV at tt, but -35 mV at the ss_hot
 crossing and 2 mV at ff_passive_high. There the smallest bits' cascodes run
 at the edge of saturation and their node n moves with the output. The
-``switching`` bench reads the LSB quad's loss within that of the main quad at
-the three corners, so the cascode is kept the same for every bit.
+``switching`` bench reads the LSB quad's loss close to that of the main quad
+(0.0061 against 0.0063 ns at tt), so the cascode is kept the same for every
+bit.
 
 Switching bench run time
 ------------------------
