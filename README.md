@@ -7,7 +7,7 @@ Murdac is the audio current-steering DAC of an AM/FM radio SoC, on SKY130 at 1.8
            | error e = y - x                         +-> murdac_select (SV) -> therm[31:0] -> 32 x (latch, driver, murdac_unit) --+
            +-> sum e -> 7-bit quantizer -> D -------+                       -> diffa/diffb[6:0] -> 14 x (latch, driver, murdac_diff_switch)
                                                                                                     murdac_diff_array ---------+
- iref -> murdac_bias -> vbp, vbn ----------------------------------------------------------------------------------------------+
+ iref -> murdac_bias -> vbp, vbn, vbpc, vbnc -------------------------------------------------------------------------------------------+
  clk (6.25 MHz) -> kit clock buffers -> 46 retiming latches                              outp/outn -> 100 Ohm each to VDDA/2
 ```
 
@@ -57,11 +57,44 @@ The DIFF-DAC element pair, `murdac_diff_array`, is drawn and extracted. Every ot
 
 The A-weighted rows and the INL and DNL rows were run on 2026-12-22 with the reference that delivers 8 uA into the iref pin. The same noise runs gave `noise_na` of 1.46, 1.33 and 1.62 nA. The noise bench weights its own density with the IEC 61672 A curve (0 dB at 1 kHz) and integrates it over log frequency from 20 Hz to 20 kHz. A flat density of known level checks the weighting in `tests/test_bench_figures.py`. The mismatch bench turns the 32 units on in the fixed-mode thermometer order of `murdac_select` (unit k at code k + 1), with on units feeding outp and off units outn, and reports the worst INL of the 33 levels and the worst DNL of the 32 steps after an endpoint fit.
 
-The dac bench plays the model's 100-code record (a 62.5 kHz sine at -0.4 dBFS from reset). The record reaches m = 0 and m = 32, and its largest step of the correction code D is 58. The benches' reference is an 8 uA source with 10 MOhm across it, so 8.08 to 8.13 uA enters the iref pin, and the headroom bench compares each unit with that current. `signoff run signoff/murdac.toml` and `signoff run signoff/murdac_diff_array.toml` both end SIGNOFF PASS. The THD+N stretch row is missed and the glitch aim is not met; `signoff/pending` lists both, and neither gates the run.
+The dac bench plays the model's 100-code record (a 62.5 kHz sine at -0.4 dBFS from reset). The record reaches m = 0 and m = 32, and its largest step of the correction code D is 58. The benches' reference delivers exactly 8 uA into the iref pin, with no shunt, and the headroom bench compares each unit with the current that it measures at the pin. `signoff run signoff/murdac.toml` and `signoff run signoff/murdac_diff_array.toml` both end SIGNOFF PASS. The THD+N stretch row and the three `quad_loss` rows of the project's own are missed, and the glitch and dip aims are not met. `signoff/pending` lists them, and none gates the run.
 
-`glitch_ns` fits the charge missing at each of the 100 switching edges, against an ideal step at the switching instant, as a time times the mean output level across the edge, and `glitch_resid_fc` is the rms of what the fit leaves. The aim was a tenth of the first driver's 0.44 ns. The present driver reaches 0.26 ns on the extracted array (0.154, 0.086 and 0.181 ns at tt, ss_cold and ff_hot with the array's schematic, `signoff sim ... dac`). The first driver gave 0.514 ns and 13.1 fC on the extracted array at tt and 0.434 ns and 7.5 fC with the array's schematic. The aim is not met, and `signoff/pending` lists it. What is left comes from the remaining overlap and from the charge of the switched nodes, which move with the output and are charged through the 100 Ohm loads. With no overlap at all, a one-off deck with the array's schematic still gave about 0.06 ns (design notes), and the extracted array's wiring adds to those nodes. Of the 15.8 fC rms left at tt, a fit to the number of DIFF-DAC bits that change, times the output level, explains all but 10.6 fC (the signoff run's tt waveform, read once outside CI).
+`glitch_ns` fits the charge missing at each of the 100 switching edges, against an ideal step at the switching instant, as a time times the mean output level across the edge, and `glitch_resid_fc` is the rms of what the fit leaves. The aim is 0.05 ns. With the cascoded quads the extracted array gives 0.066, 0.051 and 0.075 ns at tt, ss_cold and ff_hot (`signoff sim --out build/runs/dac_CORNER signoff/murdac.toml dac --corner CORNER`, 2026-12-22), against 0.261, 0.239 and 0.276 ns before them. The aim is not met, and `signoff/pending` lists it. What is left is mostly the gate overlap, which every DIFF-DAC quad pays at every edge (Cascodes and switched nodes, below).
 
-`dip_pct` is the deepest fall of the differential output toward zero after a switching edge, as a percentage of the level that it settles to. It is read at every edge whose settled levels before and after both lie beyond 300 uA with one sign, and it is counted from the lower of the two levels, so a plain step is no dip. `dip_pct` is the median over those edges and `dip_worst_pct` the largest. On the extracted array at tt, `dip_pct` is 39.6 % and `dip_worst_pct` 48.8 % (`signoff sim --out build/signoff/dac_tt signoff/murdac.toml dac --corner tt`, 2026-12-22), against an aim of 10 %.
+`dip_pct` is the deepest fall of the differential output toward zero after a switching edge, as a percentage of the level that it settles to. It is read at every edge whose settled levels before and after both lie beyond 300 uA with one sign, and it is counted from the lower of the two levels, so a plain step is no dip. `dip_pct` is the median over those edges and `dip_worst_pct` the largest. The aim is 10 %, and the figures are in the table of the next section.
+
+### Cascodes and switched nodes
+
+When a quad changes side, its switched nodes a and b move by 100 Ohm times the output current, and the charge of their capacitance is taken from the output. Each unit therefore has a cascode between its 64 spread source drains and node a (lvt PMOS, 4 / 0.35 um, gate vbpc) and between its spread sink drains and node b (lvt NMOS, 4 / 0.2 um, gate vbnc), so that only the cascodes' drains and the switches' own junctions move with the output. `murdac_diff_switch` holds the same two cascodes with its quad, so every DIFF-DAC bit, the MSB too, is cascoded as a unit is, and the drawn array is unchanged. The source-side switches (2 / 0.15 um lvt) sit in an isolated p-well tied to their output, which removes their body bias, and the sink-side switches are 1 / 0.15 um lvt with their body at vssa. In a layout all source-side switches onto outp can share one such well, and those onto outn another.
+
+`murdac_bias` gives the cascode gates from replicas. vbpc is a copy of the cascode's own V_SG below 8 uA across 56 kOhm from VDDA, so every source cascode holds its spread drains 0.44 to 0.46 V below VDDA. vbnc is a copy of the sink cascode's V_GS above 8 uA in 68 kOhm, fed from an lvt PMOS mirror because vbnc lies within 0.32 V of VDDA at ss_cold. The source and sink replicas that set vbp and vbn carry copies of the same cascodes, so their drains sit at the unit's spread-drain level. The `headroom` bench holds the loads at the full-scale output levels (mid supply plus and minus 24.8 mV) and prints each device's V_DS beyond the model's V_DSAT (`signoff sim signoff/murdac.toml headroom --corner CORNER` and `signoff sim crossings/crossings.toml headroom --corner CORNER`, 2026-12-22, schematic):
+
+| Figure | tt | ss_cold | ff_hot | Lowest at a crossing |
+|---|---|---|---|---|
+| vbpc, vbnc (V) | 0.824, 1.259 | 0.398, 1.304 | 1.234, 1.187 | |
+| Source device, source cascode margin (V) | 0.186, 0.269 | 0.198, 0.159 | 0.174, 0.355 | 0.133 (ss_passive_low), 0.075 (ss_hot) |
+| Sink device, sink cascode margin (V) | 0.159, 0.198 | 0.108, 0.108 | 0.186, 0.283 | 0.092 (ss_passive_low), 0.026 (ss_hot) |
+| Unit source, sink against iref (%) | -0.04, -0.06 | -0.11, -0.24 | +0.06, +0.09 | -0.16, -0.23 (ss_passive_low) |
+
+The sink cascodes of the smallest DIFF-DAC bits carry as little as 1/64 of a unit's current, so their V_GS is lower and they keep about 0.1 V less margin than a unit's (design notes).
+
+The `switching` bench measures what each switching quad costs with one quad toggled among held units at full-scale output (Switching, below). The dac bench's figures follow from it, since all 14 DIFF-DAC quads switch at nearly every edge. Before is the landed design without cascodes, after the present one, both with the extracted array (`signoff sim --out build/runs/switching_CORNER signoff/murdac.toml switching --corner CORNER`, the dac runs named above, and `crossings/crossings.toml` for ss_passive_low, all 2026-12-22):
+
+| Figure | Aim | tt | ss_cold | ff_hot | ss_passive_low |
+|---|---|---|---|---|---|
+| `quad_loss_main_ns` (ns) | 0.001 | 0.0188 / 0.0063 | 0.0141 / 0.0037 | 0.0232 / 0.0076 | 0.0141 / 0.0037 |
+| `quad_loss_msb_ns` (ns) | 0.001 | 0.0372 / 0.0075 | 0.0355 / 0.0052 | 0.0395 / 0.0088 | 0.0359 / 0.0049 |
+| `quad_loss_lsb_ns` (ns) | 0.001 | 0.0159 / 0.0061 | 0.0096 / 0.0040 | 0.0211 / 0.0074 | 0.0095 / 0.0038 |
+| `quad_charge_fc`, largest of the three (fC) | 0.1 | -0.111 / 0.0029 | -0.124 / -0.0025 | -0.104 / 0.0026 | -0.120 / 0.0047 |
+| `mbb_margin_mv`, lowest of the three (mV) | 3 sigma | 150.5 / 244.1 | -21.0 / 51.0 | 316.9 / 431.7 | -20.9 / 51.0 |
+| `node_excursion_mv`, largest of the three (mV) | | 19.6 / 25.0 | 40.3 / 28.0 | 20.5 / 27.0 | 40.3 / 28.4 |
+| `glitch_ns` (ns) | 0.05 | 0.261 / 0.066 | 0.239 / 0.051 | 0.276 / 0.075 | 0.238 / not run |
+| `dip_pct`, median (%) | 10 | 39.6 / 29.7 | @DIPSS@ / 16.3 | @DIPFF@ / 36.4 | not run |
+| `dip_worst_pct` (%) | | 48.8 / 38.0 | @DIPWSS@ / 21.3 | @DIPWFF@ / 46.1 | not run |
+
+The make-before-break margin is the lower gate crossing less the source-side switch's threshold toward the higher output, and it must exceed three sigma of the pair's threshold difference, 42.9 mV for the 2 um pair (Quad switch mismatch, below). It does at every corner and crossing, the least being 51.0 mV at ss_cold and ss_passive_low. The loss per quad fell by a factor of 2.5 to 7, but stays above its 0.001 ns aim. Most of what is left is the gate overlap: with ideal gate edges and no overlap the main quad loses 0.0014 to 0.0017 ns, which is the charge of the switches' junctions and the cascode's drain. The four designs that were tried, and why the kept one was kept, are in the design notes.
+
+The cascodes cost little elsewhere. The noise at mid code is 1.446 nA at tt against 1.464 nA before (`noise` bench, @NOISECORNERS@). VDDA's power over the dac record is 0.648 mW at tt against 0.611 mW before, from the four 8 uA branches that bias the cascodes, less the 1.3 % that the old bench reference's shunt added. The design review (finding E) estimated about 0.35 V of headroom for a cascode on the source side at ss_cold and 0.1 to 0.2 V on the sink side. There the source device and its cascode keep 0.198 and 0.159 V beyond saturation, and the sink device and its cascode 0.108 V each.
 
 ### Drawn DIFF-DAC array
 
@@ -183,13 +216,16 @@ The dac bench ran at ss_passive_low, where the gate crossing has the least margi
 
 ### Switching
 
-The `switching` bench (`make switching`) runs two cases in one transient. In the first, the bias, one latch, one driver and one unit switch with the data toggling every period, and the outputs stay within 1 mV of mid supply. The switch threshold is the output voltage plus the lvt switch's own threshold at its bias, and `overlap_ns` is the longer of the two edges' times with both gates above it. The figures below are from `signoff sim --out build/signoff/switching_CORNER signoff/murdac.toml switching --corner CORNER` on 2026-12-22 (schematic). They lie within 1 % of the run of 2026-12-21, which took every step at 10 ps or less.
+The `switching` bench (`make switching`) runs two cases in one transient. In the first, the bias, one latch, one driver and one unit switch with the data toggling every period, and the outputs stay within 1 mV of mid supply. The switch threshold is the output voltage plus the lvt switch's own threshold at its bias, and `overlap_ns` is the longer of the two edges' times with both gates above it. The figures below are from `signoff sim --out build/runs/switching_CORNER signoff/murdac.toml switching --corner CORNER` on 2026-12-22 (schematic), with the landed design before the cascodes for comparison (same bench, `build/signoff/switching_CORNER` of that design). With the source-side switches' body tied to their output the threshold no longer rises with the output, so at ss_cold the gates cross 77 mV above it instead of 5 mV.
 
 | Corner | Threshold (V) | Gate crossing (V) | `overlap_ns` | Node a, node b (mV) | Gate rise, fall 10 to 90 % (ns) |
 |---|---|---|---|---|---|
-| tt | 1.571 | 1.749 | 0.064 | 25.6, 15.6 | 0.101, 0.068 |
-| ss_cold | 1.592 | 1.597 | 0.011 | 42.5, 22.1 | 0.137, 0.078 |
-| ff_hot | 1.549 | 1.894 | 0.065 | 25.7, 16.4 | 0.088, 0.062 |
+| tt | 1.509 | 1.778 | 0.075 | 31.2, 26.2 | 0.080, 0.055 |
+| ss_cold | 1.535 | 1.612 | 0.078 | 43.4, 39.4 | 0.109, 0.065 |
+| ff_hot | 1.481 | 1.939 | 0.068 | 32.5, 27.0 | 0.069, 0.049 |
+| tt, before | 1.571 | 1.749 | 0.064 | 25.6, 15.6 | 0.101, 0.068 |
+| ss_cold, before | 1.592 | 1.597 | 0.011 | 42.5, 22.1 | 0.137, 0.078 |
+| ff_hot, before | 1.549 | 1.894 | 0.065 | 25.7, 16.4 | 0.088, 0.062 |
 
 The second case measures what one switching quad costs at full-scale output. Two copies run side by side, one held at +512 uA and one at -512 uA, each with its own bias, kit clock buffer, 100 Ohm loads and 1 pF on each output. In each copy a main unit (`murdac_unit`), the DIFF-DAC MSB (a6) and an LSB (a0) of the extracted array switch in turn through their own latch and driver, at 410 and 570 ns, 730 and 890 ns, and 1050 and 1210 ns. The other DIFF-DAC bits are held through their own `murdac_diff_switch` with fixed gates, and an ideal current between the outputs holds the rest of the code, so that the quad's full-scale state reads 511.9 to 512.0 uA. The held units are ideal, so the kick of a switching quad on vbp and vbn reaches its own source and the array of its copy, but no other unit.
 
@@ -205,7 +241,20 @@ The charge error of an edge is the output charge, i(outp) - i(outn) through the 
 | `node_excursion_main_mv` and the same for msb and lsb (mV) | node a beyond its settled band within 40 ns of an edge, worst of both edges and levels |
 | `node_excursion_mv` | the largest of the three |
 
-The switch threshold at full scale is the higher output plus the source-side switch's vth, read before each edge, and the larger of the two edges. A negative margin means that both switches of the quad are off while they hand over. The figures of the present cells, from the runs named above and `signoff sim --out build/signoff/switching_ss_passive_low crossings/crossings.toml switching --corner ss_passive_low` (2026-12-22, schematic blocks with the extracted array):
+The switch threshold at full scale is the higher output plus the source-side switch's vth, read before each edge, and the larger of the two edges. A negative margin means that both switches of the quad are off while they hand over. The figures of the present cells, from the runs named above and `signoff sim --out build/runs/switching_CORNER crossings/crossings.toml switching --corner CORNER` for the crossings (2026-12-22, schematic blocks with the extracted array):
+
+| Figure | tt | ss_cold | ff_hot | ss_passive_low | ss_hot | ff_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|
+| `quad_loss_main_ns` | 0.0063 | 0.0037 | 0.0076 | 0.0037 | 0.0052 | 0.0059 | 0.0077 |
+| `quad_loss_msb_ns` | 0.0075 | 0.0052 | 0.0088 | 0.0049 | 0.0072 | 0.0074 | 0.0091 |
+| `quad_loss_lsb_ns` | 0.0061 | 0.0040 | 0.0074 | 0.0038 | 0.0058 | 0.0057 | 0.0077 |
+| `quad_charge_main_fc` | 0.0003 | -0.0015 | 0.0021 | -0.0010 | -0.0051 | -0.0012 | 0.0044 |
+| `quad_charge_msb_fc` | -0.0023 | 0.0005 | 0.0000 | 0.0047 | -0.0117 | -0.0062 | -0.0039 |
+| `quad_charge_lsb_fc` | 0.0029 | -0.0025 | 0.0026 | -0.0038 | 0.0006 | -0.0028 | 0.0033 |
+| `mbb_margin_main_mv`, msb, lsb | 244.6, 246.1, 244.1 | 52.6, 53.3, 51.0 | 432.8, 433.8, 431.7 | 52.7, 53.3, 51.0 | 183.5, 184.8, 182.5 | 272.9, 274.2, 271.6 | 433.0, 433.8, 431.7 |
+| `node_excursion_main_mv`, msb, lsb | 25.0, 25.0, 23.6 | 28.0, 27.9, 25.0 | 27.0, 27.2, 25.9 | 28.4, 28.3, 25.0 | 30.1, 29.9, 27.8 | 27.8, 27.8, 26.1 | 27.1, 27.1, 25.9 |
+
+The same figures of the landed design before the cascodes (its own `build/signoff/switching_CORNER` runs, 2026-12-22):
 
 | Figure | tt | ss_cold | ff_hot | ss_passive_low |
 |---|---|---|---|---|
@@ -218,11 +267,11 @@ The switch threshold at full scale is the higher output plus the source-side swi
 | `mbb_margin_main_mv`, msb, lsb | 150.5, 157.0, 153.5 | -21.0, -14.9, -19.6 | 316.9, 322.9, 319.5 | -20.9, -14.9, -19.6 |
 | `node_excursion_main_mv`, msb, lsb | 18.4, 12.4, 19.6 | 29.0, 11.7, 40.3 | 19.8, 13.7, 20.5 | 29.0, 11.7, 40.3 |
 
-Every DIFF-DAC quad switches at every edge of the dac bench, so the dac bench's `glitch_ns` should be close to the sum over two MSBs and twelve LSBs. The sum is 0.265 ns at tt against 0.261 ns, and 0.186 and 0.332 ns at ss_cold and ff_hot against 0.239 and 0.276 ns. At ss_cold and ss_passive_low every quad breaks before it makes at full scale. The pair's 100-seed threshold spread (below) asks for at least three sigma, 22 mV, on top of that.
+Before the cascodes, the sum over two MSBs and twelve LSBs came close to the dac bench's `glitch_ns` (0.265 against 0.261 ns at tt), because all 14 DIFF-DAC quads switch whenever D holds still. With the cascodes the sum overstates it (0.088 against 0.066 ns at tt, 0.058 against 0.051 at ss_cold, 0.107 against 0.075 at ff_hot), since about 10 of the 14 switch at an average edge of the record and the overlap part of the loss depends on the edge. Before the cascodes every quad broke before it made at full scale at ss_cold and ss_passive_low. Now the least margin is 51.0 mV, against three sigma of 42.9 mV.
 
 Most of the loss of a main or MSB quad falls on the edge that moves the output away from mid, while an LSB quad loses about the same on both edges. At tt the main quad's charge error at 496 uA is -17.5 fC on that edge and -1.2 fC on the other one. The fit puts the difference into q0 of opposite signs on the two edges (about 8 fC), which cancel in the mean.
 
-The transient runs with a 1 ns step ceiling, `trtol=1`, `reltol=1e-4` and KLU. A 10 ps ceiling on the two extracted arrays would take tens of minutes, and these settings keep the one-cell figures within 1 % of the 10 ps run. A corner takes 84 to 96 s of wall time, with two corners side by side. Node a of a DIFF-DAC bit is read on the array's drain port (pa6, pa0) while `murdac_diff_switch` has no cascode. The cells' ports appear only in three small subcircuits at the top of the deck (`bias_cell`, `unit_cell` and `bit_cell`), so a change of ports is made there and in the two lines that read node a.
+The transient runs with a 1 ns step ceiling, `trtol=1`, `reltol=1e-4` and KLU. A 10 ps ceiling on the two extracted arrays would take tens of minutes, and these settings keep the one-cell figures within 1 % of the 10 ps run. A corner takes 84 to 96 s of wall time, with two corners side by side. Node a is read inside each cell, on its cascode's drain.
 
 ### Quad switch mismatch
 
@@ -230,8 +279,12 @@ The transient runs with a 1 ns step ceiling, `trtol=1`, `reltol=1e-4` and KLU. A
 
 | Pair | Sigma (mV) | Mean (mV) | Range (mV) |
 |---|---|---|---|
-| Source side, 8 / 0.15 um lvt | 7.41 | -0.69 | -19.7 to 16.4 |
-| Sink side, 4 / 0.15 um lvt | 10.2 | 1.76 | -28.3 to 30.1 |
+| Source side, 8 / 0.15 um lvt, body at vssa (before the cascodes) | 7.41 | -0.69 | -19.7 to 16.4 |
+| Sink side, 4 / 0.15 um lvt (before the cascodes) | 10.2 | 1.76 | -28.3 to 30.1 |
+| Source side, 2 / 0.15 um lvt, body tied to the output | 14.3 | | -28.0 to 37.3 |
+| Sink side, 1 / 0.15 um lvt | 20.7 | | -58.7 to 59.1 |
+
+The last two rows are from `make quad-mismatch` on the present cells (2026-12-22, fixed seeds 1 to 100, run folder `build/signoff/murdac.sim.quad_mismatch`). Three sigma of the source-side pair, 42.9 mV, is what the make-before-break margin must exceed. The sink-side pair has no such margin to keep: its switches' source is node b, which follows their gates down until one of them carries the sink's current (design notes).
 
 ### CPU time
 
