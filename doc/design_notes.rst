@@ -392,3 +392,16 @@ the cascode below keeps 0.14 V of headroom at ss_cold. Only the source-side
 switches, whose source is the output, can both be off at once. The margin was
 taken out again, and the bench reads node b's excursion in its one-cell case
 (``b_peak_mv``, 39 mV at ss_cold).
+
+Noise bench operating point at the ss_hot crossing
+--------------------------------------------------
+
+With the cascoded cells, the ``noise`` bench at the ss_hot crossing read a
+mid-code current of 448 uA and stopped, because dynamic gmin stepping failed
+and true gmin stepping settled the latches in other states than their node
+sets. Node sets on the four bias lines, ``itl1=1000`` and ``rshunt`` did not
+help. ``.options noopiter`` gave the right states there (1.384 nA), but at tt
+it settled the latches wrong in turn (-222 uA), so it is not in the bench.
+The three sign-off corners converge without it, and the ss_hot figure in the
+README is from a copy of the bench with the option. Holding the latch states
+by construction rather than by node sets would remove the hazard.

@@ -44,6 +44,17 @@ FIGURES = [
     ("murdac", "dac", "glitch_ns", "Charge missing per edge over the output level", "ns", CORNERS),
     ("murdac", "dac", "glitch_resid_fc", "Rms of what the glitch fit leaves", "fC", CORNERS),
     ("murdac", "dac", "switch_delay_ns", "Switching instant after the falling clock edge", "ns", CORNERS),
+    ("murdac", "dac", "dip_pct", "Output dip after an edge above 300 uA, median over the record", "%", CORNERS),
+    ("murdac", "dac", "dip_worst_pct", "Output dip after an edge above 300 uA, worst of the record", "%", CORNERS),
+    ("murdac", "switching", "quad_charge_fc", "Level-independent charge per switching quad, largest of main, MSB and LSB",
+     "fC", CORNERS),
+    ("murdac", "switching", "mbb_margin_mv", "Make-before-break margin at full-scale output, lowest of the three quads",
+     "mV", CORNERS),
+    ("murdac", "switching", "node_excursion_mv", "Excursion of node a at a full-scale edge, largest of the three quads",
+     "mV", CORNERS),
+    ("murdac", "headroom", "margin_v", "Least saturation margin of the unit's current devices at full-scale output", "V",
+     CORNERS),
+    ("murdac", "headroom", "iref_ua", "Current into the iref pin from the bench reference", "uA", CORNERS),
     ("murdac", "noise", "sink_flicker_na", "Flicker noise of one unit sink, 20 Hz to 20 kHz", "nA", CORNERS),
     ("murdac", "noise", "source_flicker_na", "Flicker noise of one unit source, 20 Hz to 20 kHz", "nA", CORNERS),
     ("murdac", "noise", "noise_a_na", "A-weighted output noise at mid code, 20 Hz to 20 kHz, a .noise estimate", "nA",
@@ -62,6 +73,9 @@ FIGURES = [
     ("murdac_diff_array", "array", "na_msb_ua", "DIFF-DAC MSB sink current, element a", "uA", CORNERS),
     ("murdac", "model", "obn_main_dbfs", "OBN of the main path alone", "dBFS", CORNERS),
     ("murdac", "model", "obn_ideal_dbfs", "Combined OBN with ideal weights", "dBFS", CORNERS),
+    ("murdac", "model", "bias_noise_fs_na", "Bias noise at full scale, 20 Hz to 20 kHz, range over the seeds", "nA",
+     CORNERS),
+    ("murdac", "agree", "agree_edge_fc", "Rms difference of the edge charges, model against transistors", "fC", ("tt",)),
 ]
 
 # plots committed in doc/

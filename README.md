@@ -13,42 +13,46 @@ Murdac is the audio current-steering DAC of an AM/FM radio SoC, on SKY130 at 1.8
 
 ## Results
 
-The DIFF-DAC element pair, `murdac_diff_array`, is drawn and extracted. Every other block is simulated from its schematic, with junction areas and estimated wire loads, in ngspice 45 with the kit's models. The Netlist column says which: "extracted array" means the schematic of every block with the extracted netlist of the drawn array (capacitance only), "schematic" means that the bench holds no array, and "model" means the real-number model with its weights and noise from block runs on the schematic blocks and the extracted array. The Run column names the command. The transistor figures were run on 2026-12-21 and again on 2026-12-22, with the same results; the model, agreement, logic and flow figures are from 2026-12-22:
+The DIFF-DAC element pair, `murdac_diff_array`, is drawn and extracted. Every other block is simulated from its schematic, with junction areas and estimated wire loads, in ngspice 45 with the kit's models. The Netlist column says which: "extracted array" means the schematic of every block with the extracted netlist of the drawn array (capacitance only), "schematic" means that the bench holds no array, and "model" means the real-number model with its weights and noise from block runs on the schematic blocks and the extracted array. The Run column names the command. Every figure is from 2026-12-22. Those marked sim were run with the cascoded cells, bench by bench, each with its own run folder (`build/runs/BENCH_CORNER`); the logic, flow and array figures are from the sign-off runs before the cascodes, which do not bear on those blocks:
 
 - signoff: `signoff run signoff/murdac.toml`
 - array: `signoff run signoff/murdac_diff_array.toml`
-- sim: `signoff sim signoff/murdac.toml BENCH --corner CORNER` (`make headroom`, `make switching`, `make startup`, `make noise`)
+- sim: `signoff sim --out build/runs/BENCH_CORNER signoff/murdac.toml BENCH --corner CORNER` (`make headroom`, `make switching`, `make startup`, `make noise`; the model bench with `--samples 3`)
 - mc: `make mc`, the mismatch bench with 10 fixed seeds at tt
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Run |
 |---|---|---|---|---|---|---|
-| Error after gain and offset fit, `error_lsb` (main LSB) | 0.25 at tt, 0.5 at every corner | 0.0089 | 0.0099 | 0.0091 | extracted array | signoff |
-| Settling at T/2, `settle_lsb` (main LSB) | 0.5 | 0.0018 | 0.0024 | 0.0018 | extracted array | signoff |
-| Total power over the record, `power_mw` (mW) | 1.4 at tt | 0.611 | 0.543 | 0.743 | extracted array | signoff |
-| Fitted gain | | 1.011 | 1.008 | 1.017 | extracted array | signoff |
-| Full-scale current before the fit, `fullscale_ua` (uA) | | 517.5 | 516.0 | 520.7 | extracted array | signoff |
-| Charge missing per edge over the output level, `glitch_ns` (ns) | | 0.261 | 0.239 | 0.276 | extracted array | signoff |
-| Rms of what the glitch fit leaves, `glitch_resid_fc` (fC) | | 15.8 | 17.0 | 15.2 | extracted array | signoff |
-| Switching instant after the clock's falling edge, `switch_delay_ns` (ns) | | 1.20 | 1.75 | 0.95 | extracted array | signoff |
-| Output noise 20 Hz to 20 kHz at mid code, `noise_na` (nA rms, a .noise estimate for a clocked circuit) | 1.9 | 1.47 | 1.33 | 1.62 | extracted array | signoff |
-| A-weighted output noise at mid code, `noise_a_na` (nA rms, a .noise estimate for a clocked circuit) | | 1.12 | 1.02 | 1.24 | extracted array | sim noise |
-| A-weighted dynamic range against a 512 uA peak sine, `dr_a_db` (dB(A), a .noise estimate) | | 110.2 | 111.0 | 109.3 | extracted array | sim noise |
-| Flicker noise of one unit sink, one unit source (nA rms) | | 0.136, 0.139 | 0.128, 0.120 | 0.150, 0.156 | extracted array | signoff |
-| Unit current sigma over mean, `unit_sigma_pct` (%, mean of 10 fixed seeds at tt) | 0.5 | 0.196 | | | schematic units | signoff |
-| Main DAC INL and DNL after an endpoint fit, `inl_lsb`, `dnl_lsb` (main LSB, worst of 10 fixed seeds at tt) | | 0.0159, 0.0063 | | | schematic units | mc |
+| Error after gain and offset fit, `error_lsb` (main LSB) | 0.25 at tt, 0.5 at every corner | 0.0028 | 0.0030 | 0.0029 | extracted array | sim |
+| Settling at T/2, `settle_lsb` (main LSB) | 0.5 | 0.0026 | 0.0006 | 0.0021 | extracted array | sim |
+| Total power over the record, `power_mw` (mW) | 1.4 at tt | 0.648 | 0.575 | 0.783 | extracted array | sim |
+| Fitted gain | | 0.9994 | 0.9982 | 1.0007 | extracted array | sim |
+| Full-scale current before the fit, `fullscale_ua` (uA) | | 511.7 | 511.1 | 512.3 | extracted array | sim |
+| Charge missing per edge over the output level, `glitch_ns` (ns) | aim 0.05 | 0.066 | 0.051 | 0.075 | extracted array | sim |
+| Rms of what the glitch fit leaves, `glitch_resid_fc` (fC) | | 3.96 | 4.66 | 5.20 | extracted array | sim |
+| Output dip after an edge above 300 uA, median and worst, `dip_pct`, `dip_worst_pct` (%) | aim 10 | 29.7, 38.0 | 16.3, 21.3 | 36.4, 46.1 | extracted array | sim |
+| Switching instant after the clock's falling edge, `switch_delay_ns` (ns) | | 0.93 | 1.43 | 0.72 | extracted array | sim |
+| Output noise 20 Hz to 20 kHz at mid code, `noise_na` (nA rms, a .noise estimate for a clocked circuit) | 1.9 | 1.45 | 1.31 | 1.60 | extracted array | sim |
+| A-weighted output noise at mid code, `noise_a_na` (nA rms, a .noise estimate for a clocked circuit) | | 1.11 | 1.01 | 1.22 | extracted array | sim |
+| A-weighted dynamic range against a 512 uA peak sine, `dr_a_db` (dB(A), a .noise estimate) | | 110.3 | 111.1 | 109.4 | extracted array | sim |
+| Flicker noise of one unit sink, one unit source (nA rms) | | 0.134, 0.134 | 0.125, 0.116 | 0.148, 0.151 | extracted array | sim |
+| Unit current sigma over mean, `unit_sigma_pct` (%, mean of 10 fixed seeds at tt) | 0.5 | 0.191 | | | schematic units | mc |
+| Main DAC INL and DNL after an endpoint fit, `inl_lsb`, `dnl_lsb` (main LSB, worst of 10 fixed seeds at tt) | | 0.0182, 0.0055 | | | schematic units | mc |
 | DIFF-DAC MSB over its six LSBs and dummy, `msb_ratio`, both elements and polarities | 0.99 to 1.01 | 1.0000 | 1.0000 | 1.0000 | extracted array | array |
-| vbp, vbn (V) | | 0.630, 1.001 | 0.295, 1.116 | 0.954, 0.891 | schematic | sim headroom |
-| Current into the iref pin, `iref_ua` (uA) | | 8.102 | 8.076 | 8.127 | schematic | sim headroom |
-| Unit source current against iref, `unit_p_err_pct` (%) | | -0.045 | +0.045 | +0.051 | schematic | sim headroom |
-| Unit sink current against iref, `unit_n_err_pct` (%) | | -0.261 | -0.267 | +0.274 | schematic | sim headroom |
-| Unit current after a supply ramp, `startup_ua` (uA) | | 8.081 | 8.055 | 8.131 | schematic | sim startup |
-| Combined OBN, 20 kHz to 3.125 MHz, -60 dBFS tone, `obn_dbfs` (dBFS, worst of 3 seeds) | -55 (stretch -60) | -62.91 | -62.19 | -63.26 | model | signoff |
-| OBN of the main path alone, `obn_main_dbfs` (dBFS, 3 seeds) | | -30.04 to -29.82 | -30.07 to -29.84 | -29.98 to -29.78 | model | signoff |
-| OBN reduction, `reduction_db` (dB, worst of 3 seeds) | at least 20 | 32.93 | 32.18 | 33.34 | model | signoff |
-| Combined OBN with ideal weights and no noise, `obn_ideal_dbfs` (dBFS) | | -65.39 | -65.39 | -65.39 | model | signoff |
-| THD+N at -6 dBFS, 20 Hz to 20 kHz, `thdn_db` (dB, worst of 3 seeds) | stretch -80 | -67.49 | -67.14 | -67.85 | model | signoff |
+| vbp, vbn (V) | | 0.632, 0.999 | 0.297, 1.114 | 0.956, 0.887 | schematic | sim headroom |
+| Cascode gates vbpc, vbnc (V) | | 0.824, 1.259 | 0.398, 1.304 | 1.234, 1.187 | schematic | sim headroom |
+| Least saturation margin of the unit's four current devices at full-scale output, `margin_v` (V) | | 0.159 | 0.108 | 0.174 | schematic | sim headroom |
+| Current into the iref pin, `iref_ua` (uA) | | 8.000 | 8.000 | 8.000 | schematic | sim headroom |
+| Unit source current against iref, `unit_p_err_pct` (%) | | -0.038 | -0.113 | +0.059 | schematic | sim headroom |
+| Unit sink current against iref, `unit_n_err_pct` (%) | | -0.062 | -0.240 | +0.088 | schematic | sim headroom |
+| Unit current after a supply ramp, `startup_ua` (uA) | | 7.995 | 7.981 | 8.005 | schematic | sim startup |
+| Combined OBN, 20 kHz to 3.125 MHz, -60 dBFS tone, `obn_dbfs` (dBFS, worst of 3 seeds) | -55 (stretch -60) | -62.85 | -62.31 | -63.15 | model | sim |
+| OBN of the main path alone, `obn_main_dbfs` (dBFS, 3 seeds) | | -30.12 to -29.93 | -30.14 to -29.93 | -30.10 to -29.93 | model | sim |
+| OBN reduction, `reduction_db` (dB, worst of 3 seeds) | at least 20 | 32.73 | 32.17 | 33.05 | model | sim |
+| Combined OBN with ideal weights and no noise, `obn_ideal_dbfs` (dBFS) | | -65.39 | -65.39 | -65.39 | model | sim |
+| THD+N at -6 dBFS, 20 Hz to 20 kHz, `thdn_db` (dB, worst of 3 seeds) | stretch -80 | -69.69 | -69.55 | -69.69 | model | sim |
 | Clipped correction codes in 65,536 samples, -60 and -6 dBFS | | 146, 3 | 146, 3 | 146, 3 | model | signoff |
-| Model against the transistors, worst sample with no fit, `agree_lsb` (main LSB) | 0.25 at tt | 0.0163 | | | extracted array and model | signoff |
+| Model against the transistors, worst sample with no fit, `agree_lsb` (main LSB) | 0.25 at tt | 0.0030 | | | extracted array and model | sim |
+| Model against the transistors, rms of the edge charges' difference, `agree_edge_fc` (fC) | | 3.59 | | | extracted array and model | sim |
 | Logic outputs that differ from the model's reference, `mismatches` | 0 | 0 | | | RTL in Icarus | signoff |
 | Unknown outputs after reset, `unknown_outputs` | 0 | 0 | | | RTL in Icarus | signoff |
 | Routing DRC and antenna violations, `violations` | 0 | 0 | | | routed logic | signoff |
@@ -78,7 +82,7 @@ When a quad changes side, its switched nodes a and b move by 100 Ohm times the o
 
 The sink cascodes of the smallest DIFF-DAC bits carry as little as 1/64 of a unit's current, so their V_GS is lower and they keep about 0.1 V less margin than a unit's (design notes).
 
-The `switching` bench measures what each switching quad costs with one quad toggled among held units at full-scale output (Switching, below). The dac bench's figures follow from it, since all 14 DIFF-DAC quads switch at nearly every edge. Before is the landed design without cascodes, after the present one, both with the extracted array (`signoff sim --out build/runs/switching_CORNER signoff/murdac.toml switching --corner CORNER`, the dac runs named above, and `crossings/crossings.toml` for ss_passive_low, all 2026-12-22):
+The `switching` bench measures what each switching quad costs with one quad toggled among held units at full-scale output (Switching, below). The dac bench's figures follow from it, since all 14 DIFF-DAC quads switch at nearly every edge. Each cell gives before / after. Before is the landed design without cascodes (its dac runs at ss_cold and ff_hot with the present `tools/dac_post.py` in `build/runs/dac_CORNER` of that design), after the present one, both with the extracted array (`signoff sim --out build/runs/switching_CORNER signoff/murdac.toml switching --corner CORNER`, the dac runs named above, and `crossings/crossings.toml` for ss_passive_low, all 2026-12-22):
 
 | Figure | Aim | tt | ss_cold | ff_hot | ss_passive_low |
 |---|---|---|---|---|---|
@@ -88,13 +92,13 @@ The `switching` bench measures what each switching quad costs with one quad togg
 | `quad_charge_fc`, largest of the three (fC) | 0.1 | -0.111 / 0.0029 | -0.124 / -0.0025 | -0.104 / 0.0026 | -0.120 / 0.0047 |
 | `mbb_margin_mv`, lowest of the three (mV) | 3 sigma | 150.5 / 244.1 | -21.0 / 51.0 | 316.9 / 431.7 | -20.9 / 51.0 |
 | `node_excursion_mv`, largest of the three (mV) | | 19.6 / 25.0 | 40.3 / 28.0 | 20.5 / 27.0 | 40.3 / 28.4 |
-| `glitch_ns` (ns) | 0.05 | 0.261 / 0.066 | 0.239 / 0.051 | 0.276 / 0.075 | 0.238 / not run |
-| `dip_pct`, median (%) | 10 | 39.6 / 29.7 | @DIPSS@ / 16.3 | @DIPFF@ / 36.4 | not run |
-| `dip_worst_pct` (%) | | 48.8 / 38.0 | @DIPWSS@ / 21.3 | @DIPWFF@ / 46.1 | not run |
+| `glitch_ns` (ns) | 0.05 | 0.261 / 0.066 | 0.239 / 0.051 | 0.276 / 0.075 | 0.238 / 0.049 |
+| `dip_pct`, median (%) | 10 | 39.6 / 29.7 | 27.0 / 16.3 | 48.0 / 36.4 | not run / 16.2 |
+| `dip_worst_pct` (%) | | 48.8 / 38.0 | 35.4 / 21.3 | 58.8 / 46.1 | not run / 21.2 |
 
 The make-before-break margin is the lower gate crossing less the source-side switch's threshold toward the higher output, and it must exceed three sigma of the pair's threshold difference, 42.9 mV for the 2 um pair (Quad switch mismatch, below). It does at every corner and crossing, the least being 51.0 mV at ss_cold and ss_passive_low. The loss per quad fell by a factor of 2.5 to 7, but stays above its 0.001 ns aim. Most of what is left is the gate overlap: with ideal gate edges and no overlap the main quad loses 0.0014 to 0.0017 ns, which is the charge of the switches' junctions and the cascode's drain. The four designs that were tried, and why the kept one was kept, are in the design notes.
 
-The cascodes cost little elsewhere. The noise at mid code is 1.446 nA at tt against 1.464 nA before (`noise` bench, @NOISECORNERS@). VDDA's power over the dac record is 0.648 mW at tt against 0.611 mW before, from the four 8 uA branches that bias the cascodes, less the 1.3 % that the old bench reference's shunt added. The design review (finding E) estimated about 0.35 V of headroom for a cascode on the source side at ss_cold and 0.1 to 0.2 V on the sink side. There the source device and its cascode keep 0.198 and 0.159 V beyond saturation, and the sink device and its cascode 0.108 V each.
+The cascodes cost little elsewhere. The noise at mid code is 1.446, 1.313 and 1.599 nA at tt, ss_cold and ff_hot, against 1.464, 1.331 and 1.621 nA before, both with 8 uA into iref (`signoff sim --out build/runs/noise_CORNER signoff/murdac.toml noise --corner CORNER`, extracted array). VDDA's power over the dac record is 0.648 mW at tt against 0.611 mW before, from the four 8 uA branches that bias the cascodes, less the 1.3 % that the old bench reference's shunt added. The design review (finding E) estimated about 0.35 V of headroom for a cascode on the source side at ss_cold and 0.1 to 0.2 V on the sink side. There the source device and its cascode keep 0.198 and 0.159 V beyond saturation, and the sink device and its cascode 0.108 V each.
 
 ### Drawn DIFF-DAC array
 
@@ -128,7 +132,7 @@ The weights file (`weights.txt` in the run folder) holds the currents and both n
 | `quad_loss_msb_ns`, `quad_charge_msb_fc` | ns, fC | DIFF-DAC MSB |
 | `quad_loss_lsb_ns`, `quad_charge_lsb_fc` | ns, fC | each of the six DIFF-DAC LSB quads |
 
-Every quad that switches at a clock edge adds q0 - tau i_out to the charge of the period that follows, where tau is the loss, q0 the charge and i_out the mean of the settled output before and after the edge. A main quad switches when its thermometer bit changes and a DIFF-DAC quad when its bit changes. Note that the swapper inverts the code of each element between samples, so all 14 DIFF-DAC quads switch whenever D holds still, and about 10 of them at an average edge of the 100-code record. Each output row holds the settled sample (`i_total_ua`), which is unchanged, and the period average (`i_average_ua`), which adds the edge charge over 160 ns. The spectra of the combined output are taken from the period average. Only the record with ideal weights runs without edge terms. The block runs fail when the switching run does not print all six terms. `benches/switching.sp` does not print them yet, so the model and agree benches fail until it does (`tests/cases/switching/edges.log` stands in for its log in the tests).
+Every quad that switches at a clock edge adds q0 - tau i_out to the charge of the period that follows, where tau is the loss, q0 the charge and i_out the mean of the settled output before and after the edge. A main quad switches when its thermometer bit changes and a DIFF-DAC quad when its bit changes. Note that the swapper inverts the code of each element between samples, so all 14 DIFF-DAC quads switch whenever D holds still, and about 10 of them at an average edge of the 100-code record. Each output row holds the settled sample (`i_total_ua`), which is unchanged, and the period average (`i_average_ua`), which adds the edge charge over 160 ns. The spectra of the combined output are taken from the period average. Only the record with ideal weights runs without edge terms. The block runs fail when the switching run does not print all six terms (`tests/cases/switching/edges.log`, a made-up log, stands in for it in the tests). The switching run takes each seed's mismatch, so its terms vary a little from seed to seed.
 
 Three records of 2^16 samples follow 4,096 samples of warm-up: a -60 dBFS tone in FFT bin 11 (1049 Hz) with the block weights and noise, the same tone with ideal weights and no noise, and a -6 dBFS tone with the block weights and noise. `tools/spectrum.py` takes a Hann-windowed FFT and integrates each band. The OBN band is 20 kHz to 3.125 MHz, THD+N is taken over 20 Hz to 20 kHz without the tone's own bins, and 0 dBFS is a sine of 512 uA peak.
 
@@ -143,19 +147,19 @@ The 146 samples that still clip are those where both adjacent levels leave the r
 
 `make obn` runs the bench at tt and draws `doc/obn_spectrum.png` and `doc/inband_spectrum.png` from its first seed (matplotlib). One model run takes 72 to 73 s of CPU with the noise and switching runs.
 
-The model rows of the results table were run before the bias and edge terms were added. Both terms were tried at tt on a copy of the project whose switching deck printed provisional edge terms instead of measured ones (0.0034 ns for a main quad, 0.0186 ns for every DIFF-DAC quad, no charge), `signoff sim signoff/murdac.toml model --corner tt` and the same bench with `--bias-noise 0`, 2026-12-22. The blocks are schematic with the extracted array:
+The model rows of the results table are from `signoff sim --out build/runs/model_CORNER signoff/murdac.toml model --corner CORNER --samples 3` (2026-12-22, schematic blocks with the extracted array), with the measured edge terms and the bias term. THD+N with and without the bias term was run once at tt, the second with a copy of the configuration whose model command adds `--bias-noise 0` (`build/runs/model_nobias_tt`):
 
 | Seed | `obn_dbfs` | `reduction_db` | `thdn_db` with the bias term | `thdn_db` without it |
 |---|---|---|---|---|
-| 1 | -65.08 | 34.93 | -70.49 | -71.34 |
-| 2 | -63.30 | 33.37 | -67.32 | -67.63 |
-| 3 | -63.01 | 32.92 | -68.00 | -68.08 |
+| 1 | -62.85 | 32.73 | -70.49 | -71.61 |
+| 2 | -63.92 | 33.99 | -73.46 | -75.05 |
+| 3 | -63.54 | 33.48 | -69.69 | -70.46 |
 
-The bias term adds 75.4 to 76.8 nA rms from 20 Hz to 20 kHz at full scale (`bias_noise_fs_na`, floor 9.5 to 9.7 pA/rtHz per unit, corner 5.8 kHz), mostly the flicker noise of the reference mirror devices `xmref` and `xmpull` in `murdac_bias` (one `.noise` contribution listing at 1 kHz). The unit mismatch still sets THD+N today. With ideal weights at -6 dBFS, one-off model runs of one seed give -78.5 dB from the bias term alone and -104.2 dB from the units' own noise alone, so the bias term would limit a rotation mode.
+The bias term adds 76.0 to 77.0 nA rms from 20 Hz to 20 kHz at full scale at tt (`bias_noise_fs_na`, 82.1 to 83.3 nA at ss_cold, 71.3 to 72.2 nA at ff_hot, floor 9.4 to 10.0 pA/rtHz per unit, corner 5.2 to 6.8 kHz), mostly the flicker noise of the reference mirror devices `xmref` and `xmpull` in `murdac_bias` (one `.noise` contribution listing at 1 kHz, read before the cascodes). The unit mismatch still sets THD+N today. With ideal weights at -6 dBFS, one-off model runs of one seed gave -78.5 dB from the bias term alone and -104.2 dB from the units' own noise alone (before the cascodes, with provisional edge terms), so the bias term would limit a rotation mode. The edge terms move THD+N by less than 0.1 dB (`thdn_settled_db`, from the settled samples, against `thdn_db`).
 
 The `agree` bench (`tools/agree.py`) runs the block runs and the 100-code transient of the dac bench again at tt, plays the same codes through the model with the tt block weights, its edge terms and no noise (`tools/model_play.py`), and prints the worst sample difference with no fit (`agree_lsb`). It also compares the edges. For each of the 100 edges it integrates the transistor output less the settled sample over the period, with the step placed at the switching instant that the dac bench's glitch fit gives (1.20 ns after the clock's falling edge at tt), and takes the model's edge charge from its period average. `agree_edge_fc` is the rms of their difference. Without the shifted step a main LSB step would count 38 fC of delay as charge. `make agree-png` draws `doc/agree_record.png` from its record.
 
-On the copy with provisional edge terms (`signoff sim signoff/murdac.toml agree --corner tt`, schematic blocks with the extracted array, 2026-12-22) the bench gave `agree_lsb` = 0.0160 main LSB and `agree_edge_fc` = 24.3 fC, against an rms edge charge of 91.2 fC on the transistors and 68.7 fC in the model. A least-squares fit to the same transistor charges gives 0.0248 ns per switching DIFF-DAC quad, none per main quad, and leaves 10.4 fC (read once outside the bench). The edge figure will mean more once the switching deck measures the terms.
+`signoff sim --out build/runs/agree_tt signoff/murdac.toml agree --corner tt` (schematic blocks with the extracted array, 2026-12-22) gave `agree_lsb` = 0.0030 main LSB and `agree_edge_fc` = 3.59 fC, against an rms edge charge of 23.0 fC on the transistors and 24.3 fC in the model (`edge_rms_fc`, `model_edge_rms_fc`, mean difference -0.39 fC). Before the cascodes, with provisional edge terms, the same bench gave 0.0160 main LSB and 24.3 fC against 91.2 fC on the transistors.
 
 ### Logic and flow
 
@@ -178,37 +182,40 @@ With 32 devices the MSB carries 6.81 uA (source) and 7.52 uA (sink) at tt instea
 
 ### Long mismatch run
 
-`make mc SAMPLES=100 JOBS=2` (`signoff sim signoff/murdac.toml mismatch --samples 100 -j 2`, tt, seeds fixed by signoff, 2026-12-22, with 8 uA into the iref pin) gives the figures below. The units and the bias are schematics, and the MSB ratios are read on the extracted array, whose every drawn device takes its own mismatch draw.
+`make mc SAMPLES=100 JOBS=2` (here `signoff sim --out build/runs/mc_100 signoff/murdac.toml mismatch --samples 100 -j 2`, tt, seeds fixed by signoff, 2026-12-22, cascoded cells, 8 uA into the iref pin) gives the figures below. The units and the bias are schematics, and the MSB ratios are read on the extracted array through each MSB's own cascoded switch, whose every drawn device takes its own mismatch draw.
 
 | Figure | Mean | Range over 100 seeds | Sigma over seeds |
 |---|---|---|---|
-| `unit_sigma_pct` (%) | 0.198 | 0.136 to 0.253 | 0.023 |
-| Mean unit current (uA) | 7.993 | 7.821 to 8.163 | 0.067 |
-| DIFF-DAC MSB over mean unit current, element a | 1.0006 | 0.9956 to 1.0052 | 0.0020 |
-| DIFF-DAC MSB over mean unit current, element b | 1.0007 | 0.9974 to 1.0046 | 0.0018 |
-| Main DAC INL, `inl_lsb` (main LSB) | 0.0090 | 0.0043 to 0.0192 | 0.0029 |
-| Main DAC DNL, `dnl_lsb` (main LSB) | 0.0045 | 0.0028 to 0.0070 | 0.0009 |
+| `unit_sigma_pct` (%) | 0.201 | 0.139 to 0.257 | 0.025 |
+| Mean unit current (uA) | 8.002 | 7.819 to 8.156 | 0.067 |
+| DIFF-DAC MSB over mean unit current, element a | 1.0003 | 0.9933 to 1.0041 | 0.0021 |
+| DIFF-DAC MSB over mean unit current, element b | 1.0004 | 0.9956 to 1.0059 | 0.0023 |
+| Main DAC INL, `inl_lsb` (main LSB) | 0.0086 | 0.0033 to 0.0182 | 0.0032 |
+| Main DAC DNL, `dnl_lsb` (main LSB) | 0.0046 | 0.0026 to 0.0068 | 0.0008 |
 
-The spread of the mean unit current (0.84 %) is a gain common to every unit and every DIFF-DAC bit, which comes from the bias and which the fit removes.
+The worst INL of the 100 seeds is 0.0182 main LSB and the worst DNL 0.0068 main LSB. The spread of the mean unit current (0.84 %) is a gain common to every unit and every DIFF-DAC bit, which comes from the bias and which the fit removes.
 
 ### Crossings
 
-`crossings/crossings.toml` holds four once-off corners outside `signoff/`, with the same blocks and the extracted array: ss at 1.62 V and 85 C (`ss_hot`, passives high), ff at 1.62 V and 85 C (`ff_low`, passives low), and passives against the transistors (`ss_passive_low`: ss, 1.62 V, -40 C, passives low; `ff_passive_high`: ff, 1.98 V, 85 C, passives high). `make crossings` runs the headroom, switching, noise, array and startup benches there, and `make crossing-dac CORNER=NAME` the dac bench. Every figure below is from those runs on 2026-12-21. No block stopped working and no row was missed.
+`crossings/crossings.toml` holds four once-off corners outside `signoff/`, with the same blocks and the extracted array: ss at 1.62 V and 85 C (`ss_hot`, passives high), ff at 1.62 V and 85 C (`ff_low`, passives low), and passives against the transistors (`ss_passive_low`: ss, 1.62 V, -40 C, passives low; `ff_passive_high`: ff, 1.98 V, 85 C, passives high). `make crossings` runs the headroom, switching, noise, array and startup benches there, and `make crossing-dac CORNER=NAME` the dac bench. The figures below are from those benches with the cascoded cells on 2026-12-22 (`signoff sim --out build/runs/BENCH_CORNER crossings/crossings.toml BENCH --corner CORNER`), except `msb_ratio`, which is from the array runs of 2026-12-21 (the array and its bench did not change). No block stopped working and no row was missed.
 
 | Figure | Limit | ss_hot | ff_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|
-| `unit_p_err_pct`, `unit_n_err_pct` (%) | | -0.015, -0.399 | -0.103, -0.295 | +0.025, -0.195 | -0.011, -0.070 |
-| vbp (V) | | 0.504 | 0.595 | 0.352 | 0.891 |
-| `noise_na` (nA) | 1.9 | 1.40 | 1.62 | 1.61 | 1.36 |
+| `unit_p_err_pct`, `unit_n_err_pct` (%) | | -0.065, -0.198 | -0.050, -0.077 | -0.160, -0.231 | +0.020, +0.016 |
+| vbp (V) | | 0.506 | 0.596 | 0.354 | 0.894 |
+| vbpc, vbnc (V) | | 0.551, 1.305 | 0.874, 1.141 | 0.538, 1.173 | 1.082, 1.367 |
+| `margin_v` (V) | | 0.026 | 0.138 | 0.092 | 0.124 |
+| `noise_na` (nA) | 1.9 | 1.38 | 1.59 | 1.57 | 1.35 |
 | `msb_ratio` | 0.99 to 1.01 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
-| `startup_ua` (uA) | | 8.050 | 8.067 | 8.065 | 8.116 |
-| Switch threshold, gate crossing (V) | | 1.469, 1.593 | 1.357, 1.569 | 1.592, 1.597 | 1.549, 1.893 |
-| `overlap_ns` (ns) | | 0.091 | 0.075 | 0.011 | 0.065 |
-| Node a, node b excursion (mV) | | 34.2, 19.5 | 28.5, 16.5 | 42.4, 22.2 | 25.8, 16.3 |
-| `error_lsb`, `settle_lsb` (main LSB) | 0.5, 0.5 | 0.0081, 0.0014 | | 0.0109, 0.0029 | |
-| `glitch_ns`, `glitch_resid_fc` | | 0.244, 16.4 | | 0.238, 17.0 | |
+| `startup_ua` (uA) | | 7.985 | 7.994 | 7.982 | 8.001 |
+| Switch threshold, gate crossing (V) | | 1.401, 1.609 | 1.300, 1.598 | 1.535, 1.612 | 1.481, 1.938 |
+| `overlap_ns` (ns) | | 0.112 | 0.083 | 0.078 | 0.068 |
+| Node a, node b excursion (mV) | | 41.4, 33.9 | 34.4, 25.6 | 43.6, 39.6 | 32.4, 26.7 |
+| `error_lsb`, `settle_lsb` (main LSB) | 0.5, 0.5 | 0.0028, 0.0012 | | 0.0030, 0.0008 | |
+| `glitch_ns`, `glitch_resid_fc` | | 0.065, 4.66 | | 0.049, 4.62 | |
+| `dip_pct`, `dip_worst_pct` (%) | | 18.1, 23.4 | | 16.2, 21.2 | |
 
-The dac bench ran at ss_passive_low, where the gate crossing has the least margin above the switch threshold (5 mV, as at ss_cold) and node a moves most, and at ss_hot, the slowest devices with the hottest junctions.
+The least saturation margin is that of the sink cascode at ss_hot (26 mV), where the slow devices are hot and the passives high. The noise bench's operating point at ss_hot settled with the latches in other states than its node sets, so the ss_hot noise figure is from a copy of the bench that adds `.options noopiter` (design notes). The dac bench ran at ss_passive_low, where the make-before-break margin is least, and at ss_hot, the slowest devices with the hottest junctions.
 
 ### Tied bit
 
