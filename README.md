@@ -143,7 +143,7 @@ The correction integral peaks near 1.2 LSB, beyond the elements' +-0.99 LSB. The
 | nearest level | -62.71, -61.44, -61.25 | 32.96, 31.90, 31.56 | -62.83 | 654 / 189 | 1.213 / 1.272 |
 | range-aware (default) | -64.98, -63.20, -62.91 | 34.94, 33.38, 32.93 | -65.39 | 146 / 3 | 1.184 / 1.120 |
 
-The 146 samples that still clip are those where both adjacent levels leave the range. The 100-code record of the dac bench never reaches the range (peak integral 0.82 LSB), so it is the same with either quantizer. THD+N misses its stretch row at every corner and seed (-67.1 to -72.2 dB), because the main path has no element rotation and 0.19 to 0.22 % unit mismatch makes the thermometer DAC a fixed nonlinearity (design review, finding 9).
+The 146 samples that still clip are those where both adjacent levels leave the range. The 100-code record of the dac bench never reaches the range (peak integral 0.82 LSB), so it is the same with either quantizer. THD+N misses its stretch row at every corner and seed (-69.5 to -73.5 dB with the edge and bias terms, -67.1 to -72.2 dB before them), because the main path has no element rotation and 0.19 to 0.22 % unit mismatch makes the thermometer DAC a fixed nonlinearity (design review, finding 9).
 
 `make obn` runs the bench at tt and draws `doc/obn_spectrum.png` and `doc/inband_spectrum.png` from its first seed (matplotlib). One model run takes 72 to 73 s of CPU with the noise and switching runs.
 
@@ -219,7 +219,7 @@ The least saturation margin is that of the sink cascode at ss_hot (26 mV), where
 
 ### Tied bit
 
-`make tied-bit` copies the project, applies `tests/faults/unit31_bit_tied.patch` (unit 31's latch reads vssa in place of therm31) and runs the dac bench at ss_cold. On 2026-12-21 it gave `error_lsb` = 0.967 main LSB, so `error_every_corner` (0.5) failed as it must.
+`make tied-bit` copies the project, applies `tests/faults/unit31_bit_tied.patch` (unit 31's latch reads vssa in place of therm31) and runs the dac bench at ss_cold. On 2026-12-21 it gave `error_lsb` = 0.967 main LSB, so `error_every_corner` (0.5) failed as it must. The patch was regenerated for the cascoded cells on 2026-12-22 and not run again since.
 
 ### Switching
 
