@@ -275,7 +275,7 @@ Charge per switching quad above its aim
 ---------------------------------------
 
 The aim is at most 0.001 ns of loss per switching quad (``quad_loss_main``,
-``quad_loss_msb`` and ``quad_loss_lsb`` rows, at most 10 fF moving with the
+``quad_loss_msb`` and ``quad_loss_lsb`` stretch rows, at most 10 fF moving with the
 output). Before the cascodes the ``switching`` bench read 0.0188, 0.0372 and
 0.0159 ns (main, MSB, LSB) at tt. Four designs were run with the bench at tt
 and ss_cold (schematic blocks with the extracted array, 2026-12-22). The

@@ -197,7 +197,7 @@ the five findings in the same form as above.
        tied to their output and the sink-side switches are 1 um. The main
        quad's loss fell from 0.0188 to 0.0063 ns at tt, and ``glitch_ns``
        from 0.261 to 0.066 ns. The 0.001 ns aim is not met (design notes).
-     - ``quad_loss_main``, ``quad_loss_msb`` and ``quad_loss_lsb`` rows of
+     - ``quad_loss_main``, ``quad_loss_msb`` and ``quad_loss_lsb`` stretch rows of
        the ``switching`` bench, listed in ``signoff/pending``, with
        ``quad_charge_*_fc``, and ``glitch_ns`` and ``dip_pct`` of the
        ``dac`` bench at every corner (README).

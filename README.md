@@ -61,7 +61,7 @@ The DIFF-DAC element pair, `murdac_diff_array`, is drawn and extracted. Every ot
 
 The A-weighted rows and the INL and DNL rows were run on 2026-12-22 with the reference that delivers 8 uA into the iref pin. The same noise runs gave `noise_na` of 1.46, 1.33 and 1.62 nA. The noise bench weights its own density with the IEC 61672 A curve (0 dB at 1 kHz) and integrates it over log frequency from 20 Hz to 20 kHz. A flat density of known level checks the weighting in `tests/test_bench_figures.py`. The mismatch bench turns the 32 units on in the fixed-mode thermometer order of `murdac_select` (unit k at code k + 1), with on units feeding outp and off units outn, and reports the worst INL of the 33 levels and the worst DNL of the 32 steps after an endpoint fit.
 
-The dac bench plays the model's 100-code record (a 62.5 kHz sine at -0.4 dBFS from reset). The record reaches m = 0 and m = 32, and its largest step of the correction code D is 58. The benches' reference delivers exactly 8 uA into the iref pin, with no shunt, and the headroom bench compares each unit with the current that it measures at the pin. `signoff run signoff/murdac.toml` and `signoff run signoff/murdac_diff_array.toml` both end SIGNOFF PASS. The THD+N stretch row and the three `quad_loss` rows of the project's own are missed, and the glitch and dip aims are not met. `signoff/pending` lists them, and none gates the run.
+The dac bench plays the model's 100-code record (a 62.5 kHz sine at -0.4 dBFS from reset). The record reaches m = 0 and m = 32, and its largest step of the correction code D is 58. The benches' reference delivers exactly 8 uA into the iref pin, with no shunt, and the headroom bench compares each unit with the current that it measures at the pin. `signoff run signoff/murdac.toml` and `signoff run signoff/murdac_diff_array.toml` both end SIGNOFF PASS. The THD+N stretch row and the three `quad_loss` stretch rows of the project's own (aims of 0.001 ns) are missed, and the glitch and dip aims are not met. `signoff/pending` lists them, and none gates the run.
 
 `glitch_ns` fits the charge missing at each of the 100 switching edges, against an ideal step at the switching instant, as a time times the mean output level across the edge, and `glitch_resid_fc` is the rms of what the fit leaves. The aim is 0.05 ns. With the cascoded quads the extracted array gives 0.066, 0.051 and 0.075 ns at tt, ss_cold and ff_hot (`signoff sim --out build/runs/dac_CORNER signoff/murdac.toml dac --corner CORNER`, 2026-12-22), against 0.261, 0.239 and 0.276 ns before them. The aim is not met, and `signoff/pending` lists it. What is left is mostly the gate overlap, which every DIFF-DAC quad pays at every edge (Cascodes and switched nodes, below).
 
