@@ -307,10 +307,10 @@ The last two rows are from `make quad-mismatch` on the present cells (2026-12-22
 | `make mc SAMPLES=100 JOBS=2` | 4.5 min (272 s), 2.3 min of wall time on two cores |
 | `signoff sim signoff/murdac.toml flow --corner tt` | 1.8 min (109 s user) on two cores, 92 s of wall time |
 | `signoff run signoff/murdac_diff_array.toml` (DRC, LVS, extraction, array bench, layout fault) | about 20 s |
-| `signoff run signoff/murdac.toml`, whole, with its three faults | 94.2 min of user CPU, 23.0 min of wall time on 8 cores (2026-12-22) |
-| `.ci/run`, whole, on a clean clone | 95.0 min of CPU (user and system), 22.2 min of wall time on 8 cores (2026-12-22) |
+| `signoff run signoff/murdac.toml`, whole, with its three faults, cascoded cells | spec 23.0 min and faults 13.4 min of wall time on 8 cores (2026-12-22) |
+| `.ci/run`, whole, on a clean clone, cascoded cells | 140.9 min of CPU (user and system), 38.0 min of wall time on 8 cores (2026-12-22); an earlier run of the same design with the quad rows judged took 33.8 min |
 
-The dac transient holds 3,347 MOS device instances with the extracted array (its 136 ring dummies included, and each main source and sink counted once, with m = 64) and runs on one thread with KLU. The budget is 15 minutes a corner. The three corners ran side by side on this machine's 8 cores on 2026-12-21, and the user CPU time of each is given.
+The dac transient holds 3,347 MOS device instances with the extracted array (its 136 ring dummies included, and each main source and sink counted once, with m = 64) and runs on one thread with KLU. The budget is 15 minutes a corner. The three corners ran side by side on this machine's 8 cores on 2026-12-21, and the user CPU time of each is given. The whole CI run is over its 35-minute aim. Its CPU time grew from 95 to 141 min. The model bench now runs the switching deck for each of its nine seeds and corners, and again under the MSB fault at every corner, and the switching bench holds two extracted arrays; how the growth splits between them was not measured.
 
 ## Getting started
 
