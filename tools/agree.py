@@ -116,14 +116,20 @@ def load_model(path, samples):
     return total, (average - total) * CLOCK_NS
 
 
+# Check that both series are finite and of one length
+def paired(transistors, model, items, one_item):
+    transistors = np.asarray(transistors, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistors.shape != model.shape or transistors.size == 0:
+        raise AgreeError(f"{transistors.size} transistor {items} against {model.size} model {items}")
+    if not (np.all(np.isfinite(transistors)) and np.all(np.isfinite(model))):
+        raise AgreeError(f"{one_item} is NaN or infinite")
+    return transistors, model
+
+
 # Take the worst sample difference, with no fit, in main LSB
 def agreement(transistors_ua, model_ua):
-    transistors_ua = np.asarray(transistors_ua, dtype=float)
-    model_ua = np.asarray(model_ua, dtype=float)
-    if transistors_ua.shape != model_ua.shape or transistors_ua.size == 0:
-        raise AgreeError(f"{transistors_ua.size} transistor samples against {model_ua.size} model samples")
-    if not (np.all(np.isfinite(transistors_ua)) and np.all(np.isfinite(model_ua))):
-        raise AgreeError("a sample is NaN or infinite")
+    transistors_ua, model_ua = paired(transistors_ua, model_ua, "samples", "a sample")
     difference = transistors_ua - model_ua
     worst = int(np.argmax(np.abs(difference)))
     return {
@@ -136,12 +142,7 @@ def agreement(transistors_ua, model_ua):
 
 # Compare the edge charges as an rms over the edges
 def edge_agreement(transistors_fc, model_fc):
-    transistors_fc = np.asarray(transistors_fc, dtype=float)
-    model_fc = np.asarray(model_fc, dtype=float)
-    if transistors_fc.shape != model_fc.shape or transistors_fc.size == 0:
-        raise AgreeError(f"{transistors_fc.size} transistor edges against {model_fc.size} model edges")
-    if not (np.all(np.isfinite(transistors_fc)) and np.all(np.isfinite(model_fc))):
-        raise AgreeError("an edge charge is NaN or infinite")
+    transistors_fc, model_fc = paired(transistors_fc, model_fc, "edges", "an edge charge")
     difference = transistors_fc - model_fc
     return {
         "agree_edge_fc": float(np.sqrt(np.mean(difference ** 2))),
