@@ -60,6 +60,7 @@ module murdac_dac_stimulus (
   murdac_select select (
     .clk       (clk),
     .rst_n     (rst_n),
+    .mode      (2'd0),
     .main_code (main_record[index]),
     .diff_code (diff_record[index]),
     .therm     (therm),

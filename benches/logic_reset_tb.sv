@@ -23,6 +23,7 @@ module logic_reset_tb;
     murdac_select select (
         .clk(clk),
         .rst_n(rst_n),
+        .mode(2'd0),
         .main_code(main_code),
         .diff_code(diff_code),
         .therm(therm),

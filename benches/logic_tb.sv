@@ -48,6 +48,7 @@ module logic_tb;
     murdac_select select (
         .clk(clk),
         .rst_n(rst_n),
+        .mode(2'd0),
         .main_code(main_code),
         .diff_code(diff_code),
         .therm(therm),

@@ -40,6 +40,7 @@ module murdac_model;
     murdac_select select (
         .clk(clk),
         .rst_n(rst_n),
+        .mode(2'd0),
         .main_code(m),
         .diff_code(d),
         .therm(therm),

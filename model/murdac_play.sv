@@ -24,6 +24,7 @@ module murdac_play;
     murdac_select select (
         .clk(clk),
         .rst_n(rst_n),
+        .mode(2'd0),
         .main_code(main_code),
         .diff_code(diff_code),
         .therm(therm),

@@ -5,6 +5,7 @@
 module murdac_select (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic [1:0]  mode,
   input  logic [5:0]  main_code,
   input  logic [6:0]  diff_code,
   output logic [31:0] therm,
@@ -13,33 +14,54 @@ module murdac_select (
   output logic        overrange
 );
 
+  localparam logic [1:0] MODE_ROTATE = 2'd1;
+  localparam logic [1:0] MODE_DWA    = 2'd2;
+
   logic [6:0]  diff_previous;
   logic        odd;
   logic        overrange_next;
+  logic [5:0]  units;
+  logic [4:0]  units_wrapped;
+  logic [4:0]  pointer;
+  logic [4:0]  start;
+  logic [4:0]  step;
   logic [31:0] therm_next;
 
-  // Flag codes above full scale
-  // Such codes need no clamp, because the decoder below already turns on all 32 units.
+  // Clamp the count and flag codes above full scale
   assign overrange_next = (main_code > 6'd32);
+  assign units = overrange_next ? 6'd32 : main_code;
+  assign units_wrapped = units[4:0];
 
-  // Decode to thermometer
+  // Start the arc at unit 0 in the fixed mode and at the pointer otherwise
+  // A count of 32 steps the pointer by 32, which wraps to the same unit.
   always_comb begin
-    for (int k = 0; k < 32; k++)
-      therm_next[k] = (main_code > k);
+    case (mode)
+      MODE_ROTATE: begin start = pointer; step = 5'd1;          end
+      MODE_DWA:    begin start = pointer; step = units_wrapped; end
+      default:     begin start = 5'd0;    step = 5'd0;          end
+    endcase
   end
 
-  // Register outputs and swap elements
+  // Decode the arc of units
+  always_comb begin
+    for (int k = 0; k < 32; k++)
+      therm_next[k] = ({1'b0, 5'(k - start)} < units);
+  end
+
+  // Register outputs, advance the pointer and swap elements
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       therm         <= 32'h0000_FFFF;
       diffa         <= 7'd64;
       diffb         <= 7'd63;
       overrange     <= 1'b0;
+      pointer       <= 5'd0;
       diff_previous <= 7'd64;
       odd           <= 1'b0;
     end else begin
       therm         <= therm_next;
       overrange     <= overrange_next;
+      pointer       <= pointer + step;
       diff_previous <= diff_code;
       odd           <= ~odd;
       if (odd) begin

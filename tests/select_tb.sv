@@ -8,6 +8,7 @@ module select_tb;
   logic        rst_n = 1'b1;
   logic [5:0]  main_code = 6'd0;
   logic [6:0]  diff_code = 7'd0;
+  logic [1:0]  mode = 2'd0;
   logic [31:0] therm;
   logic [6:0]  diffa;
   logic [6:0]  diffb;
