@@ -16,6 +16,11 @@ SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 RECORD := $(BUILD)/record.txt
 STIMULUS := $(BUILD)/dac_stimulus.vvp
 SHAPER := $(BUILD)/murdac_record.vvp
+# The mode benches play one sine period in 50 codes, at the level that reaches m = 0 and m = 32
+SHORT_RECORD := $(BUILD)/record50.txt
+SHORT_LINES := 50
+SHORT_LEVEL_DB := -0.2
+MODE_STIMULI := $(BUILD)/dac_stimulus_rotate.vvp $(BUILD)/dac_stimulus_dwa.vvp
 
 PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
@@ -27,7 +32,7 @@ OBN_RUN := $(BUILD)/obn
 .PHONY: all tools typ corners mc noise noise-png headroom switching startup test signoff ntf core-check \
         crossings crossing-dac tied-bit quad-mismatch gds layout layout-png logic flow model obn agree agree-png datasheet clean
 
-all: $(RECORD) $(STIMULUS)
+all: $(RECORD) $(STIMULUS) $(SHORT_RECORD) $(MODE_STIMULI)
 
 # check tools
 tools:
@@ -43,9 +48,19 @@ $(SHAPER): model/murdac_record.sv model/murdac_shaper.sv model/murdac_ntf.svh | 
 $(RECORD): $(SHAPER)
 	vvp -n $(SHAPER) +record=$@
 
+$(SHORT_RECORD): $(SHAPER)
+	vvp -n $(SHAPER) +record=$@ +samples=$(SHORT_LINES) +amplitude_db=$(SHORT_LEVEL_DB)
+
 # build the bench's code player around the selection logic
 $(STIMULUS): benches/dac_stimulus.sv rtl/murdac_select.sv $(RECORD) | tools
 	$(IVERILOG) -DRECORD_FILE=\"$(abspath $(RECORD))\" -o $@ benches/dac_stimulus.sv rtl/murdac_select.sv
+
+# build the code players of the rotate (1) and dwa (2) modes on the short record
+$(BUILD)/dac_stimulus_rotate.vvp: SELECT_MODE := 1
+$(BUILD)/dac_stimulus_dwa.vvp: SELECT_MODE := 2
+$(MODE_STIMULI): benches/dac_stimulus.sv rtl/murdac_select.sv $(SHORT_RECORD) | tools
+	$(IVERILOG) -DRECORD_FILE=\"$(abspath $(SHORT_RECORD))\" -DRECORD_LINES=$(SHORT_LINES) -DSELECT_MODE=$(SELECT_MODE) \
+	  -o $@ benches/dac_stimulus.sv rtl/murdac_select.sv
 
 # run the whole DAC at the typical corner
 typ: all

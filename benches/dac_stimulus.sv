@@ -2,6 +2,14 @@
 
 `timescale 1ns/1ps
 
+// Play 100 codes in the fixed mode unless the build says otherwise
+`ifndef RECORD_LINES
+  `define RECORD_LINES 100
+`endif
+`ifndef SELECT_MODE
+  `define SELECT_MODE 0
+`endif
+
 module murdac_dac_stimulus (
   input  logic        clk,
   input  logic        rst_n,
@@ -10,11 +18,12 @@ module murdac_dac_stimulus (
   output logic [6:0]  diffb
 );
 
-  localparam int LINES = 100;
+  localparam int LINES = `RECORD_LINES;
+  localparam logic [1:0] MODE = `SELECT_MODE;
 
   logic [5:0] main_record [LINES];
   logic [6:0] diff_record [LINES];
-  logic [6:0] index;
+  logic [$clog2(LINES + 1) - 1:0] index;
   logic       overrange;
 
   // Check a record line for digits
@@ -54,13 +63,13 @@ module murdac_dac_stimulus (
     if (!rst_n)
       index <= '0;
     else if (index < LINES - 1)
-      index <= index + 7'd1;
+      index <= index + 1'b1;
   end
 
   murdac_select select (
     .clk       (clk),
     .rst_n     (rst_n),
-    .mode      (2'd0),
+    .mode      (MODE),
     .main_code (main_record[index]),
     .diff_code (diff_record[index]),
     .therm     (therm),

@@ -1,4 +1,4 @@
-// Murdac 100-code record
+// Murdac code record
 
 `timescale 1ns / 1ps
 
@@ -7,8 +7,7 @@ module murdac_record;
     // -0.4 dBFS is the nearest level to -0.5 dBFS at which the record reaches m = 0 and m = 32
     parameter real AMPLITUDE_DB = -0.4;
 
-    localparam int  SAMPLES = 100;
-    localparam int  PERIOD_SAMPLES = 100;
+    localparam int  DEFAULT_SAMPLES = 100;
     localparam real CLOCK_NS = 160.0;
     localparam real PI = 3.14159265358979323846;
 
@@ -34,18 +33,29 @@ module murdac_record;
 
     string path;
     int    file;
+    int    samples;
     real   amplitude;
+    real   amplitude_db;
     int    lowest_m, highest_m, largest_d_step, d_last, d_step;
 
     initial begin
         // Open the record
         if (!$value$plusargs("record=%s", path) || path.len() == 0)
             $fatal(1, "murdac_record: +record=PATH is missing");
+        // Take the length, which is also the sine's period
+        samples = DEFAULT_SAMPLES;
+        if ($value$plusargs("samples=%d", samples) && !(samples >= 2 && samples <= 10000))
+            $fatal(1, "murdac_record: +samples=%0d is outside 2 to 10000", samples);
+
         file = $fopen(path, "w");
         if (file == 0)
             $fatal(1, "murdac_record: cannot write %s", path);
 
-        amplitude = 10.0 ** (AMPLITUDE_DB / 20.0);
+        // Take the level
+        amplitude_db = AMPLITUDE_DB;
+        if ($value$plusargs("amplitude_db=%f", amplitude_db) && !(amplitude_db <= 0.0 && amplitude_db >= -120.0))
+            $fatal(1, "murdac_record: +amplitude_db=%f is outside -120 to 0 dBFS", amplitude_db);
+        amplitude = 10.0 ** (amplitude_db / 20.0);
         lowest_m = 32;
         highest_m = 0;
         largest_d_step = 0;
@@ -55,8 +65,8 @@ module murdac_record;
         #(CLOCK_NS / 4.0) rst_n = 1'b1;
 
         // Play the sine from phase 0
-        for (int n = 0; n < SAMPLES; n++) begin
-            x = amplitude * $sin(2.0 * PI * n / PERIOD_SAMPLES);
+        for (int n = 0; n < samples; n++) begin
+            x = amplitude * $sin(2.0 * PI * n / samples);
             @(posedge clk);
             #1;
             $fdisplay(file, "%0d %0d %0d", n, m, d);
@@ -69,8 +79,8 @@ module murdac_record;
         end
         $fclose(file);
 
-        $display("murdac_record: wrote %0d samples to %s", SAMPLES, path);
-        $display("amplitude_db = %.2f", AMPLITUDE_DB);
+        $display("murdac_record: wrote %0d samples to %s", samples, path);
+        $display("amplitude_db = %.2f", amplitude_db);
         $display("lowest_m = %0d", lowest_m);
         $display("highest_m = %0d", highest_m);
         $display("largest_d_step = %0d", largest_d_step);

@@ -18,9 +18,22 @@ from murdac_model import ModelError  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dac.sp"
 CORE = ROOT / "cells" / "murdac_core.spice"
-STIMULUS = ROOT / "build" / "dac_stimulus.vvp"
+BUILD = ROOT / "build"
+STIMULUS = BUILD / "dac_stimulus.vvp"
 MAIN_LSB_UA = 32.0
 CLOCK_NS = 160.0
+
+# Mode: its value on the mode pins, the code player that make builds for it and the record it plays
+MODES = {
+    "fixed": (0, "dac_stimulus.vvp", "record.txt"),
+    "rotate": (1, "dac_stimulus_rotate.vvp", "record50.txt"),
+    "dwa": (2, "dac_stimulus_dwa.vvp", "record50.txt"),
+}
+
+# The dac deck's run length and bias reading, for its 100 codes
+RECORD_STOP = re.compile(r"^tran 1n 16\.5u 0 10n$")
+BIAS_READING = re.compile(r"^meas tran vbp_v avg v\(xcore\.vbp\) from=400n to=16\.4u$")
+FIRST_EDGE_NS = 400.0
 
 
 class AgreeError(Exception):
@@ -35,35 +48,46 @@ def environment(name):
 
 
 # Rebuild the dac deck around the bench's header and netlist
-def transient_deck(header, netlist, folder):
+# A record of other than 100 codes ends the run and the bias reading after its own last sample.
+def transient_deck(header, netlist, folder, stimulus=None, samples=100):
+    stimulus = STIMULUS if stimulus is None else stimulus
     text = DECK.read_text().replace("$ROOT", str(ROOT))
     lines = text.split("\n")[1:]
     include = re.compile(r"^\.include\s+\S*murdac_core\.spice\s*$", re.I)
     if not any(include.match(line) for line in lines):
         raise AgreeError(f"{DECK} no longer includes murdac_core.spice")
+    for pattern in (RECORD_STOP, BIAS_READING):
+        if not any(pattern.match(line.strip()) for line in lines):
+            raise AgreeError(f"{DECK} has no line that matches {pattern.pattern}")
+    last_ns = FIRST_EDGE_NS + samples * CLOCK_NS
 
     # ngspice lowers the case of sim_args, so Icarus gets a link in the run folder
     link = folder / "stimulus.vvp"
     link.unlink(missing_ok=True)
-    link.symlink_to(STIMULUS)
+    link.symlink_to(stimulus)
     body = []
     for line in lines:
         if include.match(line):
             body += [f'.include "{netlist}"', f'.include "{CORE}"']
         elif line.strip().lower() == ".end":
             continue
+        elif RECORD_STOP.match(line.strip()):
+            body.append(f"tran 1n {last_ns + 100:g}n 0 10n")
+        elif BIAS_READING.match(line.strip()):
+            body.append(f"meas tran vbp_v avg v(xcore.vbp) from=400n to={last_ns:g}n")
         else:
             body.append(line.replace(str(STIMULUS), "./stimulus.vvp"))
     return "\n".join(["* Murdac whole DAC for the agreement bench", header.read_text(), *body, ".end", ""])
 
 
-def run_transient(header, netlist, folder):
-    if not STIMULUS.exists():
-        raise AgreeError(f"{STIMULUS} is missing; run make all first")
+def run_transient(header, netlist, folder, stimulus=None, samples=100):
+    stimulus = STIMULUS if stimulus is None else stimulus
+    if not stimulus.exists():
+        raise AgreeError(f"{stimulus} is missing; run make all first")
     deck = folder / "transient.sp"
-    deck.write_text(transient_deck(header, netlist, folder))
+    deck.write_text(transient_deck(header, netlist, folder, stimulus, samples))
     log = folder / "transient.log"
-    print(f"agree: running the 100-code transient, log in {log}", file=sys.stderr, flush=True)
+    print(f"agree: running the {samples}-code transient, log in {log}", file=sys.stderr, flush=True)
     try:
         model_blocks.run_ngspice(deck, log)
     except ModelError as error:
@@ -163,11 +187,11 @@ def run_blocks(folder):
     return weights, edges
 
 
-def run_model(weights, edges, record, folder):
+def run_model(weights, edges, record, folder, mode=0):
     output = folder / "model_record.txt"
-    print("agree: playing the record through the model", file=sys.stderr, flush=True)
+    print(f"agree: playing the record through the model in mode {mode}", file=sys.stderr, flush=True)
     try:
-        model_play.play(weights, edges, record, output, folder)
+        model_play.play(weights, edges, record, output, folder, mode=mode)
     except ModelError as error:
         raise AgreeError(f"the model failed on the record: {error}")
     return output
@@ -175,22 +199,29 @@ def run_model(weights, edges, record, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Worst sample difference of the Murdac model against the transistors")
-    parser.add_argument("--record", default=str(ROOT / "build" / "record.txt"), help="record of the 100 codes")
+    parser.add_argument("--mode", choices=MODES, default="fixed",
+                        help="element-selection mode; rotate and dwa play the 50-code record")
     args = parser.parse_args(argv)
+    mode, stimulus, record = MODES[args.mode]
+    stimulus, record = BUILD / stimulus, BUILD / record
 
     try:
         folder = environment("SIGNOFF_DIR")
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
-        main_codes, diff_codes = dac_post.load_record(args.record)
+        main_codes, diff_codes = dac_post.load_record(record, samples=None)
 
         weights, edges = run_blocks(folder)
-        model, model_edges = load_model(run_model(weights, edges, args.record, folder), main_codes.size)
-        wave = dac_post.load_wave(run_transient(header, netlist, folder))
+        model, model_edges = load_model(run_model(weights, edges, record, folder, mode), main_codes.size)
+        wave = dac_post.load_wave(run_transient(header, netlist, folder, stimulus, main_codes.size))
         transistors = transistor_samples(wave, main_codes.size)
         transistor_edge_fc, delay_ns = transistor_edges(wave, main_codes.size)
         print(f"agree: edges taken at {delay_ns:.3f} ns after the clock's falling edge", file=sys.stderr, flush=True)
         results = agreement(transistors, model) | edge_agreement(transistor_edge_fc, model_edges)
+
+        # Judge the transistors alone as the dac bench does
+        transistor_figures = dac_post.figures(wave, main_codes, diff_codes)
+        results |= {name: transistor_figures[name] for name in ("error_lsb", "settle_lsb", "glitch_ns", "dip_pct")}
     except (AgreeError, dac_post.PostError) as error:
         print(f"agree: error: {error}", file=sys.stderr)
         return 1

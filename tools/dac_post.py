@@ -59,17 +59,20 @@ def load_wave(path):
     return wave
 
 
-def load_record(path):
+# Read a record of the given length, or of any length from two lines up with samples=None
+def load_record(path, samples=SAMPLES):
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise PostError(f"cannot read record {path}: {error.strerror}")
-    if len(lines) != SAMPLES:
-        raise PostError(f"record {path} has {len(lines)} lines, {SAMPLES} expected")
+    if samples is None and len(lines) < 2:
+        raise PostError(f"record {path} has {len(lines)} lines, at least 2 expected")
+    if samples is not None and len(lines) != samples:
+        raise PostError(f"record {path} has {len(lines)} lines, {samples} expected")
 
-    main_codes = np.zeros(SAMPLES, dtype=int)
-    diff_codes = np.zeros(SAMPLES, dtype=int)
+    main_codes = np.zeros(len(lines), dtype=int)
+    diff_codes = np.zeros(len(lines), dtype=int)
     for index, fields in enumerate(lines):
         try:
             sample, main_codes[index], diff_codes[index] = (int(field) for field in fields)
