@@ -40,4 +40,5 @@ for bench in logic_tb logic_reset_tb; do
 done
 
 figure mismatches "$folder/logic_tb.log"
+figure balance_violations "$folder/logic_tb.log"
 figure unknown_outputs "$folder/logic_reset_tb.log"

@@ -9,49 +9,71 @@ module logic_reset_tb;
     localparam int  FIRST_SAMPLES = 6;
     localparam int  REPORTED = 8;
     localparam int  OUTPUT_BITS = 32 + 7 + 7 + 1;
+    localparam int  MODES = 4;
+
+    // One copy of the logic for each mode in reset (unknown, then 0 to 3)
+    // and each mode after it
+    localparam int  CASES = (MODES + 1) * MODES;
 
     // Leave every input and the clock unknown until the test drives them
-    logic        clk;
-    logic        rst_n;
-    logic [5:0]  main_code;
-    logic [6:0]  diff_code;
-    logic [31:0] therm;
-    logic [6:0]  diffa;
-    logic [6:0]  diffb;
-    logic        overrange;
+    logic                        clk;
+    logic                        rst_n;
+    logic [5:0]                  main_code;
+    logic [6:0]                  diff_code;
+    logic [2*CASES-1:0]          modes;
+    wire  [OUTPUT_BITS*CASES-1:0] outputs;
 
-    murdac_select select (
-        .clk(clk),
-        .rst_n(rst_n),
-        .mode(2'd0),
-        .main_code(main_code),
-        .diff_code(diff_code),
-        .therm(therm),
-        .diffa(diffa),
-        .diffb(diffb),
-        .overrange(overrange)
-    );
+    for (genvar index = 0; index < CASES; index++) begin : cases
+        murdac_select select (
+            .clk(clk),
+            .rst_n(rst_n),
+            .mode(modes[2*index +: 2]),
+            .main_code(main_code),
+            .diff_code(diff_code),
+            .therm(outputs[OUTPUT_BITS*index + 15 +: 32]),
+            .diffa(outputs[OUTPUT_BITS*index + 8 +: 7]),
+            .diffb(outputs[OUTPUT_BITS*index + 1 +: 7]),
+            .overrange(outputs[OUTPUT_BITS*index])
+        );
+    end
 
     int unknown_outputs = 0;
     int checks = 0;
+
+    // Give the mode that a case holds in reset, or -1 for unknown
+    function automatic int mode_in_reset(input int index);
+        return index / MODES - 1;
+    endfunction
+
+    // Give the mode that a case holds after reset
+    function automatic int mode_after_reset(input int index);
+        return index % MODES;
+    endfunction
 
     // Count output bits that are X or Z
     // Each bit is read alone, because Icarus 13 reports X for $isunknown of a
     // concatenation.
     task automatic check_known(input string when);
-        logic [OUTPUT_BITS-1:0] outputs;
-        int unknown = 0;
-        outputs = {therm, diffa, diffb, overrange};
+        logic [OUTPUT_BITS-1:0] bits;
+        int unknown;
         checks++;
-        for (int k = 0; k < OUTPUT_BITS; k++)
-            if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) unknown++;
-        if (unknown != 0 && unknown_outputs < REPORTED)
-            $display("logic_reset_tb: %0d unknown output bits %s: therm %h diffa %b diffb %b overrange %b",
-                     unknown, when, therm, diffa, diffb, overrange);
-        unknown_outputs += unknown;
+        for (int index = 0; index < CASES; index++) begin
+            bits = outputs[OUTPUT_BITS*index +: OUTPUT_BITS];
+            unknown = 0;
+            for (int k = 0; k < OUTPUT_BITS; k++)
+                if (bits[k] !== 1'b0 && bits[k] !== 1'b1) unknown++;
+            if (unknown != 0 && unknown_outputs < REPORTED)
+                $display("logic_reset_tb: %0d unknown output bits %s, mode %0d in reset and %0d after: %b",
+                         unknown, when, mode_in_reset(index), mode_after_reset(index), bits);
+            unknown_outputs += unknown;
+        end
     endtask
 
     initial begin
+        // Hold each case's mode for the reset, unknown in the first group
+        for (int index = 0; index < CASES; index++)
+            modes[2*index +: 2] = mode_in_reset(index) < 0 ? 2'bxx : 2'(mode_in_reset(index));
+
         // Assert the reset with the clock stopped
         #10 rst_n = 1'b0;
         #10 check_known("in reset before any clock edge");
@@ -64,9 +86,11 @@ module logic_reset_tb;
             #(CLOCK_NS / 2.0 - 1.0) clk = 1'b0;
         end
 
-        // Apply the first codes and release the reset between edges
+        // Apply the first codes and each case's mode, then release the reset between edges
         main_code = 6'd0;
         diff_code = 7'd0;
+        for (int index = 0; index < CASES; index++)
+            modes[2*index +: 2] = 2'(mode_after_reset(index));
         #(CLOCK_NS / 4.0) rst_n = 1'b1;
         #1 check_known("just after reset release");
         #(CLOCK_NS / 4.0 - 1.0);
@@ -79,7 +103,7 @@ module logic_reset_tb;
             #(CLOCK_NS / 2.0);
         end
 
-        $display("logic_reset_tb: %0d checks of %0d output bits each", checks, OUTPUT_BITS);
+        $display("logic_reset_tb: %0d checks of %0d cases of %0d output bits each", checks, CASES, OUTPUT_BITS);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

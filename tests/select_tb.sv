@@ -60,6 +60,17 @@ module select_tb;
     expect_equal($sformatf("overrange for code %0d", code), overrange, expected_overrange);
   endtask
 
+  // Apply one sample in a mode and check the units it turns on
+  task automatic check_sample(logic [1:0] sample_mode, logic [5:0] code, logic [31:0] expected,
+                              logic expected_overrange);
+    mode = sample_mode;
+    main_code = code;
+    @(negedge clk);
+    expect_equal($sformatf("therm for code %0d in mode %0d", code, sample_mode), therm, expected);
+    expect_equal($sformatf("overrange for code %0d in mode %0d", code, sample_mode), overrange,
+                 expected_overrange);
+  endtask
+
   // Drive D codes from reset and check each sample against the swapper rule
   task automatic check_swapper(int count);
     logic [6:0] previous;
@@ -105,6 +116,59 @@ module select_tb;
     $display("select_tb: swapper after a second reset");
     sequence_codes = '{7'd90, 7'd12, 7'd33, 7'd0, 7'd0, 7'd0, 7'd0, 7'd0};
     check_swapper(3);
+
+    // Step the pointer by one, the pointer starting at 0 after reset
+    $display("select_tb: rotate from reset");
+    apply_reset();
+    check_sample(2'd1, 6'd4,  32'h0000_000F, 1'b0);
+    check_sample(2'd1, 6'd4,  32'h0000_001E, 1'b0);
+    check_sample(2'd1, 6'd0,  32'h0000_0000, 1'b0);
+    check_sample(2'd1, 6'd32, 32'hFFFF_FFFF, 1'b0);
+    check_sample(2'd1, 6'd3,  32'h0000_0070, 1'b0);
+
+    // Step the pointer by the count, then wrap it and the arc past unit 31
+    $display("select_tb: dwa and its wrap");
+    check_sample(2'd2, 6'd25, 32'h3FFF_FFE0, 1'b0);
+    check_sample(2'd2, 6'd5,  32'hC000_0007, 1'b0);
+
+    // Step by 32 on codes above full scale, which leaves the pointer in place
+    $display("select_tb: dwa above full scale");
+    check_sample(2'd2, 6'd40, 32'hFFFF_FFFF, 1'b1);
+    check_sample(2'd2, 6'd2,  32'h0000_0018, 1'b0);
+    check_sample(2'd2, 6'd63, 32'hFFFF_FFFF, 1'b1);
+    check_sample(2'd2, 6'd1,  32'h0000_0020, 1'b0);
+    check_sample(2'd2, 6'd0,  32'h0000_0000, 1'b0);
+
+    // Change modes, with fixed and mode 3 holding the pointer at 7
+    $display("select_tb: mode changes");
+    check_sample(2'd1, 6'd2,  32'h0000_00C0, 1'b0);
+    check_sample(2'd0, 6'd3,  32'h0000_0007, 1'b0);
+    check_sample(2'd3, 6'd3,  32'h0000_0007, 1'b0);
+    check_sample(2'd3, 6'd40, 32'hFFFF_FFFF, 1'b1);
+    check_sample(2'd1, 6'd1,  32'h0000_0080, 1'b0);
+
+    // Wrap the rotate pointer from 31 to 0
+    $display("select_tb: rotate wrap");
+    check_sample(2'd2, 6'd23, 32'h7FFF_FF00, 1'b0);
+    check_sample(2'd1, 6'd2,  32'h8000_0001, 1'b0);
+    check_sample(2'd1, 6'd1,  32'h0000_0001, 1'b0);
+    check_sample(2'd1, 6'd33, 32'hFFFF_FFFF, 1'b1);
+    check_sample(2'd1, 6'd1,  32'h0000_0004, 1'b0);
+
+    // Reset in dwa, which returns the pointer to 0
+    $display("select_tb: reset in dwa");
+    check_sample(2'd2, 6'd9,  32'h0000_0FF8, 1'b0);
+    apply_reset();
+    check_sample(2'd2, 6'd1,  32'h0000_0001, 1'b0);
+    check_sample(2'd2, 6'd2,  32'h0000_0006, 1'b0);
+
+    // Swap the elements alike in the moving modes
+    $display("select_tb: swapper in rotate and dwa");
+    mode = 2'd1;
+    sequence_codes = '{7'd0, 7'd127, 7'd5, 7'd100, 7'd64, 7'd63, 7'd1, 7'd126};
+    check_swapper(8);
+    mode = 2'd2;
+    check_swapper(8);
 
     $display("select_tb: %0d checks, %0d errors", checks, errors);
     if (errors != 0)

@@ -11,10 +11,18 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 COPIED = ["benches/logic.sh", "benches/logic_tb.sv", "benches/logic_reset_tb.sv", "rtl/murdac_select.sv",
           "model/murdac_shaper.sv", "model/murdac_ntf.svh", "model/murdac_reference.svh",
-          "tests/faults/swapper_phase_stuck.patch"]
+          "tests/faults/swapper_phase_stuck.patch", "tests/faults/dwa_pointer_short.patch",
+          "tests/faults/rotate_pointer_stuck.patch"]
 SELECT = "rtl/murdac_select.sv"
+BENCH = "benches/logic_tb.sv"
 ODD_SAMPLES = 8190
 INJECTED_33 = 6
+CASES = 20
+CHECKED = 16381
+ROTATE_SAMPLES = 3780
+DWA_SAMPLES = 3777
+MODE3_SAMPLES = 3780
+CLEAN = {"mismatches": 0, "balance_violations": 0, "unknown_outputs": 0}
 
 
 def log(message):
@@ -39,9 +47,9 @@ class LogicBenchTest(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder, ignore_errors=True)
 
-    # Change the copy's selection logic by one substitution
-    def change(self, old, new):
-        path = self.folder / SELECT
+    # Change a file of the copy by one substitution
+    def change(self, old, new, name=SELECT):
+        path = self.folder / name
         text = path.read_text()
         self.assertIn(old, text)
         path.write_text(text.replace(old, new))
@@ -57,20 +65,72 @@ class LogicBenchTest(unittest.TestCase):
     def test_clean_logic(self):
         result, found = self.run_bench()
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(found, {"mismatches": 0, "unknown_outputs": 0})
+        self.assertEqual(found, CLEAN)
 
-    def test_stuck_phase(self):
-        log("applying the stuck-phase fault")
-        patch = subprocess.run(["patch", "-p1", "-i", "tests/faults/swapper_phase_stuck.patch"],
+    def apply(self, name):
+        log(f"applying {name}")
+        patch = subprocess.run(["patch", "-p1", "-i", f"tests/faults/{name}.patch"],
                                cwd=self.folder, capture_output=True, text=True)
         self.assertEqual(patch.returncode, 0, patch.stdout + patch.stderr)
+
+    def test_stuck_phase(self):
+        self.apply("swapper_phase_stuck")
         result, found = self.run_bench()
         self.assertEqual(result.returncode, 0, result.stderr)
 
         # Both elements are wrong at nearly every odd sample
         self.assertGreater(found["mismatches"], 1.9 * ODD_SAMPLES)
         self.assertLessEqual(found["mismatches"], 2 * ODD_SAMPLES)
+        self.assertEqual(found["balance_violations"], 0)
         self.assertEqual(found["unknown_outputs"], 0)
+
+    def test_dwa_pointer_short(self):
+        self.apply("dwa_pointer_short")
+        result, found = self.run_bench()
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+        # Nearly every dwa sample is wrong and unbalanced, and the pointer
+        # carries the error into the rotate segments after them
+        self.assertGreater(found["mismatches"], 0.95 * DWA_SAMPLES)
+        self.assertLessEqual(found["mismatches"], CHECKED)
+        self.assertGreater(found["balance_violations"], 0.95 * DWA_SAMPLES)
+        self.assertLessEqual(found["balance_violations"], DWA_SAMPLES)
+        self.assertEqual(found["unknown_outputs"], 0)
+
+    def test_rotate_pointer_stuck(self):
+        self.apply("rotate_pointer_stuck")
+        result, found = self.run_bench()
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+        # Balance is checked in dwa alone, whose own steps stay right
+        self.assertGreater(found["mismatches"], 0.95 * ROTATE_SAMPLES)
+        self.assertLessEqual(found["mismatches"], CHECKED)
+        self.assertEqual(found["balance_violations"], 0)
+        self.assertEqual(found["unknown_outputs"], 0)
+
+    def test_mode3_as_dwa(self):
+        self.change("      MODE_DWA:    begin", "      MODE_DWA, 2'd3: begin")
+        result, found = self.run_bench()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertGreater(found["mismatches"], 0.9 * MODE3_SAMPLES)
+        self.assertEqual(found["unknown_outputs"], 0)
+
+    def test_overrange_step_by_code(self):
+        self.change("assign units_wrapped = units[4:0];", "assign units_wrapped = main_code[4:0];")
+        result, found = self.run_bench()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertGreater(found["mismatches"], 0)
+        self.assertGreater(found["balance_violations"], 0)
+
+    def test_unreset_pointer(self):
+        self.change("      pointer       <= 5'd0;\n", "")
+        result, found = self.run_bench()
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+        # The ten cases in rotate or dwa after reset lose all 32 units at
+        # each of the six samples
+        self.assertEqual(found["unknown_outputs"], 10 * 6 * 32)
+        self.assertGreater(found["mismatches"], 0)
 
     def test_overrange_threshold(self):
         self.change("(main_code > 6'd32)", "(main_code > 6'd33)")
@@ -82,7 +142,7 @@ class LogicBenchTest(unittest.TestCase):
         self.change("      diff_previous <= 7'd64;\n", "")
         result, found = self.run_bench()
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(found["unknown_outputs"], 7)
+        self.assertEqual(found["unknown_outputs"], 7 * CASES)
         self.assertGreater(found["mismatches"], 0)
 
     def test_compile_failure(self):
@@ -90,6 +150,21 @@ class LogicBenchTest(unittest.TestCase):
         result, found = self.run_bench()
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(found, {})
+
+    def test_missing_mode_in_record(self):
+        self.change("2'd3, 2'd0};", "2'd0, 2'd0};", BENCH)
+        self.change("2'd0, 2'd3, 2'd1", "2'd0, 2'd0, 2'd1", BENCH)
+        self.change("2'd1, 2'd3, 2'd2", "2'd1, 2'd0, 2'd2", BENCH)
+        result, found = self.run_bench()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("never applied in mode 3", result.stdout)
+        self.assertEqual(found, {})
+
+    def test_garbled_balance_figure(self):
+        self.change('"balance_violations = %0d"', '"balance_violations = x%0d"', BENCH)
+        result, found = self.run_bench()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("balance_violations", found)
 
     def test_missing_model(self):
         (self.folder / "model" / "murdac_reference.svh").unlink()
