@@ -212,6 +212,28 @@ the flow added 76 repair buffers (741 um2) to hold a 0.15 ns minimum input delay
 The SDC now counts the port budgets from the mean clock arrival at the
 registers, re-read after the tree is built, and the flow adds 69 (671 um2).
 
+Detailed routing stalled at a strap on the core edge
+----------------------------------------------------
+
+With the mode input and its first arc decoder, the ``flow`` bench took 8 min
+52 s of wall time and 15.5 min of CPU on two cores (``signoff sim --out
+build/runs/flow_tt signoff/murdac.toml flow --corner tt``), where the bench's
+script (``bash flow/run.sh``) takes 91 s and 2.0 min on the logic without
+modes. The detailed router spent 7.5 min on nine spacing errors, all on met3
+at x = 97.14 um between VSS and pin nets entering from the right edge, and
+cleared them only at its 30th iteration. The larger logic had widened the die
+to 98.1 um, which put the right-most met4 strap of the power grid at the
+core's right edge, about 1 um from the pins, and the strap's via stack left
+the met3 pin wires beside it no room.
+
+The flow now keeps 4 um between the core and the die (``CORE_MARGIN``). The
+same logic then ran through the script in 166 s of wall time, the router's
+last error cleared at its fifth iteration. The arc decoder is also smaller
+now, with a threshold from the pointer and one from the end of the arc in
+place of a subtraction for each unit (481 cells before, 371 after, in the same
+flow), and the flow takes 163 s of wall time and 3.8 min of CPU (same
+command).
+
 THD+N short of its stretch row
 ------------------------------
 

@@ -12,6 +12,11 @@ export SYNTH_HDL_FRONTEND = slang
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
+# Keep the pins 4 um off the core
+# A met4 strap that falls on the core's edge leaves the met3 pins beside it no
+# room, and the detailed router then took 7.5 minutes over nine spacing errors.
+export CORE_MARGIN = 4
+
 # Repair at both corners
 # The slow view is the kit's at ss_cold's temperature, 20 mV under its 1.62 V.
 # The fast view at -40 C is the kit's fastest at 1.95 V, faster than its 100 C

@@ -11,7 +11,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Load the ports
-set inputs [list {*}[get_ports main_code*] {*}[get_ports diff_code*] [get_ports rst_n]]
+set inputs [list {*}[get_ports mode*] {*}[get_ports main_code*] {*}[get_ports diff_code*] [get_ports rst_n]]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__dfxtp_1 -pin Q $inputs
 set_load 0.02 $outputs
@@ -24,7 +24,8 @@ set outside [at_mean_arrival clk]
 # Take the inputs from the shaper's registers
 # The shaper launches on the rising edge like this logic. A kit flop gives
 # 0.17 ns of clock to output at the fast corner and under 2 ns with its wire at
-# the slow one.
+# the slow one. The mode is not synchronised, so it must come from a register
+# on the same clock as well.
 set_input_delay {*}$outside -max 2.0 $inputs
 set_input_delay {*}$outside -min 0.15 $inputs
 

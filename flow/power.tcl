@@ -5,10 +5,11 @@ source [file join [file dirname [info script]] routed.tcl]
 
 # Set the input activity in transitions a clock cycle
 # A -0.4 dBFS tone from the shaper toggles main_code 0.16 and diff_code 0.49
-# times a cycle per bit, so 0.5 bounds both. The reset stays released.
+# times a cycle per bit, so 0.5 bounds both. The reset stays released, and the
+# mode is held for as long as the radio stays in one band.
 set activity 0.5
 set_power_activity -input_ports [get_ports {main_code* diff_code*}] -activity $activity
-set_power_activity -input_ports [get_ports rst_n] -activity 0.0
+set_power_activity -input_ports [get_ports {rst_n mode*}] -activity 0.0
 
 # Write the report
 set channel [open $report w]

@@ -25,6 +25,10 @@ module murdac_select (
   logic [4:0]  pointer;
   logic [4:0]  start;
   logic [4:0]  step;
+  logic        wraps;
+  logic [4:0]  stop;
+  logic [31:0] from_start;
+  logic [31:0] below_stop;
   logic [31:0] therm_next;
 
   // Clamp the count and flag codes above full scale
@@ -43,9 +47,16 @@ module murdac_select (
   end
 
   // Decode the arc of units
+  // The arc ends below start + units. When that passes unit 31, the arc is
+  // every unit from start up and every unit below the wrapped end, so two
+  // thresholds replace a subtraction for each unit.
+  assign {wraps, stop} = {1'b0, start} + units;
   always_comb begin
-    for (int k = 0; k < 32; k++)
-      therm_next[k] = ({1'b0, 5'(k - start)} < units);
+    for (int k = 0; k < 32; k++) begin
+      from_start[k] = (k >= start);
+      below_stop[k] = (k < stop);
+    end
+    therm_next = wraps ? (from_start | below_stop) : (from_start & below_stop);
   end
 
   // Register outputs, advance the pointer and swap elements
