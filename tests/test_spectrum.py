@@ -18,6 +18,7 @@ CLOCK_HZ = 6.25e6
 SAMPLES = 2 ** 16
 FULL_SCALE_UA = 512.0
 TONE_CYCLES = 11
+AM_HZ = (520e3, 1710e3)
 
 
 def log(message):
@@ -32,6 +33,7 @@ def load(path, name):
 
 
 def tone(level_dbfs, cycles, samples=SAMPLES, phase=0.3):
+    """A sine of that level; cycles need not be whole, for a tone between bins."""
     amplitude = FULL_SCALE_UA * 10 ** (level_dbfs / 20)
     return amplitude * np.sin(2 * math.pi * cycles * np.arange(samples) / samples + phase)
 
@@ -71,6 +73,11 @@ def known_answers(module):
         mixed = tone(-20.0, cycles_at(5e3)) + tone(-40.0, cycles_at(200e3))
         expect("audio band with tones at 5 and 200 kHz", module.band_dbfs(mixed, 20.0, 20e3), -20.0, 0.1)
         expect("OBN band with tones at 5 and 200 kHz", module.band_dbfs(mixed, 20e3, 3.125e6), -40.0, 0.1)
+
+        # Read the AM band and its largest tone
+        expect("white noise in the AM band", module.am_band_dbfs(white(density)), noise_dbfs(density, *AM_HZ), 0.3)
+        _, level = module.largest_tone_dbfs(tone(-70.0, cycles_at(976.5625e3)) + white(1e-4), *AM_HZ)
+        expect("AM tone", level, -70.0, 0.1)
 
         # Take THD+N of a tone with a known third harmonic and noise floor
         distorted = tone(-6.0, TONE_CYCLES) + tone(-76.0, 3 * TONE_CYCLES) + white(1e-3)
@@ -139,6 +146,79 @@ class BandTest(unittest.TestCase):
             self.spectrum.band_dbfs(np.zeros(SAMPLES), 20e3, 3.125e6)
 
 
+class LargestToneTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.spectrum = load(SPECTRUM, "spectrum_tones")
+
+    def largest(self, signal, band=AM_HZ):
+        frequency, level = self.spectrum.largest_tone_dbfs(signal, *band)
+        log(f"largest tone {level:.3f} dBFS at {frequency / 1e3:.3f} kHz")
+        return frequency, level
+
+    def test_tone_on_and_between_bins(self):
+        # The main lobe holds the whole tone wherever it falls between bins
+        bin_hz = CLOCK_HZ / SAMPLES
+        for offset in (0.0, 0.25, 0.5, 0.75):
+            with self.subTest(offset=offset):
+                cycles = cycles_at(1e6) + offset
+                frequency, level = self.largest(tone(-70.0, cycles) + white(1e-5))
+                self.assertAlmostEqual(level, -70.0, delta=0.1)
+                self.assertAlmostEqual(frequency, cycles * bin_hz, delta=0.3 * bin_hz)
+
+    def test_level_follows_the_amplitude(self):
+        _, low = self.largest(tone(-80.0, cycles_at(700e3)))
+        _, high = self.largest(tone(-74.0, cycles_at(700e3)))
+        self.assertAlmostEqual(low, -80.0, delta=0.05)
+        self.assertAlmostEqual(high - low, 6.0, delta=0.05)
+
+    def test_tone_outside_the_band_is_ignored(self):
+        # Louder tones below and just above the band, a small one inside
+        inside = tone(-85.0, cycles_at(1171.875e3))
+        for outside_hz in (390.625e3, 1720e3, 2.5e6):
+            with self.subTest(outside_khz=outside_hz / 1e3):
+                frequency, level = self.largest(inside + tone(-40.0, cycles_at(outside_hz)) + white(1e-5))
+                self.assertAlmostEqual(level, -85.0, delta=0.2)
+                self.assertAlmostEqual(frequency, 1171.875e3, delta=100.0)
+
+    def test_two_tones_in_both_orders(self):
+        first, second = cycles_at(600e3), cycles_at(1.5e6) + 0.5
+        for levels in ((-75.0, -81.0), (-81.0, -75.0)):
+            with self.subTest(levels=levels):
+                signal = tone(levels[0], first) + tone(levels[1], second) + white(1e-5)
+                frequency, level = self.largest(signal)
+                louder = first if levels[0] > levels[1] else second
+                self.assertAlmostEqual(level, -75.0, delta=0.1)
+                self.assertAlmostEqual(frequency, louder * CLOCK_HZ / SAMPLES, delta=100.0)
+
+    def test_white_noise_in_the_am_band(self):
+        log("white noise density integrated over the AM band")
+        for density in (0.01, 0.002):
+            with self.subTest(density=density):
+                measured = self.spectrum.am_band_dbfs(white(density, seed=11))
+                self.assertAlmostEqual(measured, noise_dbfs(density, *AM_HZ), delta=0.2)
+
+    def test_am_band_counts_its_tones(self):
+        signal = tone(-70.0, cycles_at(800e3)) + tone(-70.0, cycles_at(1.2e6)) + tone(-40.0, cycles_at(300e3))
+        self.assertAlmostEqual(self.spectrum.am_band_dbfs(signal), -70.0 + 10 * math.log10(2), delta=0.05)
+
+    def test_garbled_input_fails(self):
+        bad = tone(-60.0, cycles_at(1e6))
+        bad[100] = np.nan
+        cases = {"nan": (bad, "NaN or infinity"), "text": (["a", "b", "c"], "record of numbers"),
+                 "none": (None, "at least two samples"), "table": (np.zeros((4, 4)), "at least two samples"),
+                 "silent": (np.zeros(SAMPLES), "no peak")}
+        for name, (signal, message) in cases.items():
+            with self.subTest(case=name):
+                with self.assertRaisesRegex(self.spectrum.SpectrumError, message):
+                    self.spectrum.largest_tone(signal, *AM_HZ)
+        with self.assertRaisesRegex(self.spectrum.SpectrumError, "empty or reversed"):
+            self.spectrum.largest_tone(white(0.01), 1710e3, 520e3)
+        with self.assertRaisesRegex(self.spectrum.SpectrumError, "NaN or infinity"):
+            self.spectrum.am_band_dbfs(bad)
+
+
 class RecordTest(unittest.TestCase):
 
     @classmethod
@@ -186,6 +266,16 @@ class RecordTest(unittest.TestCase):
         self.assertEqual(done.returncode, 1)
         self.assertIn("spectrum: error: record", done.stderr)
         self.assertEqual(done.stdout, "")
+
+    def test_command_line_prints_the_largest_tone(self):
+        lines = [f"{index} {value:.6f} {value:.6f} {value:.6f}"
+                 for index, value in enumerate(tone(-20.0, 400, samples=2048) + tone(-6.0, 5, samples=2048))]
+        path = self.write("am_cli.txt", lines)
+        done = subprocess.run([sys.executable, str(SPECTRUM), str(path), "--band", "520e3", "1710e3", "--largest-tone"],
+                              capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertRegex(done.stdout, r"largest_tone_dbfs = -20\.0\d\d")
+        self.assertRegex(done.stdout, r"largest_tone_khz = 1220\.703")
 
     def test_command_line_prints_the_band(self):
         path = self.write("cli.txt", self.good)

@@ -12,10 +12,15 @@ FULL_SCALE_PEAK_UA = 512.0
 FULL_SCALE_POWER = FULL_SCALE_PEAK_UA ** 2 / 2.0
 COLUMNS = ("n", "i_main_ua", "i_total_ua", "i_average_ua")
 MINIMUM_SAMPLES = 1024
+AM_HZ = (520e3, 1710e3)
 
 # Hann window: a coherent tone lies in its bin and the two beside it, and bins two or
 # more away hold no tone, so three bins each side are taken as the tone's.
 TONE_HALF_WIDTH = 3
+
+# The Hann main lobe spans two bins each side of a tone's frequency. Two bins each side of
+# the peak bin hold all of it wherever the tone lies between bins.
+LOBE_HALF_WIDTH = 2
 
 
 class SpectrumError(Exception):
@@ -60,9 +65,14 @@ def power_spectrum(signal_ua, clock_hz=CLOCK_HZ):
     The mean is taken out first, because the Hann window would carry a DC offset into the
     first bin, which lies inside the audio band for records shorter than 2^18 samples.
     """
-    signal = np.asarray(signal_ua, dtype=float)
+    try:
+        signal = np.asarray(signal_ua, dtype=float)
+    except (TypeError, ValueError):
+        raise SpectrumError("a spectrum needs a record of numbers")
     if signal.ndim != 1 or signal.size < 2:
         raise SpectrumError("a spectrum needs a record of at least two samples")
+    if not np.all(np.isfinite(signal)):
+        raise SpectrumError("the record holds NaN or infinity")
     samples = signal.size
     window = np.hanning(samples + 1)[:samples]
     transform = np.fft.rfft((signal - signal.mean()) * window)
@@ -103,6 +113,42 @@ def band_dbfs(signal_ua, low_hz, high_hz, clock_hz=CLOCK_HZ):
     return to_dbfs(band_power(signal_ua, low_hz, high_hz, clock_hz))
 
 
+def am_band_dbfs(signal_ua, clock_hz=CLOCK_HZ):
+    """Power from 520 to 1710 kHz in dBFS, tones included."""
+    return band_dbfs(signal_ua, *AM_HZ, clock_hz)
+
+
+def largest_tone(signal_ua, low_hz, high_hz, clock_hz=CLOCK_HZ):
+    """Frequency (Hz) and power (uA^2) of the largest tone whose peak bin lies in the band.
+
+    Every local peak of the spectrum is a candidate, and its power is the sum over its main
+    lobe, so a tone between two bins counts in full. Only a peak inside the band counts, so
+    the skirt of a tone outside it is not taken. With no tone in the band, this gives the
+    largest clump of noise.
+    """
+    check_band(low_hz, high_hz, clock_hz)
+    frequency, power = power_spectrum(signal_ua, clock_hz)
+    left = np.concatenate(([-np.inf], power[:-1]))
+    right = np.concatenate((power[1:], [-np.inf]))
+    peaks = band_bins(frequency, low_hz, high_hz) & (power >= left) & (power >= right) & (power > 0)
+    if not peaks.any():
+        raise SpectrumError(f"band {low_hz:g} to {high_hz:g} Hz holds no peak of this record")
+
+    # Take the peak with the most power in its main lobe
+    lobe = np.convolve(power, np.ones(2 * LOBE_HALF_WIDTH + 1), mode="same")
+    candidates = np.flatnonzero(peaks)
+    peak = candidates[np.argmax(lobe[candidates])]
+    span = slice(max(peak - LOBE_HALF_WIDTH, 0), peak + LOBE_HALF_WIDTH + 1)
+    lobe_power = float(power[span].sum())
+    return float(np.dot(frequency[span], power[span]) / lobe_power), lobe_power
+
+
+def largest_tone_dbfs(signal_ua, low_hz, high_hz, clock_hz=CLOCK_HZ):
+    """Frequency (Hz) and level (dBFS) of the largest tone in the band."""
+    frequency, power = largest_tone(signal_ua, low_hz, high_hz, clock_hz)
+    return frequency, to_dbfs(power)
+
+
 def tone_power(signal_ua, tone_bin, clock_hz=CLOCK_HZ):
     frequency, power = power_spectrum(signal_ua, clock_hz)
     if not TONE_HALF_WIDTH < tone_bin < frequency.size - TONE_HALF_WIDTH:
@@ -129,11 +175,16 @@ def main(argv=None):
     parser.add_argument("--column", choices=COLUMNS[1:], default="i_average_ua")
     parser.add_argument("--band", nargs=2, type=float, metavar=("LOW_HZ", "HIGH_HZ"), default=(20e3, 3.125e6))
     parser.add_argument("--tone-bin", type=int, help="the tone's bin, for tone power and THD+N")
+    parser.add_argument("--largest-tone", action="store_true", help="also the largest tone in the band")
     args = parser.parse_args(argv)
 
     try:
         signal = load_record(args.record)[args.column]
         print(f"band_dbfs = {band_dbfs(signal, *args.band):.3f}")
+        if args.largest_tone:
+            frequency, level = largest_tone_dbfs(signal, *args.band)
+            print(f"largest_tone_dbfs = {level:.3f}")
+            print(f"largest_tone_khz = {frequency / 1e3:.3f}")
         if args.tone_bin is not None:
             print(f"tone_dbfs = {tone_dbfs(signal, args.tone_bin):.3f}")
             print(f"thdn_db = {thdn_db(signal, args.tone_bin, *args.band):.3f}")
