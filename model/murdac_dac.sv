@@ -68,28 +68,31 @@ module murdac_dac #(
     real             flicker_diff [POLES];
     real             flicker_bias [POLES];
 
+    // Signed sums of the weights, looked up by byte of therm and by element code
+    // Summing bit by bit costs Icarus most of a record's time, so the sums are tabled once.
+    real main_table [4][256];
+    real element_a_table [128];
+    real element_b_table [128];
+
     real main_sum, element_a, element_b, noise_main, noise_diff, noise_bias;
     real settled, settled_previous, level, edge_fc;
     int  units_on, switched_main, switched_msb, switched_lsb;
     bit  primed = 1'b0;
     logic [31:0] therm_previous;
     logic [6:0]  diffa_previous, diffb_previous;
+    logic [31:0] therm_changed;
+    logic [6:0]  diffa_changed, diffb_changed;
 
-    // Draw 64 random bits (splitmix64)
-    function automatic longint unsigned next_bits();
-        longint unsigned z;
-        state = state + 64'h9E37_79B9_7F4A_7C15;
-        z = state;
-        z = (z ^ (z >> 30)) * 64'hBF58_476D_1CE4_E5B9;
-        z = (z ^ (z >> 27)) * 64'h94D0_49BB_1331_11EB;
-        return z ^ (z >> 31);
-    endfunction
-
-    // Draw a uniform number in (0, 1)
+    // Draw a uniform number in (0, 1) from 53 bits of splitmix64
+    // The steps are written out here, because an Icarus function call costs more than they do.
     function automatic real uniform();
-        longint unsigned top;
-        top = next_bits() >> 11;
-        return (real'(top) + 0.5) / 9007199254740992.0;
+        longint unsigned bits;
+        state = state + 64'h9E37_79B9_7F4A_7C15;
+        bits = state;
+        bits = (bits ^ (bits >> 30)) * 64'hBF58_476D_1CE4_E5B9;
+        bits = (bits ^ (bits >> 27)) * 64'h94D0_49BB_1331_11EB;
+        bits = (bits ^ (bits >> 31)) >> 11;
+        return (real'(bits) + 0.5) / 9007199254740992.0;
     endfunction
 
     // Draw a standard normal number (Box-Muller, two at a time)
@@ -225,6 +228,25 @@ module murdac_dac #(
         end
     endtask
 
+    // Table every signed sum of the loaded weights
+    task automatic tabulate();
+        for (int group = 0; group < 4; group++)
+            for (int code = 0; code < 256; code++) begin
+                main_table[group][code] = 0.0;
+                for (int k = 0; k < 8; k++)
+                    main_table[group][code] += (code[k] ? 1.0 : -1.0)
+                                               * (unit_source[8 * group + k] + unit_sink[8 * group + k]);
+            end
+        for (int code = 0; code < 128; code++) begin
+            element_a_table[code] = 0.0;
+            element_b_table[code] = 0.0;
+            for (int k = 0; k < BITS; k++) begin
+                element_a_table[code] += (code[k] ? 1.0 : -1.0) * (a_source[k] + a_sink[k]);
+                element_b_table[code] += (code[k] ? 1.0 : -1.0) * (b_source[k] + b_sink[k]);
+            end
+        end
+    endtask
+
     string weights_path, edges_path;
     int    seed;
 
@@ -232,6 +254,7 @@ module murdac_dac #(
         if (!$value$plusargs("weights=%s", weights_path) || weights_path.len() == 0)
             $fatal(1, "murdac_dac: +weights=PATH is missing");
         load(weights_path);
+        tabulate();
 
         // Take the edge terms, which only the ideal record leaves out with +edges=none
         if (!$value$plusargs("edges=%s", edges_path) || edges_path.len() == 0)
@@ -274,22 +297,15 @@ module murdac_dac #(
     // Switch with the retiming latches at the falling edge
     // The DIFF-DAC is wired crossed, so its elements subtract. Both dummies end on outp.
     always @(negedge clk) begin
-        main_sum = 0.0;
-        for (int k = 0; k < UNITS; k++)
-            main_sum += (therm[k] ? 1.0 : -1.0) * (unit_source[k] + unit_sink[k]);
+        main_sum = main_table[0][therm[7:0]] + main_table[1][therm[15:8]]
+                   + main_table[2][therm[23:16]] + main_table[3][therm[31:24]];
 
         // Each element gives E = sum of (2 b - 1)(I_source + I_sink)
-        element_a = 0.0;
-        element_b = 0.0;
-        for (int k = 0; k < BITS; k++) begin
-            element_a += (diffa[k] ? 1.0 : -1.0) * (a_source[k] + a_sink[k]);
-            element_b += (diffb[k] ? 1.0 : -1.0) * (b_source[k] + b_sink[k]);
-        end
+        element_a = element_a_table[diffa];
+        element_b = element_b_table[diffb];
 
         // Add the unit noise and the common bias noise
-        units_on = 0;
-        for (int k = 0; k < UNITS; k++)
-            units_on += therm[k];
+        units_on = $countones(therm);
         noise_main = 0.0;
         noise_diff = 0.0;
         noise_bias = 0.0;
@@ -303,12 +319,14 @@ module murdac_dac #(
         switched_main = 0;
         switched_msb = 0;
         switched_lsb = 0;
+        // Icarus 13 miscounts $countones of an expression (design notes), so each XOR is stored first.
         if (primed) begin
-            for (int k = 0; k < UNITS; k++)
-                switched_main += therm[k] ^ therm_previous[k];
-            switched_msb = (diffa[BITS - 1] ^ diffa_previous[BITS - 1]) + (diffb[BITS - 1] ^ diffb_previous[BITS - 1]);
-            for (int k = 0; k < BITS - 1; k++)
-                switched_lsb += (diffa[k] ^ diffa_previous[k]) + (diffb[k] ^ diffb_previous[k]);
+            therm_changed = therm ^ therm_previous;
+            diffa_changed = diffa ^ diffa_previous;
+            diffb_changed = diffb ^ diffb_previous;
+            switched_main = $countones(therm_changed);
+            switched_msb = diffa_changed[BITS - 1] + diffb_changed[BITS - 1];
+            switched_lsb = $countones(diffa_changed) + $countones(diffb_changed) - switched_msb;
         end
 
         // Add the edge charge to the period average, at the mean settled level across the edge

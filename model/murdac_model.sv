@@ -14,6 +14,7 @@ module murdac_model;
     logic [6:0]  d;
     real         e;
     real         s;
+    logic [1:0]  mode;
     logic [31:0] therm;
     logic [6:0]  diffa;
     logic [6:0]  diffb;
@@ -40,7 +41,7 @@ module murdac_model;
     murdac_select select (
         .clk(clk),
         .rst_n(rst_n),
-        .mode(2'd0),
+        .mode(mode),
         .main_code(m),
         .diff_code(d),
         .therm(therm),
@@ -61,7 +62,7 @@ module murdac_model;
 
     always #(CLOCK_NS / 2.0) clk = ~clk;
 
-    string path;
+    string path, mode_text;
     int    file, samples, warmup, tone_cycles, clipped_start, clipped;
     real   amplitude_db, amplitude, peak_s;
 
@@ -81,6 +82,15 @@ module murdac_model;
             $fatal(1, "murdac_model: +cycles=N is missing");
         if (!$value$plusargs("amplitude_db=%f", amplitude_db))
             $fatal(1, "murdac_model: +amplitude_db=X is missing");
+
+        // Take the element-selection mode as text, because %d reads an empty value as 0
+        if (!$value$plusargs("mode=%s", mode_text))
+            $fatal(1, "murdac_model: +mode=N is missing (0 fixed, 1 rotate, 2 dwa)");
+        if (mode_text == "0") mode = 2'd0;
+        else if (mode_text == "1") mode = 2'd1;
+        else if (mode_text == "2") mode = 2'd2;
+        else $fatal(1, "murdac_model: +mode=%s is not 0 (fixed), 1 (rotate) or 2 (dwa)", mode_text);
+
         file = $fopen(path, "w");
         if (file == 0)
             $fatal(1, "murdac_model: cannot write %s", path);
@@ -113,6 +123,7 @@ module murdac_model;
         $display("peak_integral_lsb = %.6f", peak_s);
         $display("clipped_samples = %0d", clipped);
         $display("range_aware = %0d", shaper.RANGE_AWARE);
+        $display("mode = %0d", mode);
         $finish;
     end
 

@@ -10,6 +10,7 @@ module murdac_play;
     logic        rst_n = 1'b0;
     logic [5:0]  main_code;
     logic [6:0]  diff_code;
+    logic [1:0]  mode;
     logic [31:0] therm;
     logic [6:0]  diffa;
     logic [6:0]  diffb;
@@ -24,7 +25,7 @@ module murdac_play;
     murdac_select select (
         .clk(clk),
         .rst_n(rst_n),
-        .mode(2'd0),
+        .mode(mode),
         .main_code(main_code),
         .diff_code(diff_code),
         .therm(therm),
@@ -45,7 +46,7 @@ module murdac_play;
 
     always #(CLOCK_NS / 2.0) clk = ~clk;
 
-    string codes_path, out_path, text;
+    string codes_path, out_path, text, mode_text;
     int    file, count, sample, main_value, diff_value;
 
     initial begin
@@ -55,6 +56,15 @@ module murdac_play;
             $fatal(1, "murdac_play: +codes=PATH is missing");
         if (!$value$plusargs("out=%s", out_path) || out_path.len() == 0)
             $fatal(1, "murdac_play: +out=PATH is missing");
+
+        // Take the element-selection mode as text, because %d reads an empty value as 0
+        if (!$value$plusargs("mode=%s", mode_text))
+            $fatal(1, "murdac_play: +mode=N is missing (0 fixed, 1 rotate, 2 dwa)");
+        if (mode_text == "0") mode = 2'd0;
+        else if (mode_text == "1") mode = 2'd1;
+        else if (mode_text == "2") mode = 2'd2;
+        else $fatal(1, "murdac_play: +mode=%s is not 0 (fixed), 1 (rotate) or 2 (dwa)", mode_text);
+
         file = $fopen(codes_path, "r");
         if (file == 0)
             $fatal(1, "murdac_play: cannot open codes %s", codes_path);

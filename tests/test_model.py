@@ -63,12 +63,14 @@ class ModelRunTest(unittest.TestCase):
         shutil.rmtree(cls.folder, ignore_errors=True)
 
     @classmethod
-    def run_model(cls, name, image=None, samples=SAMPLES, level=-60.0, noise=0, seed=1, weights=None, edges="none"):
-        log(f"running {name}: {samples} samples at {level:g} dBFS, noise {noise}, seed {seed}, edge terms {edges}")
+    def run_model(cls, name, image=None, samples=SAMPLES, level=-60.0, noise=0, seed=1, weights=None, edges="none",
+                  mode=0):
+        log(f"running {name}: {samples} samples at {level:g} dBFS, noise {noise}, seed {seed}, edge terms {edges}, "
+            f"mode {mode}")
         out = cls.folder / f"{name}.txt"
         printed = murdac_model.run(image or cls.image, {
             "weights": weights or cls.weights, "edges": edges, "out": out, "samples": samples, "warmup": 1024,
-            "cycles": CYCLES, "amplitude_db": level, "noise": noise, "seed": seed})
+            "cycles": CYCLES, "amplitude_db": level, "noise": noise, "seed": seed, "mode": mode})
         return printed, spectrum.load_record(out, minimum=samples)
 
     def test_record_length_and_figures(self):
@@ -158,10 +160,57 @@ class ModelRunTest(unittest.TestCase):
         self.assertEqual(plain["range_aware"], 0.0)
         self.assertGreater(plain["clipped_samples"], 2 * ranged["clipped_samples"])
 
+    def test_modes_share_the_shaper(self):
+        # Equal units give the same output in every mode, which the bench's one ideal record relies on
+        runs = {mode: self.run_model(f"ideal_mode{mode}", samples=4096, level=-6.0, mode=mode) for mode in (0, 1, 2)}
+        for mode in (1, 2):
+            with self.subTest(mode=mode):
+                self.assertEqual(runs[mode][0], dict(runs[0][0], mode=float(mode)))
+                self.assertTrue(np.array_equal(runs[mode][1]["i_average_ua"], runs[0][1]["i_average_ua"]))
+
+    def test_strong_unit_follows_the_mode(self):
+        log("unit 5 one uA strong in each mode")
+        weights = self.folder / "unit5_weights.txt"
+        strong = murdac_model.ideal_weights()
+        strong["unit_source"][5] = 9.0
+        murdac_model.write_weights(weights, strong)
+        patterns = {}
+        for mode in (0, 1, 2):
+            _, record = self.run_model(f"unit5_mode{mode}", samples=4096, level=-6.0, weights=weights, mode=mode)
+            codes = np.round(record["i_main_ua"] / 32.0).astype(int) + 16
+            away = record["i_main_ua"] - 32.0 * (codes - 16)
+            self.assertTrue(np.allclose(np.abs(away), 1.0, atol=1e-6), "unit 5 must add or take exactly 1 uA")
+            patterns[mode] = (codes, away > 0)
+
+        # Find the pointer at the first row that explains every row, for each rule in turn
+        rules = {0: lambda codes, start: np.zeros(codes.size, dtype=int),
+                 1: lambda codes, start: (start + np.arange(codes.size)) % 32,
+                 2: lambda codes, start: (start + np.concatenate(([0], np.cumsum(codes[:-1] % 32)))) % 32}
+        for mode, (codes, on) in patterns.items():
+            for rule, pointer in rules.items():
+                starts = range(32) if rule else (0,)
+                fits = [start for start in starts if np.array_equal(on, (5 - pointer(codes, start)) % 32 < codes)]
+                with self.subTest(mode=mode, rule=rule):
+                    log(f"mode {mode} against rule {rule}: pointer starts that fit {fits}")
+                    if rule == mode:
+                        self.assertTrue(fits, f"mode {mode} does not select by its own rule")
+                    else:
+                        self.assertFalse(fits, f"mode {mode} also fits the rule of mode {rule}")
+
+    def test_bad_mode_fails(self):
+        settings = {"weights": self.weights, "edges": "none", "out": self.folder / "mode.txt", "samples": 100,
+                    "warmup": 0, "cycles": 1, "amplitude_db": -60}
+        with self.assertRaisesRegex(ModelError, "\\+mode=N is missing"):
+            murdac_model.run(self.image, settings)
+        for mode in ("3", "7", "-1", "1x", "rotate", ""):
+            with self.subTest(mode=mode):
+                with self.assertRaisesRegex(ModelError, "is not 0 \\(fixed\\), 1 \\(rotate\\) or 2 \\(dwa\\)"):
+                    murdac_model.run(self.image, dict(settings, mode=mode))
+
     def test_missing_settings_fail(self):
         settings = {"weights": self.weights, "edges": "none", "out": self.folder / "x.txt", "samples": 100,
-                    "warmup": 0, "cycles": 1, "amplitude_db": -60}
-        for missing in ("weights", "edges", "out", "samples", "amplitude_db"):
+                    "warmup": 0, "cycles": 1, "amplitude_db": -60, "mode": 0}
+        for missing in ("weights", "edges", "out", "samples", "amplitude_db", "mode"):
             with self.subTest(missing=missing):
                 with self.assertRaisesRegex(ModelError, f"\\+{missing}="):
                     murdac_model.run(self.image, {name: value for name, value in settings.items() if name != missing})
@@ -192,30 +241,79 @@ class BenchFigureTest(unittest.TestCase):
         return BenchFigureTest.tone(level, cycles=round(500e3 * SAMPLES / CLOCK_HZ))
 
     def statistics(self):
-        return {name: {"peak_integral_lsb": 1.1, "clipped_samples": 3.0 + index, "range_aware": 1.0}
-                for index, name in enumerate(model_bench.RECORDS)}
+        # The shaper's figures depend on the level only
+        return {name: {"peak_integral_lsb": 1.1, "clipped_samples": 3.0 if "60" in name else 4.0, "range_aware": 1.0,
+                       "mode": float(record[4])}
+                for name, record in model_bench.RECORDS.items()}
+
+    def write_mode(self, mode, main_obn, obn, harmonic, settled_harmonic, am_tones):
+        """-60 and -6 dBFS records of one mode: OBN, main path OBN, a third harmonic and AM-band tones."""
+        am = sum((self.tone(level, cycles=round(hz * SAMPLES / CLOCK_HZ)) for hz, level in am_tones),
+                 np.zeros(SAMPLES))
+        self.write_record(f"tone60_{mode}", self.tone(-60) + self.out_of_band(main_obn),
+                          self.tone(-60) + self.out_of_band(obn) + am)
+        self.write_record(f"tone6_{mode}", self.tone(-6), self.tone(-6) + self.tone(settled_harmonic, cycles=3 * CYCLES),
+                          self.tone(-6) + self.tone(harmonic, cycles=3 * CYCLES))
 
     def test_known_figures(self):
+        # The worst OBN and the least reduction lie in different modes, and swap modes in the second case
         log("bench figures from made-up records")
-        self.write_record("tone60", self.tone(-60) + self.out_of_band(-30), self.tone(-60) + self.out_of_band(-62))
-        self.write_record("tone6", self.tone(-6), self.tone(-6) + self.tone(-86, cycles=3 * CYCLES),
-                          self.tone(-6) + self.tone(-76, cycles=3 * CYCLES))
         self.write_record("ideal60", self.tone(-60), self.tone(-60) + self.out_of_band(-66))
-        figures = model_bench.spectrum_figures(self.folder, self.statistics(), SAMPLES)
-        self.assertAlmostEqual(figures["obn_main_dbfs"], -30.0, delta=0.05)
-        self.assertAlmostEqual(figures["obn_dbfs"], -62.0, delta=0.05)
-        self.assertAlmostEqual(figures["reduction_db"], 32.0, delta=0.1)
-        self.assertAlmostEqual(figures["obn_ideal_dbfs"], -66.0, delta=0.05)
-        self.assertAlmostEqual(figures["thdn_db"], -70.0, delta=0.05)
-        self.assertAlmostEqual(figures["thdn_settled_db"], -80.0, delta=0.05)
-        self.assertEqual(figures["clipped_samples_m60"], 3)
-        self.assertEqual(figures["clipped_samples_m6"], 4)
+        cases = {"rotate": (-60.5, "dwa", 28.5), "dwa": (-60.5, "rotate", 28.5)}
+        for worst, (obn, least, reduction) in cases.items():
+            with self.subTest(worst=worst):
+                other = least
+                self.write_mode("fixed", -30.0, -62.0, -76.0, -86.0, [(1.2e6, -100.0)])
+                self.write_mode(worst, -29.0, -60.5, -96.0, -97.0, [(976.5625e3, -90.0), (1.3671875e6, -93.0)])
+                self.write_mode(other, -33.0, -61.5, -86.0, -79.0, [(700e3, -95.0)])
+                figures = model_bench.spectrum_figures(self.folder, self.statistics(), SAMPLES)
+                modes = {name: value for value, name in murdac_model.MODES.items()}
+                self.assertAlmostEqual(figures["obn_dbfs"], obn, delta=0.05)
+                self.assertEqual(figures["obn_worst_mode"], modes[worst])
+                self.assertAlmostEqual(figures["reduction_db"], reduction, delta=0.1)
+                self.assertEqual(figures["reduction_worst_mode"], modes[least])
+                self.assertAlmostEqual(figures[f"thdn_{worst}_db"], -90.0, delta=0.05)
+                self.assertAlmostEqual(figures[f"thdn_{other}_db"], -80.0, delta=0.05)
+                self.assertAlmostEqual(figures["thdn_db"], figures["thdn_rotate_db"], delta=1e-9)
+                self.assertAlmostEqual(figures["thdn_settled_db"], figures["thdn_settled_rotate_db"], delta=1e-9)
+                self.assertAlmostEqual(figures[f"thdn_settled_{other}_db"], -73.0, delta=0.05)
+                self.assertAlmostEqual(figures["obn_main_dbfs"], -30.0, delta=0.05)
+                self.assertAlmostEqual(figures["obn_fixed_dbfs"], -62.0, delta=0.05)
+                self.assertAlmostEqual(figures["thdn_fixed_db"], -70.0, delta=0.05)
+                self.assertAlmostEqual(figures["obn_ideal_dbfs"], -66.0, delta=0.05)
+
+                # Read both AM tones of the worst mode into its band, and the larger as its spur
+                self.assertAlmostEqual(figures[f"am_band_{worst}_dbfs"], 10 * math.log10(1e-9 + 10 ** -9.3), delta=0.05)
+                self.assertAlmostEqual(figures[f"am_spur_{worst}_dbfs"], -90.0, delta=0.05)
+                self.assertAlmostEqual(figures[f"am_spur_{worst}_khz"], 976.5625, delta=0.1)
+                self.assertAlmostEqual(figures["am_spur_fixed_dbfs"], -100.0, delta=0.05)
+                self.assertAlmostEqual(figures[f"am_spur_{other}_khz"], 700.0, delta=0.1)
+                self.assertEqual(figures["clipped_samples_m60"], 3)
+                self.assertEqual(figures["clipped_samples_m6"], 4)
+
+    def test_shaper_that_sees_the_mode_fails(self):
+        for mode in murdac_model.MODES.values():
+            self.write_mode(mode, -30.0, -62.0, -76.0, -86.0, [(1.2e6, -100.0)])
+        self.write_record("ideal60", self.tone(-60), self.tone(-60) + self.out_of_band(-66))
+        statistics = self.statistics()
+        statistics["tone6_dwa"]["clipped_samples"] = 5.0
+        with self.assertRaisesRegex(ModelError, "clipped_samples is 5 in tone6_dwa but 4 in tone6_fixed"):
+            model_bench.spectrum_figures(self.folder, statistics, SAMPLES)
 
     def test_short_record_fails(self):
-        self.write_record("tone60", self.tone(-60)[:2000], self.tone(-60)[:2000])
-        self.write_record("tone6", self.tone(-6), self.tone(-6))
+        for mode in murdac_model.MODES.values():
+            self.write_mode(mode, -30.0, -62.0, -76.0, -86.0, [(1.2e6, -100.0)])
         self.write_record("ideal60", self.tone(-60), self.tone(-60))
+        self.write_record("tone60_rotate", self.tone(-60)[:2000], self.tone(-60)[:2000])
         with self.assertRaisesRegex(spectrum.SpectrumError, "2000 lines"):
+            model_bench.spectrum_figures(self.folder, self.statistics(), SAMPLES)
+
+    def test_missing_record_fails(self):
+        for mode in murdac_model.MODES.values():
+            self.write_mode(mode, -30.0, -62.0, -76.0, -86.0, [(1.2e6, -100.0)])
+        self.write_record("ideal60", self.tone(-60), self.tone(-60))
+        (self.folder / "tone6_dwa.txt").unlink()
+        with self.assertRaisesRegex(spectrum.SpectrumError, "tone6_dwa.txt"):
             model_bench.spectrum_figures(self.folder, self.statistics(), SAMPLES)
 
 

@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import model_play  # noqa: E402
 import murdac_model  # noqa: E402
 from murdac_model import ModelError  # noqa: E402
 
@@ -54,15 +55,25 @@ def ones(values):
     return np.array([bin(int(value)).count("1") for value in values])
 
 
-def expected_edges(main_codes, diff_codes, total, edges):
+def selected_units(main_codes, mode):
+    """Thermometer word of every row by the selection rule of each mode, the pointer at 0 from reset."""
+    pointer, words = 0, []
+    for code in main_codes:
+        start = pointer if mode in (1, 2) else 0
+        words.append(sum(1 << ((start + unit) % 32) for unit in range(code)))
+        pointer = (pointer + {1: 1, 2: code % 32}.get(mode, 0)) % 32
+    return words
+
+
+def expected_edges(main_codes, diff_codes, total, edges, mode=0):
     """Edge charge (fC) of every row, counting the quads that switch from the reset state on."""
     code_a, code_b = element_codes(diff_codes)
-    previous_main = np.concatenate(([RESET_UNITS], main_codes[:-1]))
     previous_a = np.concatenate(([DIFF_RESET], code_a[:-1]))
     previous_b = np.concatenate(([DIFF_RESET - 1], code_b[:-1]))
     previous_total = np.concatenate(([0.0], total[:-1]))
+    words = [(1 << RESET_UNITS) - 1] + selected_units(main_codes, mode)
     switched = {
-        "main": np.abs(main_codes - previous_main),
+        "main": np.array([bin(now ^ before).count("1") for before, now in zip(words[:-1], words[1:])]),
         "msb": ((code_a ^ previous_a) >> 6) + ((code_b ^ previous_b) >> 6),
         "lsb": ones((code_a ^ previous_a) & 63) + ones((code_b ^ previous_b) & 63),
     }
@@ -93,15 +104,17 @@ class PlayerTest(unittest.TestCase):
     def tearDownClass(cls):
         shutil.rmtree(cls.folder, ignore_errors=True)
 
-    def play(self, weights, codes=RECORD, name="out.txt", edges=None):
+    def play(self, weights, codes=RECORD, name="out.txt", edges=None, mode=None):
         out = self.folder / name
-        done = subprocess.run([sys.executable, str(PLAYER), "--weights", str(weights),
-                               "--edges", str(edges or self.no_edges), "--codes", str(codes),
-                               "--out", str(out)], capture_output=True, text=True, timeout=120)
+        command = [sys.executable, str(PLAYER), "--weights", str(weights), "--edges", str(edges or self.no_edges),
+                   "--codes", str(codes), "--out", str(out)]
+        if mode is not None:
+            command += ["--mode", str(mode)]
+        done = subprocess.run(command, capture_output=True, text=True, timeout=120)
         return done, out
 
-    def play_table(self, weights, codes=RECORD, edges=None, average=False):
-        done, out = self.play(weights, codes, edges=edges)
+    def play_table(self, weights, codes=RECORD, edges=None, average=False, mode=None):
+        done, out = self.play(weights, codes, edges=edges, mode=mode)
         self.assertEqual(done.returncode, 0, done.stderr)
         table = np.loadtxt(out, ndmin=2)
         self.assertEqual(table.shape[1], 4)
@@ -164,6 +177,56 @@ class PlayerTest(unittest.TestCase):
         self.assertGreater(switched["msb"].mean() + switched["lsb"].mean(), 8.0, "the swapper flips most bits")
         self.assertGreater(np.abs(expected).max(), 50.0)
         np.testing.assert_allclose(model, expected, atol=2e-4 * CLOCK_NS)
+
+    def test_every_mode_gives_the_ideal_current(self):
+        ideal_main, ideal_total = ideal_output(self.main_codes, self.diff_codes)
+        for mode in (0, 1, 2):
+            with self.subTest(mode=mode):
+                main, total = self.play_table(self.ideal, mode=mode)
+                self.assertTrue(np.array_equal(main, ideal_main))
+                self.assertTrue(np.array_equal(total, ideal_total))
+
+    def test_strong_unit_follows_the_pointer(self):
+        # Units 5 and 20 one uA strong and weak, so that a pointer off by any step shows
+        weights = murdac_model.ideal_weights()
+        weights["unit_source"][5] = 9.0
+        weights["unit_sink"][20] = 7.0
+        path = self.folder / "weights_rotation.txt"
+        murdac_model.write_weights(path, weights)
+        ideal_main, _ = ideal_output(self.main_codes, self.diff_codes)
+        for mode in (0, 1, 2):
+            with self.subTest(mode=mode):
+                log(f"units 5 and 20 in mode {mode}")
+                main, _ = self.play_table(path, mode=mode)
+                words = np.array(selected_units(self.main_codes, mode))
+                expected = np.where(words >> 5 & 1, 1.0, -1.0) - np.where(words >> 20 & 1, 1.0, -1.0)
+                np.testing.assert_allclose(main - ideal_main, expected, atol=1e-6)
+
+    def test_edge_terms_follow_the_switching_units(self):
+        # Rotation switches units where the code holds still, and dwa switches many more
+        _, ideal_total = ideal_output(self.main_codes, self.diff_codes)
+        counts = {}
+        for mode in (1, 2):
+            with self.subTest(mode=mode):
+                _, total, average = self.play_table(self.ideal, edges=self.known_edges, average=True, mode=mode)
+                expected, switched = expected_edges(self.main_codes, self.diff_codes, ideal_total, KNOWN_EDGES, mode)
+                counts[mode] = switched["main"].mean()
+                log(f"mode {mode}: {counts[mode]:.2f} main quads switching per edge")
+                np.testing.assert_allclose((average - total) * CLOCK_NS, expected, atol=2e-4 * CLOCK_NS)
+        self.assertGreater(counts[2], 4 * counts[1])
+
+    def test_bad_mode_fails(self):
+        for mode in (3, -1, "1", 1.0, True, None):
+            with self.subTest(mode=mode):
+                with self.assertRaisesRegex(ModelError, "is not one of 0 \\(fixed\\), 1 \\(rotate\\), 2 \\(dwa\\)"):
+                    model_play.play(self.ideal, self.no_edges, RECORD, self.folder / "bad_mode.txt", self.folder, mode)
+        for mode in ("3", "x"):
+            with self.subTest(option=mode):
+                done, out = self.play(self.ideal, name="out_bad_mode.txt", mode=mode)
+                log(f"--mode {mode}: {done.stderr.strip().splitlines()[-1]}")
+                self.assertNotEqual(done.returncode, 0)
+                self.assertIn("--mode: invalid", done.stderr)
+                self.assertFalse(out.exists())
 
     def test_edge_terms_by_quad_type(self):
         # One term at a time, so that a term given to the wrong type of quad shows

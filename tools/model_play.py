@@ -10,7 +10,8 @@ import murdac_model
 from murdac_model import ModelError
 
 
-def play(weights_path, edges_path, codes_path, out_path, folder):
+def play(weights_path, edges_path, codes_path, out_path, folder, mode=0):
+    murdac_model.check_mode(mode)
     rows = murdac_model.read_codes(codes_path)
     murdac_model.read_weights(weights_path)
     murdac_model.read_edges(edges_path)
@@ -19,7 +20,7 @@ def play(weights_path, edges_path, codes_path, out_path, folder):
     out = Path(out_path)
     out.unlink(missing_ok=True)
     murdac_model.run(image, {"weights": Path(weights_path).resolve(), "edges": Path(edges_path).resolve(),
-                             "codes": Path(codes_path).resolve(), "out": out.resolve(), "noise": 0})
+                             "codes": Path(codes_path).resolve(), "out": out.resolve(), "noise": 0, "mode": mode})
 
     # Check what Icarus wrote, row by row
     try:
@@ -41,15 +42,17 @@ def main(argv=None):
     parser.add_argument("--edges", required=True, help="edge terms file of tools/model_blocks.py")
     parser.add_argument("--codes", required=True, help='record of lines "n m d", as build/record.txt')
     parser.add_argument("--out", required=True, help='output, lines "n i_main_ua i_total_ua i_average_ua"')
+    parser.add_argument("--mode", type=int, choices=sorted(murdac_model.MODES), default=0,
+                        help="element selection: 0 fixed, 1 rotate, 2 dwa (default 0)")
     args = parser.parse_args(argv)
 
     try:
         with tempfile.TemporaryDirectory(prefix="murdac_play_") as folder:
-            count = play(args.weights, args.edges, args.codes, args.out, folder)
+            count = play(args.weights, args.edges, args.codes, args.out, folder, args.mode)
     except ModelError as error:
         print(f"model_play: error: {error}", file=sys.stderr)
         return 1
-    print(f"model_play: wrote {count} rows to {args.out}", file=sys.stderr)
+    print(f"model_play: wrote {count} rows to {args.out} in the {murdac_model.MODES[args.mode]} mode", file=sys.stderr)
     return 0
 
 

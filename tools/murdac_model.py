@@ -17,6 +17,9 @@ BIT_UA = UNIT_UA / 64
 MODEL_SOURCES = ["model/murdac_model.sv", "model/murdac_shaper.sv", "model/murdac_dac.sv", "rtl/murdac_select.sv"]
 PLAY_SOURCES = ["model/murdac_play.sv", "model/murdac_dac.sv", "rtl/murdac_select.sv"]
 
+# Element-selection modes of murdac_select, by the value of its mode input
+MODES = {0: "fixed", 1: "rotate", 2: "dwa"}
+
 # Weights file, also written at the head of every such file
 FORMAT = (
     "Each line is 'name index value', and a line that begins with # is a comment.",
@@ -150,6 +153,15 @@ def check_edge_term(name, text, where):
     if abs(value) > limit:
         raise ModelError(f"{where} gives {name} = {text}, beyond {limit:g} in size, so its unit is wrong")
     return value
+
+
+def check_mode(mode):
+    """The mode as a key of MODES. Mode 3 acts as mode 0 in murdac_select and is refused, so that a record is
+    always named by the mode it ran in."""
+    if isinstance(mode, bool) or not isinstance(mode, int) or mode not in MODES:
+        names = ", ".join(f"{value} ({name})" for value, name in MODES.items())
+        raise ModelError(f"mode {mode!r} is not one of {names}")
+    return mode
 
 
 def read_codes(path):
