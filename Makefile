@@ -23,9 +23,10 @@ export FLOW_HOME
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY_GDS := $(BUILD)/layout/murdac_diff_array.gds
 OBN_RUN := $(BUILD)/obn
+THDN_RUN := $(BUILD)/thdn_sweep
 
 .PHONY: all tools typ corners mc noise noise-png headroom switching startup test signoff ntf core-check \
-        crossings crossing-dac tied-bit quad-mismatch gds layout layout-png logic flow model obn agree agree-png datasheet clean
+        crossings crossing-dac tied-bit quad-mismatch gds layout layout-png logic flow model obn thdn-sweep agree agree-png datasheet clean
 
 all: $(RECORD) $(STIMULUS)
 
@@ -167,11 +168,18 @@ model: all gds
 	  $(SIGNOFF_SIM) model --corner $$corner || exit 1; \
 	done
 
-# run the model bench at tt and draw the spectra of its first seed
+# run the model bench at tt and draw the spectra of its first seed, the three modes' too
 # signoff runs two samples at least, so the second is run and not drawn.
 obn: all gds
-	signoff sim --out $(OBN_RUN) $(CONFIG) model --corner tt --samples 2
+	@python3 -c "import matplotlib" 2>/dev/null || { echo "error: python3 has no matplotlib, which draws the spectra" >&2; exit 1; }
+	signoff sim --out $(OBN_RUN) $(CONFIG) model --corner tt --samples 2 $(SIGNOFF_JOBS)
 	python3 scripts/spectrum_png.py --run $(OBN_RUN)/spec/model/tt_sample_1
+
+# sweep THD+N from -60 to 0 dBFS in every mode at tt with two seeds on two cores, then draw it
+thdn-sweep: all gds
+	@python3 -c "import matplotlib" 2>/dev/null || { echo "error: python3 has no matplotlib, which draws the sweep" >&2; exit 1; }
+	signoff sim --out $(THDN_RUN) $(CONFIG) thdn_sweep --corner tt --samples 2 -j 2
+	python3 scripts/thdn_sweep_png.py --run $(THDN_RUN)/spec/thdn_sweep
 
 # run the model against the transistors on the 100-code record at tt
 agree: all gds
