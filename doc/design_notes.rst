@@ -201,7 +201,9 @@ Icarus miscounts an XOR
 
 In Icarus 13, ``$countones(a ^ b)`` returned 7 for two equal 6-bit values,
 while ``$countones`` of a variable was right. The logic bench counts the
-thermometer bits one by one.
+thermometer bits one by one. The model's weighted DAC met it again with part
+selects, where ``$countones(a[5:0] ^ b[5:0])`` gave 12 for two codes one bit
+apart, so it stores every XOR in a variable before it counts.
 
 Hold repairs from port budgets
 ------------------------------
@@ -223,6 +225,20 @@ part of the signal, so the thermometer DAC is a fixed nonlinearity. The
 DIFF-DAC does not see this error, because it is not part of the shaper's
 error. No change within the specification removes it. A rotation mode in
 ``murdac_select`` is the extension that would.
+
+The stretch row is now judged on the rotate mode, which moves the mismatch
+out of the audio band, and it still misses. At tt with three seeds
+(``signoff sim --out build/runs/model_tt signoff/murdac.toml model --corner tt
+--samples 3 -j 2``, model with the block weights, edge terms and bias noise)
+the rotate mode reads -78.1, -78.0 and -77.0 dB, and the same bench reads
+-76.5 to -77.7 dB at ss_cold and -77.4 to -78.5 dB at ff_hot. The common
+bias noise, 71 to 83 nA rms at full scale over the corners, sets it. The same seeds with ``--bias-noise 0`` read
+-92.1, -92.4 and -92.4 dB, and the settled samples without the edge terms
+-98.6 to -98.8 dB, so the rotate mode meets the row once the bias is quiet
+(architecture, "Quiet bias"). The dwa mode reads -75.1 to -75.6 dB with the
+bias noise and -78.9 to -79.3 dB without it, and its settled samples -103.7
+to -104.2 dB, because in dwa the number of main quads that switch at each
+sample follows the code, and each loses about 0.0065 ns of the output level.
 
 Planted layout built in the wrong folder
 ----------------------------------------
@@ -405,3 +421,35 @@ it settled the latches wrong in turn (-222 uA), so it is not in the bench.
 The three sign-off corners converge without it, and the ss_hot figure in the
 README is from a copy of the bench with the option. Holding the latch states
 by construction rather than by node sets would remove the hazard.
+
+Model bench time with three modes
+---------------------------------
+
+Playing both tones in each of the three element-selection modes takes seven
+records a seed where the bench played three. With the weighted DAC as it was,
+a record took 14 s of Icarus time without noise and 20 to 22 s with it, so the
+seven would have taken about 140 s a seed against 55 s before. Most of a
+record went to summing the 32 units and 14 DIFF-DAC bits one by one and to
+nested function calls in the noise generator. The DAC now tables its signed
+sums once from the weights (one table for each byte of the thermometer word
+and one for each element's code), counts switching quads with ``$countones``,
+and draws a uniform number without a nested call. Its outputs are unchanged
+to the last printed digit, and the seven records take 77 s a seed. The model
+bench rose from 187 to 204 s of CPU a seed at tt (``signoff sim --out
+build/runs/model_tt signoff/murdac.toml model --corner tt --samples 3 -j 2``,
+562 and 611 s for the three seeds), of which the switching deck takes about
+115 s.
+
+Shaper overload at full scale
+-----------------------------
+
+With a 0 dBFS tone the model's shaper diverges. Its integrated error reaches
+19,015 LSB, every sample of the record clips, and THD+N reads +31.8 dB in
+every mode (``make thdn-sweep``, tt, seeds 1 and 2). A full-scale sine needs
+the end levels 0 and 32 at its peaks, which leaves the 33-level quantizer no
+room for the shaped error, and the third-order loop has no overload recovery.
+One-off runs of the model with ideal weights and no noise (16,384 samples,
+fixed mode) stayed stable up to -0.1 dBFS, with a peak integral of 1.0 LSB
+and no clipped sample. Limiting the input to about -0.1 dBFS ahead of the
+shaper, or resetting its loop filter when the quantizer saturates, would
+remove the hazard. Neither is made yet.
