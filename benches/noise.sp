@@ -13,126 +13,60 @@ rln outn mid 100 noisy=0
 * mid code: 16 units on, diffa = 64, diffb = 63, clock stopped high
 vhi hi 0 {vdd}
 vlo lo 0 0
-vclk clk 0 {vdd}
+vclk clks 0 {vdd}
+rclk clks clk 500
 xcore vdda 0 iref clk lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi
 + hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo hi hi hi hi
 + hi hi outp outn murdac_core
 
-* latch states of mid code
-.nodeset v(xcore.xlat0.master)={vdd} v(xcore.xlat0.write)={vdd} v(xcore.xlat0.slave)={vdd}
-+ v(xcore.xlat0.master_n)=0 v(xcore.xlat0.write_n)=0 v(xcore.xlat0.slave_n)=0
-.nodeset v(xcore.xlat1.master)={vdd} v(xcore.xlat1.write)={vdd} v(xcore.xlat1.slave)={vdd}
-+ v(xcore.xlat1.master_n)=0 v(xcore.xlat1.write_n)=0 v(xcore.xlat1.slave_n)=0
-.nodeset v(xcore.xlat2.master)={vdd} v(xcore.xlat2.write)={vdd} v(xcore.xlat2.slave)={vdd}
-+ v(xcore.xlat2.master_n)=0 v(xcore.xlat2.write_n)=0 v(xcore.xlat2.slave_n)=0
-.nodeset v(xcore.xlat3.master)={vdd} v(xcore.xlat3.write)={vdd} v(xcore.xlat3.slave)={vdd}
-+ v(xcore.xlat3.master_n)=0 v(xcore.xlat3.write_n)=0 v(xcore.xlat3.slave_n)=0
-.nodeset v(xcore.xlat4.master)={vdd} v(xcore.xlat4.write)={vdd} v(xcore.xlat4.slave)={vdd}
-+ v(xcore.xlat4.master_n)=0 v(xcore.xlat4.write_n)=0 v(xcore.xlat4.slave_n)=0
-.nodeset v(xcore.xlat5.master)={vdd} v(xcore.xlat5.write)={vdd} v(xcore.xlat5.slave)={vdd}
-+ v(xcore.xlat5.master_n)=0 v(xcore.xlat5.write_n)=0 v(xcore.xlat5.slave_n)=0
-.nodeset v(xcore.xlat6.master)={vdd} v(xcore.xlat6.write)={vdd} v(xcore.xlat6.slave)={vdd}
-+ v(xcore.xlat6.master_n)=0 v(xcore.xlat6.write_n)=0 v(xcore.xlat6.slave_n)=0
-.nodeset v(xcore.xlat7.master)={vdd} v(xcore.xlat7.write)={vdd} v(xcore.xlat7.slave)={vdd}
-+ v(xcore.xlat7.master_n)=0 v(xcore.xlat7.write_n)=0 v(xcore.xlat7.slave_n)=0
-.nodeset v(xcore.xlat8.master)={vdd} v(xcore.xlat8.write)={vdd} v(xcore.xlat8.slave)={vdd}
-+ v(xcore.xlat8.master_n)=0 v(xcore.xlat8.write_n)=0 v(xcore.xlat8.slave_n)=0
-.nodeset v(xcore.xlat9.master)={vdd} v(xcore.xlat9.write)={vdd} v(xcore.xlat9.slave)={vdd}
-+ v(xcore.xlat9.master_n)=0 v(xcore.xlat9.write_n)=0 v(xcore.xlat9.slave_n)=0
-.nodeset v(xcore.xlat10.master)={vdd} v(xcore.xlat10.write)={vdd} v(xcore.xlat10.slave)={vdd}
-+ v(xcore.xlat10.master_n)=0 v(xcore.xlat10.write_n)=0 v(xcore.xlat10.slave_n)=0
-.nodeset v(xcore.xlat11.master)={vdd} v(xcore.xlat11.write)={vdd} v(xcore.xlat11.slave)={vdd}
-+ v(xcore.xlat11.master_n)=0 v(xcore.xlat11.write_n)=0 v(xcore.xlat11.slave_n)=0
-.nodeset v(xcore.xlat12.master)={vdd} v(xcore.xlat12.write)={vdd} v(xcore.xlat12.slave)={vdd}
-+ v(xcore.xlat12.master_n)=0 v(xcore.xlat12.write_n)=0 v(xcore.xlat12.slave_n)=0
-.nodeset v(xcore.xlat13.master)={vdd} v(xcore.xlat13.write)={vdd} v(xcore.xlat13.slave)={vdd}
-+ v(xcore.xlat13.master_n)=0 v(xcore.xlat13.write_n)=0 v(xcore.xlat13.slave_n)=0
-.nodeset v(xcore.xlat14.master)={vdd} v(xcore.xlat14.write)={vdd} v(xcore.xlat14.slave)={vdd}
-+ v(xcore.xlat14.master_n)=0 v(xcore.xlat14.write_n)=0 v(xcore.xlat14.slave_n)=0
-.nodeset v(xcore.xlat15.master)={vdd} v(xcore.xlat15.write)={vdd} v(xcore.xlat15.slave)={vdd}
-+ v(xcore.xlat15.master_n)=0 v(xcore.xlat15.write_n)=0 v(xcore.xlat15.slave_n)=0
-.nodeset v(xcore.xlat16.master)=0 v(xcore.xlat16.write)=0 v(xcore.xlat16.slave)=0
-+ v(xcore.xlat16.master_n)={vdd} v(xcore.xlat16.write_n)={vdd} v(xcore.xlat16.slave_n)={vdd}
-.nodeset v(xcore.xlat17.master)=0 v(xcore.xlat17.write)=0 v(xcore.xlat17.slave)=0
-+ v(xcore.xlat17.master_n)={vdd} v(xcore.xlat17.write_n)={vdd} v(xcore.xlat17.slave_n)={vdd}
-.nodeset v(xcore.xlat18.master)=0 v(xcore.xlat18.write)=0 v(xcore.xlat18.slave)=0
-+ v(xcore.xlat18.master_n)={vdd} v(xcore.xlat18.write_n)={vdd} v(xcore.xlat18.slave_n)={vdd}
-.nodeset v(xcore.xlat19.master)=0 v(xcore.xlat19.write)=0 v(xcore.xlat19.slave)=0
-+ v(xcore.xlat19.master_n)={vdd} v(xcore.xlat19.write_n)={vdd} v(xcore.xlat19.slave_n)={vdd}
-.nodeset v(xcore.xlat20.master)=0 v(xcore.xlat20.write)=0 v(xcore.xlat20.slave)=0
-+ v(xcore.xlat20.master_n)={vdd} v(xcore.xlat20.write_n)={vdd} v(xcore.xlat20.slave_n)={vdd}
-.nodeset v(xcore.xlat21.master)=0 v(xcore.xlat21.write)=0 v(xcore.xlat21.slave)=0
-+ v(xcore.xlat21.master_n)={vdd} v(xcore.xlat21.write_n)={vdd} v(xcore.xlat21.slave_n)={vdd}
-.nodeset v(xcore.xlat22.master)=0 v(xcore.xlat22.write)=0 v(xcore.xlat22.slave)=0
-+ v(xcore.xlat22.master_n)={vdd} v(xcore.xlat22.write_n)={vdd} v(xcore.xlat22.slave_n)={vdd}
-.nodeset v(xcore.xlat23.master)=0 v(xcore.xlat23.write)=0 v(xcore.xlat23.slave)=0
-+ v(xcore.xlat23.master_n)={vdd} v(xcore.xlat23.write_n)={vdd} v(xcore.xlat23.slave_n)={vdd}
-.nodeset v(xcore.xlat24.master)=0 v(xcore.xlat24.write)=0 v(xcore.xlat24.slave)=0
-+ v(xcore.xlat24.master_n)={vdd} v(xcore.xlat24.write_n)={vdd} v(xcore.xlat24.slave_n)={vdd}
-.nodeset v(xcore.xlat25.master)=0 v(xcore.xlat25.write)=0 v(xcore.xlat25.slave)=0
-+ v(xcore.xlat25.master_n)={vdd} v(xcore.xlat25.write_n)={vdd} v(xcore.xlat25.slave_n)={vdd}
-.nodeset v(xcore.xlat26.master)=0 v(xcore.xlat26.write)=0 v(xcore.xlat26.slave)=0
-+ v(xcore.xlat26.master_n)={vdd} v(xcore.xlat26.write_n)={vdd} v(xcore.xlat26.slave_n)={vdd}
-.nodeset v(xcore.xlat27.master)=0 v(xcore.xlat27.write)=0 v(xcore.xlat27.slave)=0
-+ v(xcore.xlat27.master_n)={vdd} v(xcore.xlat27.write_n)={vdd} v(xcore.xlat27.slave_n)={vdd}
-.nodeset v(xcore.xlat28.master)=0 v(xcore.xlat28.write)=0 v(xcore.xlat28.slave)=0
-+ v(xcore.xlat28.master_n)={vdd} v(xcore.xlat28.write_n)={vdd} v(xcore.xlat28.slave_n)={vdd}
-.nodeset v(xcore.xlat29.master)=0 v(xcore.xlat29.write)=0 v(xcore.xlat29.slave)=0
-+ v(xcore.xlat29.master_n)={vdd} v(xcore.xlat29.write_n)={vdd} v(xcore.xlat29.slave_n)={vdd}
-.nodeset v(xcore.xlat30.master)=0 v(xcore.xlat30.write)=0 v(xcore.xlat30.slave)=0
-+ v(xcore.xlat30.master_n)={vdd} v(xcore.xlat30.write_n)={vdd} v(xcore.xlat30.slave_n)={vdd}
-.nodeset v(xcore.xlat31.master)=0 v(xcore.xlat31.write)=0 v(xcore.xlat31.slave)=0
-+ v(xcore.xlat31.master_n)={vdd} v(xcore.xlat31.write_n)={vdd} v(xcore.xlat31.slave_n)={vdd}
-.nodeset v(xcore.xlatda6.master)={vdd} v(xcore.xlatda6.write)={vdd} v(xcore.xlatda6.slave)={vdd}
-+ v(xcore.xlatda6.master_n)=0 v(xcore.xlatda6.write_n)=0 v(xcore.xlatda6.slave_n)=0
-.nodeset v(xcore.xlatda5.master)=0 v(xcore.xlatda5.write)=0 v(xcore.xlatda5.slave)=0
-+ v(xcore.xlatda5.master_n)={vdd} v(xcore.xlatda5.write_n)={vdd} v(xcore.xlatda5.slave_n)={vdd}
-.nodeset v(xcore.xlatda4.master)=0 v(xcore.xlatda4.write)=0 v(xcore.xlatda4.slave)=0
-+ v(xcore.xlatda4.master_n)={vdd} v(xcore.xlatda4.write_n)={vdd} v(xcore.xlatda4.slave_n)={vdd}
-.nodeset v(xcore.xlatda3.master)=0 v(xcore.xlatda3.write)=0 v(xcore.xlatda3.slave)=0
-+ v(xcore.xlatda3.master_n)={vdd} v(xcore.xlatda3.write_n)={vdd} v(xcore.xlatda3.slave_n)={vdd}
-.nodeset v(xcore.xlatda2.master)=0 v(xcore.xlatda2.write)=0 v(xcore.xlatda2.slave)=0
-+ v(xcore.xlatda2.master_n)={vdd} v(xcore.xlatda2.write_n)={vdd} v(xcore.xlatda2.slave_n)={vdd}
-.nodeset v(xcore.xlatda1.master)=0 v(xcore.xlatda1.write)=0 v(xcore.xlatda1.slave)=0
-+ v(xcore.xlatda1.master_n)={vdd} v(xcore.xlatda1.write_n)={vdd} v(xcore.xlatda1.slave_n)={vdd}
-.nodeset v(xcore.xlatda0.master)=0 v(xcore.xlatda0.write)=0 v(xcore.xlatda0.slave)=0
-+ v(xcore.xlatda0.master_n)={vdd} v(xcore.xlatda0.write_n)={vdd} v(xcore.xlatda0.slave_n)={vdd}
-.nodeset v(xcore.xlatdb6.master)=0 v(xcore.xlatdb6.write)=0 v(xcore.xlatdb6.slave)=0
-+ v(xcore.xlatdb6.master_n)={vdd} v(xcore.xlatdb6.write_n)={vdd} v(xcore.xlatdb6.slave_n)={vdd}
-.nodeset v(xcore.xlatdb5.master)={vdd} v(xcore.xlatdb5.write)={vdd} v(xcore.xlatdb5.slave)={vdd}
-+ v(xcore.xlatdb5.master_n)=0 v(xcore.xlatdb5.write_n)=0 v(xcore.xlatdb5.slave_n)=0
-.nodeset v(xcore.xlatdb4.master)={vdd} v(xcore.xlatdb4.write)={vdd} v(xcore.xlatdb4.slave)={vdd}
-+ v(xcore.xlatdb4.master_n)=0 v(xcore.xlatdb4.write_n)=0 v(xcore.xlatdb4.slave_n)=0
-.nodeset v(xcore.xlatdb3.master)={vdd} v(xcore.xlatdb3.write)={vdd} v(xcore.xlatdb3.slave)={vdd}
-+ v(xcore.xlatdb3.master_n)=0 v(xcore.xlatdb3.write_n)=0 v(xcore.xlatdb3.slave_n)=0
-.nodeset v(xcore.xlatdb2.master)={vdd} v(xcore.xlatdb2.write)={vdd} v(xcore.xlatdb2.slave)={vdd}
-+ v(xcore.xlatdb2.master_n)=0 v(xcore.xlatdb2.write_n)=0 v(xcore.xlatdb2.slave_n)=0
-.nodeset v(xcore.xlatdb1.master)={vdd} v(xcore.xlatdb1.write)={vdd} v(xcore.xlatdb1.slave)={vdd}
-+ v(xcore.xlatdb1.master_n)=0 v(xcore.xlatdb1.write_n)=0 v(xcore.xlatdb1.slave_n)=0
-.nodeset v(xcore.xlatdb0.master)={vdd} v(xcore.xlatdb0.write)={vdd} v(xcore.xlatdb0.slave)={vdd}
-+ v(xcore.xlatdb0.master_n)=0 v(xcore.xlatdb0.write_n)=0 v(xcore.xlatdb0.slave_n)=0
+* start from the state that one clock edge loaded
+* A static latch has no clock level at which it is transparent from its input
+* to its output, so a DC operating point on its own can leave any latch in
+* either state or at its balance point. The loading deck clocks the code in and
+* writes every node voltage, and the operating point starts from there.
+.include mid_state.nodeset
 
 .control
 op
 
-* check the latch states: mid code gives no differential current
+* print the code that the latches hold
+let half = v(vdda)/2
+let main_units_on = 0
+let latch_errors = 0
+let k = 0
+foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let state = v(xcore.xlat{$unit}.slave) gt half
+  let main_units_on = main_units_on + state
+  let latch_errors = latch_errors + (state ne (k lt 16))
+  let k = k + 1
+end
+let diffa_code = 0
+let diffb_code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6
+  let diffa_code = diffa_code + weight*(v(xcore.xlatda{$bit}.slave) gt half)
+  let diffb_code = diffb_code + weight*(v(xcore.xlatdb{$bit}.slave) gt half)
+  let weight = 2*weight
+end
+let latch_errors = latch_errors + (diffa_code ne 64) + (diffb_code ne 63)
 let mid_current_ua = (v(outp) - v(outn))/100*1e6
-print mid_current_ua
+print main_units_on diffa_code diffb_code latch_errors mid_current_ua
 
-* stop when the latch states did not take, since the noise would then belong to another code
-if abs(mid_current_ua) > 1
-  echo "error: mid-code current $&mid_current_ua uA exceeds 1 uA, so the latch states did not take"
+* stop when the code did not take, since the noise would then belong to another code
+* A latch left at its balance point also gives about zero current, so every
+* latch is read above.
+if latch_errors > 0 | abs(mid_current_ua) > 1
+  echo "error: the latches hold another code than mid code, or the mid-code current $&mid_current_ua uA exceeds 1 uA"
   quit 1
 end
 
-noise v(outp,outn) iref dec 10 20 20k 1
+* Ask for no per-device summary, which holds every device's contribution at every point (1.2 GB).
+noise v(outp,outn) iref dec 10 20 20k
 setplot noise2
 
 * integrate the differential output current, 20 Hz to 20 kHz
 let noise_na = onoise_total/100*1e9
-let sink_flicker_na = onoise_total.m.xcore.xunit0.xmn.msky130_fd_pr__nfet_01v8.1overf/100*1e9
-let source_flicker_na = onoise_total.m.xcore.xunit0.xmp.msky130_fd_pr__pfet_01v8.1overf/100*1e9
-print noise_na sink_flicker_na source_flicker_na
+print noise_na
 
 * A-weight the differential output current density
 * Like noise_na, both A-weighted figures are a .noise estimate for a clocked circuit with its clock stopped.

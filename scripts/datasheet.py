@@ -52,8 +52,6 @@ FIGURES = [
      "mV", CORNERS),
     ("murdac", "switching", "node_excursion_mv", "Excursion of node a at a full-scale edge, largest of the three quads",
      "mV", CORNERS),
-    ("murdac", "noise", "sink_flicker_na", "Flicker noise of one unit sink, 20 Hz to 20 kHz", "nA", CORNERS),
-    ("murdac", "noise", "source_flicker_na", "Flicker noise of one unit source, 20 Hz to 20 kHz", "nA", CORNERS),
     ("murdac", "noise", "noise_a_na", "A-weighted output noise at mid code, 20 Hz to 20 kHz, a .noise estimate", "nA",
      CORNERS),
     ("murdac", "noise", "dr_a_db", "A-weighted dynamic range against a full-scale sine, a .noise estimate", "dB(A)",

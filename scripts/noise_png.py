@@ -125,7 +125,7 @@ def main():
     try:
         frequency, density = load_density(run / "noise_density.txt")
         rms_na = band_rms(frequency, density, *BAND_HZ) * 1e9
-        printed_na = printed_noise_na(run / "run.log")
+        printed_na = printed_noise_na(run / "noise.log")
     except DensityError as error:
         sys.exit(f"noise_png: {error}")
 

@@ -197,6 +197,41 @@ class DeckTest(unittest.TestCase):
             self.assertLess(deck.index(".param vdd=1.8"), deck.index("murdac_core.spice"))
             self.assertTrue((folder / "stimulus.vvp").is_symlink())
 
+    def test_short_record_ends_the_run_early(self):
+        print("the transient deck of a 50-code record stops after its last sample", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            header = folder / "header.spice"
+            header.write_text(".temp 27\n")
+            stimulus = folder / "rotate.vvp"
+            stimulus.write_text("")
+            deck = agree.transient_deck(header, folder / "cells.spice", folder, stimulus, 50)
+            self.assertIn("tran 1n 8500n 0 10n", deck)
+            self.assertIn("meas tran vbp_v avg v(xcore.vbp) from=400n to=8400n", deck)
+            self.assertNotIn("16.5u", deck)
+            self.assertEqual((folder / "stimulus.vvp").resolve(), stimulus.resolve())
+            full = agree.transient_deck(header, folder / "cells.spice", folder)
+            self.assertIn("tran 1n 16500n 0 10n", full)
+
+    def test_deck_without_its_run_line_fails(self):
+        print("a dac deck whose run line has changed fails", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            header = folder / "header.spice"
+            header.write_text(".temp 27\n")
+            changed = folder / "dac.sp"
+            changed.write_text(agree.DECK.read_text().replace("tran 1n 16.5u 0 10n", "tran 1n 20u 0 10n"))
+            with mock.patch.object(agree, "DECK", changed):
+                with self.assertRaisesRegex(agree.AgreeError, "tran"):
+                    agree.transient_deck(header, folder / "cells.spice", folder)
+
+    def test_modes_name_their_players_and_records(self):
+        print("each mode plays its own code player and record", flush=True)
+        self.assertEqual(agree.MODES["fixed"], (0, "dac_stimulus.vvp", "record.txt"))
+        self.assertEqual(agree.MODES["rotate"][0], 1)
+        self.assertEqual(agree.MODES["dwa"][0], 2)
+        self.assertEqual(agree.MODES["rotate"][2], "record50.txt")
+
     def test_command_without_signoff_fails(self):
         print("running the bench outside signoff fails", flush=True)
         environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}

@@ -160,6 +160,30 @@ def parse_figures(text):
     return figures
 
 
+class RecordLengthTest(unittest.TestCase):
+
+    def test_any_length_reads_every_line(self):
+        print("\na record of 50 codes read at any length", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "record50.txt"
+            main_codes = np.arange(50) % 33
+            diff_codes = (np.arange(50) * 3) % 128
+            write_record(path, main_codes, diff_codes)
+            read_main, read_diff = dac_post.load_record(path, samples=None)
+            self.assertEqual(read_main.tolist(), main_codes.tolist())
+            self.assertEqual(read_diff.tolist(), diff_codes.tolist())
+            with self.assertRaisesRegex(dac_post.PostError, "50 lines, 100 expected"):
+                dac_post.load_record(path)
+
+    def test_single_line_fails(self):
+        print("a record of one code fails at any length", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "record1.txt"
+            write_record(path, np.array([16]), np.array([64]))
+            with self.assertRaisesRegex(dac_post.PostError, "at least 2"):
+                dac_post.load_record(path, samples=None)
+
+
 class IdealTest(unittest.TestCase):
 
     def test_ideal_current_signs(self):

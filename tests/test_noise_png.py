@@ -62,7 +62,7 @@ class DensityFileTest(unittest.TestCase):
 
     def test_printed_figure_must_be_single(self):
         print("reading noise_na from a log that prints it twice", file=sys.stderr)
-        log = Path(self.folder.name) / "run.log"
+        log = Path(self.folder.name) / "noise.log"
         log.write_text("noise_na = 1.4e+00\nnoise_na = 1.5e+00\n")
         with self.assertRaises(noise_png.DensityError):
             noise_png.printed_noise_na(log)

@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import bench_deck  # noqa: E402
 import dac_post  # noqa: E402
 import model_blocks  # noqa: E402
 import model_play  # noqa: E402
@@ -17,7 +18,7 @@ from murdac_model import ModelError  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dac.sp"
-CORE = ROOT / "cells" / "murdac_core.spice"
+CORE = bench_deck.CORE
 BUILD = ROOT / "build"
 STIMULUS = BUILD / "dac_stimulus.vvp"
 MAIN_LSB_UA = 32.0
@@ -51,11 +52,10 @@ def environment(name):
 # A record of other than 100 codes ends the run and the bias reading after its own last sample.
 def transient_deck(header, netlist, folder, stimulus=None, samples=100):
     stimulus = STIMULUS if stimulus is None else stimulus
-    text = DECK.read_text().replace("$ROOT", str(ROOT))
-    lines = text.split("\n")[1:]
-    include = re.compile(r"^\.include\s+\S*murdac_core\.spice\s*$", re.I)
-    if not any(include.match(line) for line in lines):
-        raise AgreeError(f"{DECK} no longer includes murdac_core.spice")
+    try:
+        lines = bench_deck.body_lines(DECK)
+    except bench_deck.DeckError as error:
+        raise AgreeError(str(error))
     for pattern in (RECORD_STOP, BIAS_READING):
         if not any(pattern.match(line.strip()) for line in lines):
             raise AgreeError(f"{DECK} has no line that matches {pattern.pattern}")
@@ -67,17 +67,13 @@ def transient_deck(header, netlist, folder, stimulus=None, samples=100):
     link.symlink_to(stimulus)
     body = []
     for line in lines:
-        if include.match(line):
-            body += [f'.include "{netlist}"', f'.include "{CORE}"']
-        elif line.strip().lower() == ".end":
-            continue
-        elif RECORD_STOP.match(line.strip()):
+        if RECORD_STOP.match(line.strip()):
             body.append(f"tran 1n {last_ns + 100:g}n 0 10n")
         elif BIAS_READING.match(line.strip()):
             body.append(f"meas tran vbp_v avg v(xcore.vbp) from=400n to={last_ns:g}n")
         else:
             body.append(line.replace(str(STIMULUS), "./stimulus.vvp"))
-    return "\n".join(["* Murdac whole DAC for the agreement bench", header.read_text(), *body, ".end", ""])
+    return bench_deck.assemble("Murdac whole DAC for the agreement bench", header, netlist, body)
 
 
 def run_transient(header, netlist, folder, stimulus=None, samples=100):
