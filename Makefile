@@ -31,7 +31,7 @@ OBN_RUN := $(BUILD)/obn
 THDN_RUN := $(BUILD)/thdn_sweep
 
 .PHONY: all tools typ corners mc noise noise-png headroom switching startup test signoff ntf core-check \
-        crossings crossing-dac tied-bit quad-mismatch gds layout layout-png logic flow model obn thdn-sweep agree agree-png datasheet clean
+        crossings crossing-dac tied-bit quad-mismatch gds layout layout-png logic flow model obn thdn-sweep overload agree agree-png datasheet clean
 
 all: $(RECORD) $(STIMULUS) $(SHORT_RECORD) $(MODE_STIMULI)
 
@@ -195,6 +195,10 @@ thdn-sweep: all gds
 	@python3 -c "import matplotlib" 2>/dev/null || { echo "error: python3 has no matplotlib, which draws the sweep" >&2; exit 1; }
 	signoff sim --out $(THDN_RUN) $(CONFIG) thdn_sweep --corner tt --samples 2 -j 2
 	python3 scripts/thdn_sweep_png.py --run $(THDN_RUN)/spec/thdn_sweep
+
+# run the shaper alone at and beyond full scale, ideal DAC, and print its figures
+overload: tools
+	python3 tools/shaper_overload.py
 
 # run the model against the transistors on the 100-code record at tt
 agree: all gds

@@ -63,7 +63,7 @@ module murdac_model;
     always #(CLOCK_NS / 2.0) clk = ~clk;
 
     string path, mode_text;
-    int    file, samples, warmup, tone_cycles, clipped_start, clipped;
+    int    file, samples, warmup, tone_cycles, clipped_start, clipped, overloaded_start, overloaded;
     real   amplitude_db, amplitude, peak_s;
 
     function automatic real magnitude(input real value);
@@ -106,10 +106,13 @@ module murdac_model;
             x = amplitude * $sin(2.0 * PI * tone_cycles * (n % samples) / samples);
             if (n == warmup) begin
                 clipped_start = shaper.clipped;
+                overloaded_start = shaper.overloaded;
                 peak_s = 0.0;
             end
-            if (n == warmup + samples)
+            if (n == warmup + samples) begin
                 clipped = shaper.clipped - clipped_start;
+                overloaded = shaper.overloaded - overloaded_start;
+            end
             @(posedge clk);
             #1;
             if (n >= warmup && n < warmup + samples && magnitude(s) > peak_s)
@@ -122,6 +125,7 @@ module murdac_model;
         $display("murdac_model: wrote %0d samples to %s", samples, path);
         $display("peak_integral_lsb = %.6f", peak_s);
         $display("clipped_samples = %0d", clipped);
+        $display("overload_samples = %0d", overloaded);
         $display("range_aware = %0d", shaper.RANGE_AWARE);
         $display("mode = %0d", mode);
         $finish;

@@ -17,16 +17,21 @@ module murdac_shaper #(
 
     localparam int M_TOP = 32;
     localparam int D_TOP = 127;
+    localparam real ERROR_LIMIT = 1.0 / 16.0;
+    localparam real CARRY_LIMIT = 2.0 / 16.0;
 
     // Quantizer error and feedback history
     real q1, q2, q3;
     real v1, v2, v3;
+    real carry;
 
     // Statistics
     int  clipped;
+    int  overloaded;
     real peak_s;
 
     real v, u, y, q, e_next, s_next;
+    real q_fed, excess, carry_next, dropped;
     real main_level, s_near, s_other;
     int  m_near, m_other, d_near, m_next, d_level, d_next;
     bit  take_other;
@@ -50,7 +55,7 @@ module murdac_shaper #(
     // Filter q through NTF - 1
     assign v = (NTF_B1 - NTF_A1) * q1 + (NTF_B2 - NTF_A2) * q2 + (NTF_B3 - NTF_A3) * q3
                - NTF_A1 * v1 - NTF_A2 * v2 - NTF_A3 * v3;
-    assign u = x + v;
+    assign u = x + v - carry;
 
     // Quantize to 33 levels
     assign main_level = 16.0 * u + 16.0;
@@ -67,9 +72,26 @@ module murdac_shaper #(
     assign y = (m_next - 16) / 16.0;
     assign q = y - u;
 
+    // Saturate the error fed back through NTF - 1
+    // Near full scale the quantizer saturates, its error grows past any bound and
+    // the third-order loop winds up. Only the error's normal range goes through
+    // NTF - 1, which is 1 LSB once the other adjacent level is taken.
+    assign q_fed = q > ERROR_LIMIT ? ERROR_LIMIT : (q < -ERROR_LIMIT ? -ERROR_LIMIT : q);
+
+    // Carry the excess into the next sample
+    // The excess is shaped by 1 - z^-1 instead, so the correction path absorbs it
+    // at 0 dBFS. Excess beyond 2 LSB is dropped from the integral, because the
+    // output clips there and the correction range could never repay it. The
+    // integral then stays within 6.03 LSB for any input (4.03 from the fed-back
+    // error through NTF / (1 - 1/z), 2 from the carry). Every term is exactly
+    // zero while the quantizer error stays within 1 LSB, as in normal operation.
+    assign excess = q - q_fed;
+    assign carry_next = excess > CARRY_LIMIT ? CARRY_LIMIT : (excess < -CARRY_LIMIT ? -CARRY_LIMIT : excess);
+    assign dropped = 16.0 * (excess - carry_next);
+
     // Integrate the shaper error in main LSB
     assign e_next = 16.0 * (y - x);
-    assign s_next = s + e_next;
+    assign s_next = s + e_next - dropped;
 
     // Quantize the integral to 7 bits
     assign d_level = round_half_up(64.0 * s_next + 63.5);
@@ -84,24 +106,28 @@ module murdac_shaper #(
             v1 <= 0.0;
             v2 <= 0.0;
             v3 <= 0.0;
+            carry <= 0.0;
             m <= 6'd16;
             d <= 7'd64;
             e <= 0.0;
             s <= 0.0;
             clipped <= 0;
+            overloaded <= 0;
             peak_s <= 0.0;
         end else begin
-            q1 <= q;
+            q1 <= q_fed;
             q2 <= q1;
             q3 <= q2;
             v1 <= v;
             v2 <= v1;
             v3 <= v2;
+            carry <= carry_next;
             m <= m_next[5:0];
             d <= d_next[6:0];
             e <= e_next;
             s <= s_next;
             if (d_next != d_level) clipped <= clipped + 1;
+            if (dropped != 0.0) overloaded <= overloaded + 1;
             if (magnitude(s_next) > peak_s) peak_s <= magnitude(s_next);
         end
     end

@@ -1,5 +1,6 @@
 """Murdac shaper model and 100-code record."""
 
+import hashlib
 import math
 import re
 import shutil
@@ -20,6 +21,11 @@ AMPLITUDE = 10.0 ** (-0.4 / 20.0)
 M_TOP = 32
 D_TOP = 127
 D_RESET = 64
+
+# Both records as the dac and mode benches play them, from the shaper before it handled overload
+RECORD_SHA256 = "37525f877bb9510b1a35749ae8f4655b568b77352d41033199004052b9637002"
+RECORD_FIRST_LINES = ["0 16 64", "1 17 66", "2 18 72", "3 19 80", "4 20 93"]
+SHORT_RECORD_SHA256 = "bfb2c79e157d6af9c46099bc1bb511a53ac4fae4da548a4e084ec28c8fbb3757"
 
 COEFFICIENT = re.compile(r"^localparam real NTF_([AB])([0-3]) = ([-+0-9.eE]+);$", re.MULTILINE)
 
@@ -144,6 +150,17 @@ class RecordTest(unittest.TestCase):
         self.assertAlmostEqual(float(self.figures["peak_s"]), np.abs(integral).max(), places=5)
         self.assertEqual(int(self.figures["clipped_samples"]),
                          int(((level < 0) | (level > D_TOP)).sum()))
+
+    def test_record_is_unchanged(self):
+        self.assertEqual(self.lines[:5], RECORD_FIRST_LINES)
+        self.assertEqual(hashlib.sha256(self.record.read_bytes()).hexdigest(), RECORD_SHA256)
+
+    def test_short_record_is_unchanged(self):
+        log("running the 50-code record at -0.2 dBFS")
+        short = self.folder / "record50.txt"
+        play = run(["vvp", "-n", str(self.image), f"+record={short}", "+samples=50", "+amplitude_db=-0.2"], self.folder)
+        self.assertEqual(play.returncode, 0, play.stdout + play.stderr)
+        self.assertEqual(hashlib.sha256(short.read_bytes()).hexdigest(), SHORT_RECORD_SHA256)
 
     def test_missing_plusarg_fails(self):
         log("running without +record")
