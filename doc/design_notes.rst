@@ -465,13 +465,118 @@ build/runs/model_tt signoff/murdac.toml model --corner tt --samples 3 -j 2``,
 Shaper overload at full scale
 -----------------------------
 
-With a 0 dBFS tone the model's shaper diverges. Its integrated error reaches
-19,015 LSB, every sample of the record clips, and THD+N reads +31.8 dB in
-every mode (``make thdn-sweep``, tt, seeds 1 and 2). A full-scale sine needs
-the end levels 0 and 32 at its peaks, which leaves the 33-level quantizer no
-room for the shaped error, and the third-order loop has no overload recovery.
-One-off runs of the model with ideal weights and no noise (16,384 samples,
-fixed mode) stayed stable up to -0.1 dBFS, with a peak integral of 1.0 LSB
-and no clipped sample. Limiting the input to about -0.1 dBFS ahead of the
-shaper, or resetting its loop filter when the quantizer saturates, would
-remove the hazard. Neither is made yet.
+With a 0 dBFS tone the model's shaper diverged. Its integrated error reached
+19,015 LSB, every sample of the record clipped, and THD+N read +31.8 dB in
+every mode (``make thdn-sweep``, tt, seeds 1 and 2). A DC input of 0.999 of
+full scale diverged too, to 17,888 LSB with 16,259 of 16,384 samples clipped
+(the ``dc_0.999`` input of ``make overload`` through the earlier shaper).
+
+The cause is the quantizer's saturation. Near full scale the shaped error
+asks for levels beyond 0 or 32, the quantizer error is no longer held within
+half an LSB, and fed back through NTF - 1 it drives the next input further
+out, so the third-order loop winds up.
+
+The shaper now saturates the error that it feeds back through NTF - 1 at
+1 LSB, the largest error of normal operation, which the range-aware
+quantizer reaches when it takes the other adjacent level. The excess is
+carried into the next sample instead, up to 2 LSB, so it is shaped by
+1 - 1/z and stays in the correction integral, which the DIFF-DAC converts.
+Excess beyond the carry is dropped from the integral, because the output
+clips there. The integral is then bounded for any input by 6.03 LSB: 1 LSB
+through NTF / (1 - 1/z), whose impulse response sums to 4.03 in magnitude,
+and 2 LSB of carry. Every added term is exactly zero while the quantizer
+error stays within 1 LSB, so normal operation is unchanged. The 100-code and
+50-code records of ``make all`` are the same byte for byte, and the model
+bench at tt gave the same 21 records sample for sample and the same figures
+for each of its three seeds (``signoff sim --out build/runs/model_tt
+signoff/murdac.toml model --corner tt --samples 3 -j 2``, before and after
+the change).
+
+``make overload`` plays the shaper alone and converts its codes with an ideal
+DAC and no noise (model). Tones are the model bench's, 11 cycles in 2^16
+samples after 4,096 samples of warm-up. A change of input holds the first
+input for 4,096 samples and the figures are taken over the 16,384 samples of
+the second, which is too short for THD+N. Clipped samples are those whose
+integral lies outside the DIFF-DAC range, and overloaded samples those that
+drop error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Peak integral (LSB)
+     - Clipped samples
+     - Overloaded samples
+     - THD+N, or mean error of DC
+   * - Tone, -0.1 dBFS
+     - 1.000
+     - 0
+     - 0
+     - -128.3 dB
+   * - Tone, 0 dBFS
+     - 1.000
+     - 0
+     - 0
+     - -128.4 dB
+   * - Tone, +0.5 dBFS
+     - 2.114
+     - 14,108
+     - 13,520
+     - -33.2 dB
+   * - Tone, +6 dBFS
+     - 2.116
+     - 43,666
+     - 43,426
+     - -12.7 dB
+   * - DC, +0.999 or -0.999 of full scale
+     - 0.808
+     - 0
+     - 0
+     - 0.0000 LSB
+   * - -6 dBFS tone, then DC +1
+     - 0.271
+     - 0
+     - 0
+     - 0.0000 LSB
+   * - -6 dBFS tone, then DC -1
+     - 0.729
+     - 0
+     - 0
+     - 0.0000 LSB
+   * - -6 dBFS tone, then DC +2
+     - 3.176
+     - 16,384
+     - 16,384
+     - -16.0 LSB
+   * - +6 dBFS tone, then -6 dBFS
+     - 1.167
+     - 3
+     - 0
+     - not taken
+   * - DC -2, then a 0 dBFS tone
+     - 1.021
+     - 2
+     - 0
+     - not taken
+   * - DC +4, then DC +0.5
+     - 1.008
+     - 912
+     - 0
+     - 0.0001 LSB
+
+At 0 dBFS nothing is dropped and the correction path takes up the carried
+excess, so the tone is converted as cleanly as one at -0.1 dBFS, and DC at
++1 or -1 is converted without error. Above full scale the main code holds its
+end level, the output clips at 512 uA (16 LSB short at DC +2), and THD+N is
+that of a sine cut at full scale, -33.2 dB at +0.5 dBFS. When the input falls
+back within full scale, the integral is within its normal range (1.25 LSB)
+from the first sample, and a -6 dBFS tone then clips 3 of 16,384 samples
+(3 of 65,536 from reset). After DC far beyond full scale, DC on a main level
+can idle with the integral just beyond the DIFF-DAC range, which clips D by
+one code in 912 of 16,384 samples.
+
+With the block weights, the edge terms and noise, the 0 dBFS point of
+``make thdn-sweep`` (tt, seeds 1 and 2) reads -71.0 and -71.4 dB in the fixed
+mode, -78.2 and -78.0 dB in the rotate mode and -71.9 and -72.0 dB in the dwa
+mode, with a peak integral of 1.000 LSB and no clipped or overloaded sample
+in any record.
