@@ -239,3 +239,140 @@ the five findings in the same form as above.
      - The benches feed 8 uA into iref with no shunt.
      - ``iref_ua`` of the ``headroom`` bench and ``fullscale_ua`` of the
        ``dac`` bench at every corner (README).
+
+Review of the plan for the modes, a drawn main array and the output stage
+-------------------------------------------------------------------------
+
+The plan's section beyond the specification was read against the landed
+cascoded design, and the cascoded landing itself was reviewed with a
+clean-clone CI run. Findings J to L concern the modes and the drawn main
+array, M to R the cascoded landing, and S to W the plan for a quiet bias, the
+main array and the output stage. The drawn main array and the output stage
+are not built yet, so rows L, T, U and V are open and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J
+     - Moving the unit mismatch out of band spends the OBN margin. The fixed
+       mode's worst combined OBN was -62.2 dBFS, and a mode that shapes or
+       rotates 0.2 % of unit mismatch adds about -65 dBFS, close to the
+       -60 dBFS stretch row.
+     - Serious
+     - The model bench runs every mode, and ``obn_dbfs`` and
+       ``reduction_db`` are the worst mode's, so the locked OBN rows hold in
+       every mode. The spread limit of a drawn main array is left to that
+       array.
+     - ``obn_fixed_dbfs``, ``obn_rotate_dbfs`` and ``obn_dwa_dbfs`` of the
+       ``model`` bench at every corner and seed, and the ``obn`` and
+       ``obn_stretch`` rows.
+   * - K
+     - Two agreement transients in one bench would run past its time-out
+       once the main array is drawn.
+     - Serious
+     - ``agree`` keeps the fixed mode and the locked row. ``agree_rotate``
+       and ``agree_dwa`` each play a record of 50 codes in their mode, so the
+       three run side by side.
+     - ``agreement_rotate``, ``error_rotate``, ``settling_rotate`` and the
+       same rows for dwa, at tt.
+   * - L
+     - The extracted netlist cannot see where a unit's devices are placed,
+       so a unit drawn in one corner of an array would pass every bench.
+     - Serious
+     - Not built. It belongs to the drawn main array.
+     - Open, listed in ``signoff/pending``.
+   * - M
+     - The bias noise common to every unit (76 to 83 nA rms at full scale)
+       caps THD+N near -78.6 dB in any mode that moves the unit mismatch
+       out of band.
+     - Serious
+     - vbp, vbn and the cascode gates reach the units through low-pass
+       filters with a start-up bypass (``murdac_bias``).
+     - ``bias_noise`` row at every corner, its planted fault (filter
+       bypassed), and ``thdn_db`` of the ``model`` bench.
+   * - N
+     - Data-weighted averaging switches about 22 main quads per sample in a
+       number that follows the code, so the handover loss per quad becomes
+       distortion.
+     - Serious
+     - Three selection modes, chosen by band: fixed, rotate (the pointer
+       steps by one) and dwa. THD+N is judged on the rotate mode.
+     - ``logic_bench`` and ``logic_balance`` rows with the two pointer
+       faults, and each mode's THD+N, OBN, AM-band noise and largest AM
+       tone from the ``model`` bench.
+   * - O
+     - A new user met the two commands 320 lines down the README.
+     - Minor
+     - The README opens with the design, the results and the commands, and
+       the bench records moved to ``doc/verification.md``.
+     - Reading the README.
+   * - P
+     - The noise bench's operating point depended on where gmin stepping
+       left the latches. At ss_hot it settled in other states than its node
+       sets, and a latch left at its balance point also gives about zero
+       current, so the mid-code check could not see it.
+     - Minor
+     - The bench clocks mid code into the latches with one edge in a short
+       transient, writes every node voltage, and starts the operating point
+       of its ``.noise`` run from there. It prints the code that every latch
+       holds and stops on any other.
+     - ``output_noise`` row at every corner, with ``latch_errors``,
+       ``main_units_on``, ``diffa_code`` and ``diffb_code`` printed, and the
+       noise bench at every crossing.
+   * - Q
+     - The ``headroom`` and ``startup`` benches carried no rows, so sign-off
+       never ran them.
+     - Minor
+     - Rows of the project's own: ``margin_v`` at least 0.05 V,
+       ``unit_p_err_pct`` and ``unit_n_err_pct`` within 1 %, ``startup_ua``
+       within 1 % of 8 uA.
+     - ``headroom`` and ``startup`` rows at every corner, and the unit
+       resistor fault on the sink row.
+   * - R
+     - The tied-bit patch had not been run on the cascoded cells.
+     - Minor
+     - ``make tied-bit`` was run on the cascoded cells: ``error_lsb`` of
+       0.971 main LSB at ss_cold, so ``error_every_corner`` fails as it must.
+     - ``make tied-bit`` (once, outside CI).
+   * - S
+     - Degenerating the reference mirrors does not fit under vbp at
+       ss_cold, and the replicas' own noise alone gives 13 to 15 nA at full
+       scale.
+     - Serious
+     - The filters remove the mirrors', the replicas' and the reference's
+       noise together.
+     - ``bias_noise`` row at every corner.
+   * - T
+     - A merged extraction of the main array written with ``m`` alone would
+       carry one small device's mismatch, eight times the unit's.
+     - Serious
+     - Not built. It belongs to the drawn main array.
+     - Open, listed in ``signoff/pending``.
+   * - U
+     - A THD+N row on the output stage would measure the DAC's record, not
+       the stage.
+     - Serious
+     - Not built. It belongs to the output stage.
+     - Open, listed in ``signoff/pending``.
+   * - V
+     - A class-A output stage would take the total power past 1.4 mW.
+     - Serious
+     - Not built. It belongs to the output stage.
+     - Open, listed in ``signoff/pending``.
+   * - W
+     - The CI run grew to 141 to 230 minutes of CPU. The noise bench took up
+       to 12 minutes a corner and 2.6 GB, and the resistor fault reran it at
+       every corner.
+     - Serious
+     - The resistor fault is aimed at the ``headroom`` bench. The noise
+       bench loads its code instead of stepping gmin through 46 node sets,
+       and asks for no per-device summary, which held 1.2 GB. The mode
+       benches play 50 codes.
+     - The README's CPU table from one clean-clone run.
