@@ -6,7 +6,7 @@ Murdac DIFF-DAC array at DC
 vvdda vdda 0 {vdd}
 vmid mid 0 {vdd/2}
 iref vdda iref 8u
-xbias vdda 0 iref vbp vbn vbpc vbnc murdac_bias
+xbias vdda 0 iref 0 vbp vbn vbpc vbnc murdac_bias
 
 * dut, every output held at mid supply and sensed
 xdut vdda 0 vbp vbn outp

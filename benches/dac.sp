@@ -91,7 +91,7 @@ rddiffb1 diffb1_s diffb1 1k
 rddiffb0 diffb0_s diffb0 1k
 
 * dut
-xcore vdda 0 iref clk therm31 therm30 therm29 therm28 therm27 therm26 therm25
+xcore vdda 0 iref 0 clk therm31 therm30 therm29 therm28 therm27 therm26 therm25
 + therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16
 + therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6
 + therm5 therm4 therm3 therm2 therm1 therm0 diffa6 diffa5 diffa4 diffa3 diffa2

@@ -15,7 +15,7 @@ iref vdda iref_source 8u
 viref iref_source iref 0
 
 * dut: the bias and one unit steered to outp
-xbias vdda 0 iref vbp vbn vbpc vbnc murdac_bias
+xbias vdda 0 iref 0 vbp vbn vbpc vbnc murdac_bias
 vsw sw 0 {vdd}
 vswn swn 0 0
 xunit vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
@@ -27,6 +27,9 @@ vin outn ln 0
 rln ln low 100
 
 .control
+* Tighten the tolerance, because the filtered lines hang on about 20 GOhm and the
+* default one can leave them up to about 0.4 mV off their raw lines.
+option reltol=1e-6
 op
 let vbp_v = v(vbp)
 let vbn_v = v(vbn)
@@ -56,6 +59,36 @@ let iref_ua = i(viref)*1e6
 let unit_p_err_pct = 100*(unit_p_ua/iref_ua - 1)
 let unit_n_err_pct = 100*(unit_n_ua/iref_ua - 1)
 print iref_ua unit_p_err_pct unit_n_err_pct
+
+* filter offsets, resistances and leakage
+* Each line's leakage is the current through its pseudo-resistor, the offset over
+* the eight devices' channel resistances in series.
+let vbp_offset_uv = (v(vbp) - v(xbias.vbp_raw))*1e6
+let vbn_offset_uv = (v(vbn) - v(xbias.vbn_raw))*1e6
+let vbpc_offset_uv = (v(vbpc) - v(xbias.vbpc_raw))*1e6
+let vbnc_offset_uv = (v(vbnc) - v(xbias.vbnc_raw))*1e6
+let filter_p_gohm = 0
+let filter_n_gohm = 0
+let filter_p_gohm = filter_p_gohm + 1e-9/@m.xbias.xfp1.msky130_fd_pr__nfet_01v8_lvt[gds]
+let filter_p_gohm = filter_p_gohm + 1e-9/@m.xbias.xfp2.msky130_fd_pr__nfet_01v8_lvt[gds]
+let filter_p_gohm = filter_p_gohm + 1e-9/@m.xbias.xfp3.msky130_fd_pr__nfet_01v8_lvt[gds]
+let filter_p_gohm = filter_p_gohm + 1e-9/@m.xbias.xfp4.msky130_fd_pr__nfet_01v8_lvt[gds]
+let filter_p_gohm = filter_p_gohm + 1e-9/@m.xbias.xfp5.msky130_fd_pr__nfet_01v8_lvt[gds]
+let filter_p_gohm = filter_p_gohm + 1e-9/@m.xbias.xfp6.msky130_fd_pr__nfet_01v8_lvt[gds]
+let filter_p_gohm = filter_p_gohm + 1e-9/@m.xbias.xfp7.msky130_fd_pr__nfet_01v8_lvt[gds]
+let filter_p_gohm = filter_p_gohm + 1e-9/@m.xbias.xfp8.msky130_fd_pr__nfet_01v8_lvt[gds]
+let filter_n_gohm = filter_n_gohm + 1e-9/@m.xbias.xfn1.msky130_fd_pr__pfet_01v8[gds]
+let filter_n_gohm = filter_n_gohm + 1e-9/@m.xbias.xfn2.msky130_fd_pr__pfet_01v8[gds]
+let filter_n_gohm = filter_n_gohm + 1e-9/@m.xbias.xfn3.msky130_fd_pr__pfet_01v8[gds]
+let filter_n_gohm = filter_n_gohm + 1e-9/@m.xbias.xfn4.msky130_fd_pr__pfet_01v8[gds]
+let filter_n_gohm = filter_n_gohm + 1e-9/@m.xbias.xfn5.msky130_fd_pr__pfet_01v8[gds]
+let filter_n_gohm = filter_n_gohm + 1e-9/@m.xbias.xfn6.msky130_fd_pr__pfet_01v8[gds]
+let filter_n_gohm = filter_n_gohm + 1e-9/@m.xbias.xfn7.msky130_fd_pr__pfet_01v8[gds]
+let filter_n_gohm = filter_n_gohm + 1e-9/@m.xbias.xfn8.msky130_fd_pr__pfet_01v8[gds]
+let vbp_leak_fa = vbp_offset_uv/filter_p_gohm
+let vbn_leak_fa = vbn_offset_uv/filter_n_gohm
+print vbp_offset_uv vbn_offset_uv vbpc_offset_uv vbnc_offset_uv
+print filter_p_gohm filter_n_gohm vbp_leak_fa vbn_leak_fa
 .endc
 
 .end

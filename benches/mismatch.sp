@@ -9,7 +9,7 @@ Murdac unit mismatch
 vvdda vdda 0 {vdd}
 vmid mid 0 {vdd/2}
 iref vdda iref 8u
-xbias vdda 0 iref vbp vbn vbpc vbnc murdac_bias
+xbias vdda 0 iref 0 vbp vbn vbpc vbnc murdac_bias
 
 * every unit steered one way, its outputs held at mid supply and sensed
 vsw sw 0 {vdd}

@@ -14,7 +14,7 @@ rln outn mid 100 noisy=0
 vhi hi 0 {vdd}
 vlo lo 0 0
 vclk clk 0 {vdd}
-xcore vdda 0 iref clk lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi
+xcore vdda 0 iref lo clk lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi
 + hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo hi hi hi hi
 + hi hi outp outn murdac_core
 

@@ -4,7 +4,7 @@ Murdac quad switch mismatch
 vvdda vdda 0 {vdd}
 vmid mid 0 {vdd/2}
 iref vdda iref 8u
-xbias vdda 0 iref vbp vbn vbpc vbnc murdac_bias
+xbias vdda 0 iref 0 vbp vbn vbpc vbnc murdac_bias
 
 * one unit with both gates high
 * Both switches of each pair conduct, as at the gate crossing, so they share

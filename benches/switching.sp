@@ -20,7 +20,7 @@ vdata datasrc 0 pulse(0 {vddd} 13n 0.3n 0.3n 159.7n 320n)
 rdata datasrc d 1k
 
 * one cell
-xbias vdda vssa iref vbp vbn vbpc vbnc murdac_bias
+xbias vdda vssa iref vssa vbp vbn vbpc vbnc murdac_bias
 xlatch vdda vssa clk d q qb murdac_latch
 xdriver vdda vssa q qb sw swb murdac_driver
 xunit vdda vssa vbp vbn vbpc vbnc sw swb outp outn murdac_unit
@@ -69,7 +69,7 @@ rdata_lsb dlsbsrc d_lsb 1k
 
 * +full-scale copy: bias, clock buffer and loads
 iref_pos vdda iref_pos 8u
-xbias_pos vdda vssa iref_pos vbp_pos vbn_pos vbpc_pos vbnc_pos murdac_bias
+xbias_pos vdda vssa iref_pos vssa vbp_pos vbn_pos vbpc_pos vbnc_pos murdac_bias
 rclk_pos clksrc clka_pos 200
 xclkbuf_pos clka_pos vssa vssa vddd vddd clk_pos sky130_fd_sc_hd__clkbuf_2
 routp_pos outp_pos mid 100
@@ -114,7 +114,7 @@ xb0_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pb0_pos nb0_pos outn_pos outp_po
 
 * -full-scale copy: bias, clock buffer and loads
 iref_neg vdda iref_neg 8u
-xbias_neg vdda vssa iref_neg vbp_neg vbn_neg vbpc_neg vbnc_neg murdac_bias
+xbias_neg vdda vssa iref_neg vssa vbp_neg vbn_neg vbpc_neg vbnc_neg murdac_bias
 rclk_neg clksrc clka_neg 200
 xclkbuf_neg clka_neg vssa vssa vddd vddd clk_neg sky130_fd_sc_hd__clkbuf_2
 routp_neg outp_neg mid 100

@@ -26,6 +26,12 @@ class CoreNetlistTest(unittest.TestCase):
         self.assertEqual(text.count(" murdac_latch\n"), 46)
         self.assertEqual(text.count(" murdac_driver\n"), 46)
 
+    def test_settle_follows_iref(self):
+        # settle sits right after iref on the core and on the bias alike
+        self.assertEqual(core_netlist.ports()[:5], ["vdda", "vssa", "iref", "settle", "clk"])
+        bias = [line for line in core_netlist.netlist().splitlines() if line.endswith(" murdac_bias")]
+        self.assertEqual(bias, ["xbias vdda vssa iref settle vbp vbn vbpc vbnc murdac_bias"])
+
     def test_diff_switches_cross(self):
         # the DIFF-DAC subtracts, so its switches see outn where a unit sees outp
         for line in core_netlist.netlist().splitlines():
