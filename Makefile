@@ -7,7 +7,7 @@ IVERILOG := iverilog -g2012
 SIGNOFF_SIM := signoff sim $(CONFIG)
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ss_hot ff_low ss_passive_low ff_passive_high
-CROSSING_BENCHES := headroom switching noise array startup
+CROSSING_BENCHES := headroom switching noise array startup bias_noise
 SAMPLES ?= 10
 DATASHEET_CONFIGS := murdac murdac_diff_array
 # cores for a sign-off run that make starts, for example JOBS=2
@@ -24,7 +24,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 ARRAY_GDS := $(BUILD)/layout/murdac_diff_array.gds
 OBN_RUN := $(BUILD)/obn
 
-.PHONY: all tools typ corners mc noise noise-png headroom switching startup test signoff ntf core-check \
+.PHONY: all tools typ corners mc noise noise-png headroom switching startup bias-noise test signoff ntf core-check \
         crossings crossing-dac tied-bit quad-mismatch gds layout layout-png logic flow model obn agree agree-png datasheet clean
 
 all: $(RECORD) $(STIMULUS)
@@ -78,6 +78,9 @@ switching:
 
 startup:
 	@for corner in $(CORNERS); do $(SIGNOFF_SIM) startup --corner $$corner || exit 1; done
+
+bias-noise:
+	@for corner in $(CORNERS); do $(SIGNOFF_SIM) bias_noise --corner $$corner || exit 1; done
 
 # run the once-off 100-seed threshold spread of the quad's switch pairs at ss_cold
 quad-mismatch:

@@ -1,4 +1,4 @@
-"""Tests of the noise and mismatch benches' figures"""
+"""Tests of the benches' figures"""
 
 import math
 import re
@@ -139,6 +139,71 @@ class LinearityTest(DeckTest):
     def test_reversed_sense_fails(self):
         log("unit currents of the wrong sign")
         self.fails("reversed_sense", "sense of the unit currents is wrong")
+
+
+class BiasNoiseTest(DeckTest):
+
+    FIRST = "* take the common term from 20 Hz to 20 kHz as the full-scale power less the mid-code one"
+    LAST = "print full_na mid_na bias_noise_fs_na"
+
+    def case(self, name):
+        case = CASES / f"bias_noise/{name}.sp"
+        self.assert_same_block(case, ROOT / "benches/bias_noise.sp", self.FIRST, self.LAST)
+        return self.run_deck(case)
+
+    def test_known_difference(self):
+        log("5 nA at full scale and 3 nA at mid code leave 4 nA")
+        result, figures = self.case("difference")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertAlmostEqual(figures["bias_noise_fs_na"], 4.0, delta=1e-6)
+
+    def test_quieter_full_scale_fails(self):
+        log("3 nA at full scale and 5 nA at mid code")
+        result, figures = self.case("reversed")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("is not above the mid-code noise", result.stdout + result.stderr)
+        self.assertNotIn("bias_noise_fs_na", figures)
+
+    def test_missing_mid_code_fails(self):
+        log("no mid-code figure")
+        result, figures = self.case("missing")
+        self.assertIn("Error", result.stdout + result.stderr)
+        self.assertNotIn("bias_noise_fs_na", figures)
+
+
+class StartupTest(DeckTest):
+
+    FIRST = "* take both unit currents over the last 10 ms"
+    LAST = '  echo "error: the bias did not start, unit currents $&startup_p_ua and $&startup_n_ua uA"'
+
+    def case(self, name):
+        case = CASES / f"startup/{name}.sp"
+        self.assert_same_block(case, ROOT / "benches/startup.sp", self.FIRST, self.LAST)
+        return self.run_deck(case)
+
+    def check(self, name, source, sink):
+        # The late side leaves its 0.1 % band 39 us in, 29 us after the ramp, and steps 0.05 %
+        result, figures = self.case(name)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertAlmostEqual(figures["startup_p_ua"], source, delta=1e-6)
+        self.assertAlmostEqual(figures["startup_n_ua"], sink, delta=1e-6)
+        self.assertAlmostEqual(figures["startup_ua"], 8.06, delta=1e-6)
+        self.assertAlmostEqual(figures["startup_settle_us"], 29.0, delta=0.01)
+        self.assertAlmostEqual(figures["release_step_pct"], 0.05, delta=1e-4)
+
+    def test_source_far_from_8ua(self):
+        log("source at 8.06 uA, late, with the larger step; sink at 7.97 uA")
+        self.check("source_far", 8.06, 7.97)
+
+    def test_sink_far_from_8ua(self):
+        log("sink at 8.06 uA, late, with the larger step; source at 7.97 uA")
+        self.check("sink_far", 7.97, 8.06)
+
+    def test_bias_that_did_not_start_fails(self):
+        log("a source at 2 uA")
+        result, _ = self.case("not_started")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("the bias did not start", result.stdout + result.stderr)
 
 
 if __name__ == "__main__":

@@ -66,7 +66,7 @@ class DcDeckTest(unittest.TestCase):
         self.assertIn('.include "/x/header.spice"', deck)
         self.assertIn('.include "/x/cells.spice"', deck)
         self.assertIn("set num_threads=1", deck)
-        self.assertIn("iref vdda iref dc 8u\nxbias vdda 0 iref vbp vbn vbpc vbnc murdac_bias\n", deck)
+        self.assertIn("iref vdda iref dc 8u\nxbias vdda 0 iref 0 vbp vbn vbpc vbnc murdac_bias\n", deck)
         self.assertEqual(len(re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn vbpc vbnc sw swn op\d+ on\d+ murdac_unit$", deck)), 32)
         self.assertNotIn("riref", deck)
         for name in model_blocks.DC_NAMES:
@@ -96,20 +96,31 @@ class DcDeckTest(unittest.TestCase):
         self.assertEqual(len(bias), len(subckt_ports(ROOT / "cells" / "murdac_bias.spice", "murdac_bias")))
         self.assertEqual(len(unit), len(subckt_ports(ROOT / "cells" / "murdac_unit.spice", "murdac_unit")))
 
-    def test_code_noise_decks(self):
-        log("noise decks at full scale and mid code")
-        for units_up in (32, 16):
-            with self.subTest(units_up=units_up):
-                deck = model_blocks.code_noise_deck("/x/header.spice", "/x/cells.spice", "spectrum.txt", units_up)
-                self.assertTrue(deck.startswith(f"Murdac model noise at main code {units_up}\n"))
-                self.assertIn("option sparse", deck)
-                self.assertIn("set num_threads=1", deck)
-                self.assertIn("wrdata spectrum.txt onoise_spectrum", deck)
-                self.assertIn("print code_steered_ua", deck)
-                self.assertNotRegex(deck, r"(?m)^c\w+ vb[pn]c? \w+ 1$", "the bias noise must stay in")
-                up = re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit$", deck)
-                down = re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn vbpc vbnc swn sw outp outn murdac_unit$", deck)
-                self.assertEqual((len(up), len(down)), (units_up, 32 - units_up))
+    def test_bias_noise_deck(self):
+        log("bias noise deck at full scale and mid code")
+        deck = model_blocks.bias_noise_deck("/x/header.spice", "/x/cells.spice")
+        bench = (ROOT / "benches" / "bias_noise.sp").read_text().split("\n")
+        self.assertTrue(deck.startswith("Murdac model bias noise run\n"))
+        self.assertLess(deck.index('.include "/x/header.spice"'), deck.index(".control"))
+        self.assertIn('.include "/x/cells.spice"', deck)
+        self.assertNotIn(bench[0], deck, "the bench's title line is replaced")
+        self.assertTrue(deck.endswith("\n".join(bench[1:])))
+
+        # The bench keeps what the block runs read: settle low, the steering and both spectra
+        self.assertIn("xbias vdda 0 iref 0 vbp vbn vbpc vbnc murdac_bias\n", deck)
+        self.assertIn("option sparse", deck)
+        self.assertIn("print full_steered_ua", deck)
+        self.assertIn("print mid_steered_ua", deck)
+        for name in model_blocks.BIAS_SPECTRA:
+            self.assertIn(f"wrdata {name} onoise_spectrum", deck)
+        fixed = re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit$", deck)
+        moved = re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit$", deck)
+        self.assertEqual((len(fixed), len(moved)), (16, 16))
+        self.assertIn("rlp outp mid 100 noisy=0", deck)
+
+    def test_missing_bias_noise_deck_fails(self):
+        with self.assertRaisesRegex(ModelError, "cannot read the bias noise deck"):
+            model_blocks.bias_noise_deck("/x/header.spice", "/x/cells.spice", deck="/nonexistent/bias_noise.sp")
 
     def test_switching_deck(self):
         deck = model_blocks.switching_deck("/x/header.spice", "/x/cells.spice")
@@ -208,8 +219,8 @@ class BiasNoiseTest(unittest.TestCase):
         full = np.sqrt(32 * unit ** 2 + (32 * common) ** 2)
         mid = np.sqrt(32) * unit
         inside, density = model_blocks.bias_density((frequency, full), (frequency, mid))
-        self.assertTrue(np.all(inside >= 20.0) and np.all(inside <= 20e3))
-        np.testing.assert_allclose(density, common[(frequency >= 20.0) & (frequency <= 20e3)], rtol=1e-9)
+        self.assertTrue(np.all(inside >= 2.0) and np.all(inside <= 20e3))
+        np.testing.assert_allclose(density, common[(frequency >= 2.0) & (frequency <= 20e3)], rtol=1e-9)
         floor, corner = model_blocks.fit_noise(inside, density, band=model_blocks.BIAS_FIT_HZ)
         self.assertAlmostEqual(floor / 2e-12, 1.0, places=6)
         self.assertAlmostEqual(corner / 1e3, 1.0, places=6)
@@ -227,6 +238,69 @@ class BiasNoiseTest(unittest.TestCase):
         density = np.full(frequency.size, 30e-12)
         with self.assertRaisesRegex(ModelError, "do not share their frequencies"):
             model_blocks.bias_density((frequency, density), (frequency[:-1], density[:-1]))
+
+
+class BandShapeTest(unittest.TestCase):
+
+    BAND = (20.0, 20e3)
+
+    @staticmethod
+    def grid():
+        return 20.0 * 10 ** np.arange(0.0, 3.01, 0.1)
+
+    def test_white_density_keeps_its_floor(self):
+        floor, corner = model_blocks.band_shape(self.grid(), np.full(31, 2e-12), self.BAND)
+        self.assertAlmostEqual(floor / 2e-12, 1.0, places=9)
+        self.assertAlmostEqual(corner, 0.0, delta=1e-6)
+
+    def test_filtered_density_keeps_its_band_power(self):
+        # a density falling as 1/f from 2 pA at 20 Hz onto a 0.1 pA floor
+        log("band shape of a filtered bias")
+        frequency = self.grid()
+        density = np.sqrt((2e-12 * 20.0 / frequency) ** 2 + 0.1e-12 ** 2)
+        floor, corner = model_blocks.band_shape(frequency, density, self.BAND)
+        self.assertAlmostEqual(floor / density[-1], 1.0, places=12)
+        power = (2e-12 * 20.0) ** 2 * (1 / 20.0 - 1 / 20e3) + 0.1e-12 ** 2 * (20e3 - 20.0)
+        self.assertAlmostEqual(model_blocks.fitted_rms(floor, corner, 20.0, 20e3) ** 2 / power, 1.0, places=2)
+        expected = (power / density[-1] ** 2 - (20e3 - 20.0)) / math.log(1000)
+        self.assertAlmostEqual(corner / expected, 1.0, delta=0.02)
+
+        # doubling the low-frequency part raises the corner, never the floor
+        louder = np.sqrt((4e-12 * 20.0 / frequency) ** 2 + 0.1e-12 ** 2)
+        floor_louder, corner_louder = model_blocks.band_shape(frequency, louder, self.BAND)
+        self.assertAlmostEqual(floor_louder / floor, 1.0, places=2)
+        self.assertGreater(corner_louder, 3 * corner)
+
+    def test_rising_density_gets_a_white_floor_of_its_power(self):
+        # S = 1e-30 f gives 0.5e-30 (20e3^2 - 20^2) over the band
+        frequency = self.grid()
+        density = 1e-15 * np.sqrt(frequency)
+        floor, corner = model_blocks.band_shape(frequency, density, self.BAND)
+        self.assertEqual(corner, 0.0)
+        self.assertAlmostEqual(floor ** 2 * (20e3 - 20.0) / (0.5e-30 * (20e3 ** 2 - 20.0 ** 2)), 1.0, places=9)
+
+    def test_power_law_steps_are_exact(self):
+        frequency = self.grid()
+        for slope, power in ((0, 19980.0), (-1, math.log(1000)), (-2, 1 / 20.0 - 1 / 20e3)):
+            with self.subTest(slope=slope):
+                density = np.sqrt(frequency ** slope)
+                self.assertAlmostEqual(model_blocks.power_law_power(frequency, density) / power, 1.0, places=9)
+
+    def test_bad_densities_fail(self):
+        frequency = self.grid()
+        with self.assertRaisesRegex(ModelError, "holds 2 points"):
+            model_blocks.band_shape(np.array([30.0, 40.0, 5e5]), np.full(3, 1e-12), self.BAND)
+        for value in (0.0, -1e-12, float("nan")):
+            with self.subTest(value=value):
+                density = np.full(31, 1e-12)
+                density[7] = value
+                with self.assertRaisesRegex(ModelError, "not a positive number"):
+                    model_blocks.band_shape(frequency, density, self.BAND)
+
+    def test_short_spectrum_fails(self):
+        # the model's band starts at 2 Hz, and this spectrum at 20 Hz
+        with self.assertRaisesRegex(ModelError, "spans 20 to 20000 Hz, not 2 to 20000 Hz"):
+            model_blocks.band_shape(self.grid(), np.full(31, 1e-12))
 
 
 class NoiseFitTest(unittest.TestCase):

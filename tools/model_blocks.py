@@ -16,11 +16,15 @@ from murdac_model import BITS, ELEMENTS, UNITS, ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 SWITCHING_DECK = ROOT / "benches" / "switching.sp"
+BIAS_NOISE_DECK = ROOT / "benches" / "bias_noise.sp"
+BIAS_SPECTRA = ("bias_noise_full.txt", "bias_noise_mid.txt")
 LOAD_OHM = 100.0
 NOISE_FIT_HZ = (10.0, 1e6)
 AUDIO_HZ = (20.0, 20e3)
 DAC_NOISE_SHARES = 36
-BIAS_FIT_HZ = AUDIO_HZ
+# A tone's THD+N takes the common term's sidebands from about 2 Hz off the tone (three
+# Hann bins of 0.75 Hz), so the model's term carries the measured power from 2 Hz up.
+BIAS_FIT_HZ = (2.0, 20e3)
 VALUE = re.compile(r"^(\w+) = (\S+)$")
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|Timestep too small|no such command", re.I)
@@ -32,7 +36,8 @@ BIAS_NETS = ("vbp", "vbn", "vbpc", "vbnc")
 
 
 def bias_instance():
-    return f"xbias vdda 0 iref {' '.join(BIAS_NETS)} murdac_bias"
+    """The bias with settle tied low, so that its line filters are in."""
+    return f"xbias vdda 0 iref 0 {' '.join(BIAS_NETS)} murdac_bias"
 
 
 def unit_instance(name, sw, swb, outp, outn):
@@ -128,25 +133,23 @@ rln outn mid {LOAD_OHM:g} noisy=0
 {noise_control(spectrum_path, "unit_steered_ua")}"""
 
 
-def code_noise_deck(header, netlist, spectrum_path, units_up):
-    """32 units with their bias noise, units_up of them steered to outp, into the DAC's own loads."""
-    lines = [f"Murdac model noise at main code {units_up}", "", includes(header, netlist), supplies(ac=" ac 1"),
-             "* every unit on the shared outputs, loads noiseless as in the unit run",
-             "vsw sw 0 {vdd}", "vswn swn 0 0"]
-    for unit in range(UNITS):
-        sw, swb = ("sw", "swn") if unit < units_up else ("swn", "sw")
-        lines.append(unit_instance(f"xunit{unit}", sw, swb, "outp", "outn"))
-    lines += [f"rlp outp mid {LOAD_OHM:g} noisy=0", f"rln outn mid {LOAD_OHM:g} noisy=0", ""]
-    return "\n".join(lines) + "\n" + noise_control(spectrum_path, "code_steered_ua")
-
-
-def switching_deck(header, netlist, deck=SWITCHING_DECK):
-    """The switching bench's own deck behind this bench's header and netlist."""
+def bench_deck(header, netlist, deck, name):
+    """A bench's own deck behind this bench's header and netlist, under a title of its own."""
     try:
         lines = Path(deck).read_text().split("\n")
     except OSError as error:
-        raise ModelError(f"cannot read the switching deck {deck}: {error.strerror}")
-    return "\n".join(["Murdac model switching run", "", includes(header, netlist), *lines[1:]])
+        raise ModelError(f"cannot read the {name} deck {deck}: {error.strerror}")
+    return "\n".join([f"Murdac model {name} run", "", includes(header, netlist), *lines[1:]])
+
+
+def switching_deck(header, netlist, deck=SWITCHING_DECK):
+    """The switching bench's own deck, which gives the edge terms."""
+    return bench_deck(header, netlist, deck, "switching")
+
+
+def bias_noise_deck(header, netlist, deck=BIAS_NOISE_DECK):
+    """The bias_noise bench's own deck, which writes the spectra at full scale and mid code."""
+    return bench_deck(header, netlist, deck, "bias noise")
 
 
 def run_ngspice(deck_path, log_path):
@@ -253,7 +256,7 @@ def bias_density(full_scale, mid_code):
     if frequency.shape != mid_frequency.shape or np.any(np.abs(frequency / mid_frequency - 1) > 1e-6):
         raise ModelError("the full-scale and mid-code noise runs do not share their frequencies")
     excess = full_density ** 2 - mid_density ** 2
-    inside = (frequency >= BIAS_FIT_HZ[0]) & (frequency <= BIAS_FIT_HZ[1])
+    inside = (frequency >= BIAS_FIT_HZ[0] * 0.999) & (frequency <= BIAS_FIT_HZ[1] * 1.001)
     if np.any(excess[inside] <= 0):
         worst = frequency[inside][np.argmin(excess[inside])]
         raise ModelError(f"the full-scale noise is not above the mid-code noise at {worst:g} Hz, "
@@ -280,6 +283,41 @@ def fit_noise(frequency, density, band=NOISE_FIT_HZ):
         raise ModelError(f"the noise fit gives a floor of {white:.3g} A^2/Hz and a flicker term of {flicker:.3g}, "
                          "so the spectrum is not a white floor with 1/f below it")
     return math.sqrt(white), max(corner, 0.0)
+
+
+def band_shape(frequency, density, band=BIAS_FIT_HZ):
+    """Floor (A/rtHz) and corner (Hz) of S(f) = floor^2 (1 + corner / f) that carry a density's band power.
+
+    A filtered bias falls faster than 1/f at the bottom of the band, which that shape cannot
+    follow. The floor is therefore the density at the top of the band, and the corner gives the
+    shape exactly the band's measured power. A density that rises across the band gets a white
+    floor of its band power instead.
+    """
+    low, high = band
+    inside = (frequency >= low * 0.999) & (frequency <= high * 1.001)
+    if inside.sum() < 4:
+        raise ModelError(f"the noise spectrum holds {inside.sum()} points from {low:g} to {high:g} Hz")
+    if frequency[inside][0] > low * 1.001 or frequency[inside][-1] < high * 0.999:
+        raise ModelError(f"the noise spectrum spans {frequency[inside][0]:g} to {frequency[inside][-1]:g} Hz, "
+                         f"not {low:g} to {high:g} Hz")
+    if not np.all(np.isfinite(density[inside])) or np.any(density[inside] <= 0):
+        raise ModelError("the noise spectrum holds a density that is not a positive number")
+    power = power_law_power(frequency[inside], density[inside])
+    floor = density[inside][-1]
+    if floor ** 2 * (high - low) >= power:
+        return math.sqrt(power / (high - low)), 0.0
+    return floor, (power / floor ** 2 - (high - low)) / math.log(high / low)
+
+
+def power_law_power(frequency, density):
+    """Power of a density (A^2) between its first and last point, each step a power law, as .noise integrates."""
+    power = density ** 2
+    ratio = frequency[1:] / frequency[:-1]
+    slope = np.log(power[1:] / power[:-1]) / np.log(ratio)
+    near_inverse = np.abs(slope + 1) < 1e-9
+    steps = np.where(near_inverse, power[:-1] * frequency[:-1] * np.log(ratio),
+                     power[:-1] * frequency[:-1] * (ratio ** (slope + 1) - 1) / np.where(near_inverse, 1.0, slope + 1))
+    return float(np.sum(steps))
 
 
 def band_rms(frequency, density, low, high):
@@ -361,16 +399,18 @@ def block_runs(weights_path, edges_path):
     floor, corner = fit_noise(frequency, density)
     weights.update(noise_floor_pa=floor * 1e12, noise_corner_hz=corner)
 
-    # Run the noise at full scale and mid code and fit their difference
-    print("model_blocks: noise runs at full scale and mid code", file=sys.stderr)
-    full_scale = run_spectrum(folder, "blocks_noise_full",
-                              lambda path: code_noise_deck(header, netlist, path, UNITS),
-                              "code_steered_ua", 512.0, 256.0)
-    mid_code = run_spectrum(folder, "blocks_noise_mid",
-                            lambda path: code_noise_deck(header, netlist, path, UNITS // 2),
-                            "code_steered_ua", 0.0, 8.0)
-    bias_frequency, bias = bias_density(full_scale, mid_code)
-    bias_floor, bias_corner = fit_noise(bias_frequency, bias, band=BIAS_FIT_HZ)
+    # Run the bias noise bench's deck and shape the difference of its spectra
+    print("model_blocks: bias noise run at full scale and mid code", file=sys.stderr)
+    full_path, mid_path = (folder / name for name in BIAS_SPECTRA)
+    for path in (full_path, mid_path):
+        path.unlink(missing_ok=True)
+    deck = folder / "blocks_bias_noise.sp"
+    deck.write_text(bias_noise_deck(header, netlist))
+    text = run_ngspice(deck, folder / "blocks_bias_noise.log")
+    check_steered(text, "full_steered_ua", 512.0, 256.0)
+    check_steered(text, "mid_steered_ua", 0.0, 8.0)
+    bias_frequency, bias = bias_density(read_spectrum(full_path), read_spectrum(mid_path))
+    bias_floor, bias_corner = band_shape(bias_frequency, bias)
     weights.update(bias_floor_pa=bias_floor * 1e12, bias_corner_hz=bias_corner)
 
     # Run the switching deck for the edge terms
