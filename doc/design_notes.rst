@@ -378,6 +378,70 @@ of THD+N at -6 dBFS today, where unit mismatch dominates, but with ideal
 weights it alone gives -78.5 dB (model, seed 1), so it must come down before
 a rotation mode can reach its aim.
 
+Cascode gate lines past the bias filter
+---------------------------------------
+
+With pseudo-resistor filters on vbp and vbn alone, the cascode gates vbpc and
+vbnc still carried the flicker noise of the mirrors that make them (``xmref``,
+``xmncm``, ``xmpmo``, ``xmpmir``, ``xmpcm``) straight to the cascodes, which
+pass about 4 to 6 pA per uV of gate noise to the output at full scale. The
+``bias_noise`` bench on a copy with only the vbpc and vbnc bypasses held
+closed read 6.59, 9.02 and 6.42 nA at tt, ss_cold and ff_hot (schematic). The
+cascode lines got the same filter, on their own 0.8 pF, and the bench reads
+2.97, 2.75 and 3.65 nA.
+
+Filtered lines off their raw lines in the operating point
+---------------------------------------------------------
+
+Each filtered line hangs on about 20 GOhm. At tt and ff_hot the operating
+point needs dynamic gmin stepping, and the default tolerance then accepted vbn
+312 uV (tt) and 389 uV (ff_hot) away from its raw line, with no current to
+hold it there, which moved the unit sink by +0.05 % (``headroom`` bench with
+the default ``reltol``, schematic). With ``reltol=1e-6`` the offsets fall
+under 0.1 uV at every corner, so the ``headroom`` bench sets it. The other
+benches keep the default, where the error is a gain common to every unit and
+every DIFF-DAC bit of at most about 0.2 %.
+
+Bypass released before its gate references settle
+--------------------------------------------------
+
+Each pseudo-resistor's gate reference charges on its 0.57 nA trickle and
+needs about 1 ms after the supply ramp to settle. With settle released 30 us
+after the ramp, the gate kept moving and pulled vbp about 0.4 mV away through
+the pseudo-resistors' gate capacitance, and the unit source stayed up to
+0.14 % low for about 0.3 s (``startup`` bench, tt). Copies of the bench with
+the release moved left lasting steps of up to 0.14 % at 0.1 ms, 0.06 % at
+0.5 ms and at most 0.025 % from 1 ms on, at tt, ss_cold and ff_hot. Settle
+must therefore stay high for at least 1 ms, and the bench holds it for 10 ms. The same bench first rang between alternate time steps by 0.03 %
+after the release, from the trapezoidal rule on the 20 GOhm nodes, and it now
+integrates with Gear's method.
+
+Bias noise close to the tone
+----------------------------
+
+The line filters remove the mirrors' flicker noise above 20 Hz, but not
+between their corner (0.7 to 1.6 Hz) and 20 Hz. A tone at full scale carries
+that noise as sidebands within 20 Hz of itself, and the model's THD+N counts
+them from three Hann bins (about 2 Hz) away. From 2 Hz to 20 kHz the common
+term is 8.9, 8.4 and 11.3 nA at tt, ss_cold and ff_hot (``bias_noise_wide_na``
+of the ``bias_noise`` bench), against 3.0, 2.7 and 3.6 nA above 20 Hz. The
+model's block runs therefore give the term the measured power from 2 Hz to
+20 kHz, with the floor at 20 kHz, which overstates it above 20 Hz. With ideal
+weights at -6 dBFS the term alone gives -95.6 to -99.7 dB over the three
+corners and seeds 1 to 3 (one-off model runs with only this term), against
+-78.5 dB before the filters (seed 1).
+
+Sink cascode short of headroom at the ss_hot crossing
+-----------------------------------------------------
+
+With 68 kOhm under the sink cascode's gate copy, the ``headroom`` bench gave
+the sink cascode 0.026 V beyond saturation at the ss_hot crossing (``signoff
+sim crossings/crossings.toml headroom --corner ss_hot``, schematic), under the
+0.05 V of the ``headroom_margin`` row, while the sink device kept 0.121 V. The
+resistor is now 63 kOhm (0.69 x 133 um), which lowers vbnc by about 40 mV, and
+the least margin over the three corners and four crossings is 0.062 V (sink
+cascode, ss_hot) and 0.063 V (sink device, ss_passive_low).
+
 A sink-side threshold margin that measured nothing
 --------------------------------------------------
 

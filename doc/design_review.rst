@@ -239,3 +239,50 @@ the five findings in the same form as above.
      - The benches feed 8 uA into iref with no shunt.
      - ``iref_ua`` of the ``headroom`` bench and ``fullscale_ua`` of the
        ``dac`` bench at every corner (README).
+
+Review of the cascoded cells
+----------------------------
+
+The cascoded cells were reviewed device by device, with a clean-clone sign-off
+run and a short model of the main path. The table keeps the findings on the
+bias in the same form as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M
+     - The bias noise common to every unit is 76 to 83 nA rms at full scale
+       (20 Hz to 20 kHz), so it grows with the code and alone gives
+       -78.6 dB of THD+N at -6 dBFS.
+     - Serious
+     - Each of vbp, vbn, vbpc and vbnc reaches the units through a
+       pseudo-resistor of about 20 GOhm whose gate reference tracks its
+       line, with MIM on vbp and vbn. The corners are 0.7 to 1.6 Hz on vbp
+       and vbn and 9 to 20 Hz on the cascode lines, and the common term is
+       2.7 to 3.7 nA.
+     - ``bias_noise`` row (``bias_noise_fs_na`` at most 10 nA) at every
+       corner, and the planted fault ``filter_bypass_stuck.patch``.
+   * - Q
+     - The ``headroom`` and ``startup`` benches carry no rows, so a starved
+       cascode or a bias that stays off after a supply ramp would pass.
+     - Minor
+     - Rows of the project's own on both benches. The start-up bench holds
+       settle high for 10 ms of a supply ramp, then releases it.
+     - ``headroom_margin``, ``unit_source_error``, ``unit_sink_error`` and
+       ``startup_current`` at every corner, and the planted fault
+       ``unit_resistor_shorted.patch`` on ``unit_sink_error``.
+   * - S
+     - Degenerating the reference mirrors leaves about 17 mV under vbp at
+       ss_cold and cannot reach a quiet bias, and the replicas' own noise
+       is a floor of about 13 to 15 nA.
+     - Serious
+     - The line filters remove the mirrors', the replicas' and the
+       reference's noise together, with a start-up bypass on the settle
+       pin.
+     - ``bias_noise`` row at every corner.
