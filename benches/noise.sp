@@ -15,7 +15,7 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 vclk clks 0 {vdd}
 rclk clks clk 500
-xcore vdda 0 iref clk lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi
+xcore vdda 0 iref lo clk lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi
 + hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo hi hi hi hi
 + hi hi outp outn murdac_core
 

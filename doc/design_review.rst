@@ -293,10 +293,15 @@ are not built yet, so rows L, T, U and V are open and stand in
        caps THD+N near -78.6 dB in any mode that moves the unit mismatch
        out of band.
      - Serious
-     - vbp, vbn and the cascode gates reach the units through low-pass
-       filters with a start-up bypass (``murdac_bias``).
-     - ``bias_noise`` row at every corner, its planted fault (filter
-       bypassed), and ``thdn_db`` of the ``model`` bench.
+     - Each of vbp, vbn, vbpc and vbnc reaches the units through a
+       pseudo-resistor of about 20 GOhm whose gate reference tracks its
+       line, with MIM on vbp and vbn, and a bypass that the ``settle`` pin
+       closes during start-up. The corners are 0.7 to 1.6 Hz on vbp and vbn
+       and 9 to 20 Hz on the cascode lines, and the common term is 2.7 to
+       3.7 nA at full scale.
+     - ``bias_noise`` row (``bias_noise_fs_na`` at most 10 nA) at every
+       corner, the planted fault ``filter_bypass_stuck.patch``, and
+       ``thdn_db`` of the ``model`` bench.
    * - N
      - Data-weighted averaging switches about 22 main quads per sample in a
        number that follows the code, so the handover loss per quad becomes
@@ -333,8 +338,9 @@ are not built yet, so rows L, T, U and V are open and stand in
      - Rows of the project's own: ``margin_v`` at least 0.05 V,
        ``unit_p_err_pct`` and ``unit_n_err_pct`` within 1 %, ``startup_ua``
        within 1 % of 8 uA.
-     - ``headroom`` and ``startup`` rows at every corner, and the unit
-       resistor fault on the sink row.
+     - ``headroom_margin``, ``unit_source_error``, ``unit_sink_error`` and
+       ``startup_current`` at every corner, and the planted fault
+       ``unit_resistor_shorted.patch`` on ``unit_sink_error``.
    * - R
      - The tied-bit patch had not been run on the cascoded cells.
      - Minor
