@@ -183,6 +183,23 @@ class CurrentParseTest(unittest.TestCase):
                     model_blocks.check_steered(text)
 
 
+class FlickerTest(unittest.TestCase):
+
+    def test_known_flicker(self):
+        log("reading the unit's sink and source flicker noise")
+        flicker = model_blocks.unit_flicker("unit_sink_flicker_na = 1.335e-01\nunit_source_flicker_na = 2.7e-01\n")
+        self.assertEqual(flicker, {"unit_sink_flicker_na": 0.1335, "unit_source_flicker_na": 0.27})
+
+    def test_bad_flicker_fails(self):
+        log("a missing, garbled or negative flicker figure fails")
+        for text, message in (("unit_sink_flicker_na = 1.3e-01\n", "unit_source_flicker_na"),
+                              ("unit_sink_flicker_na = x\nunit_source_flicker_na = 0.2\n", "not a number"),
+                              ("unit_sink_flicker_na = -0.1\nunit_source_flicker_na = 0.2\n", "outside")):
+            with self.subTest(text=text):
+                with self.assertRaisesRegex(ModelError, message):
+                    model_blocks.unit_flicker(text)
+
+
 class EdgeParseTest(unittest.TestCase):
 
     def test_stand_in_log(self):

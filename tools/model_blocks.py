@@ -113,6 +113,17 @@ wrdata {spectrum_path} onoise_spectrum
 """
 
 
+# Integrate the flicker noise of the unit's sink and source devices in the audio band
+FLICKER_CONTROL = """\
+noise v(outp,outn) iref dec 10 20 20k 1
+setplot noise4
+let unit_sink_flicker_na = onoise_total.m.xunit.xmn.msky130_fd_pr__nfet_01v8.1overf/100*1e9
+let unit_source_flicker_na = onoise_total.m.xunit.xmp.msky130_fd_pr__pfet_01v8.1overf/100*1e9
+print unit_sink_flicker_na unit_source_flicker_na
+.endc"""
+FLICKER_NAMES = ("unit_sink_flicker_na", "unit_source_flicker_na")
+
+
 def noise_deck(header, netlist, spectrum_path):
     capacitors = "\n".join(f"c{net} {net} {'vdda' if net.startswith('vbp') else '0'} 1" for net in BIAS_NETS)
     return f"""Murdac model unit noise
@@ -130,7 +141,7 @@ vswn swn 0 0
 rlp outp mid {LOAD_OHM:g} noisy=0
 rln outn mid {LOAD_OHM:g} noisy=0
 
-{noise_control(spectrum_path, "unit_steered_ua")}"""
+{noise_control(spectrum_path, "unit_steered_ua").replace(".endc", FLICKER_CONTROL)}"""
 
 
 def bench_deck(header, netlist, deck, name):
@@ -369,6 +380,22 @@ def environment():
     return {name: os.environ[name] for name in names} | {"SIGNOFF_SEED": os.environ.get("SIGNOFF_SEED", "")}
 
 
+def unit_flicker(text):
+    """The flicker noise of one unit's sink and source, nA rms from 20 Hz to 20 kHz."""
+    printed = printed_values(text)
+    flicker = {}
+    for name in FLICKER_NAMES:
+        if name not in printed:
+            raise ModelError(f"the unit noise run printed no {name}")
+        try:
+            flicker[name] = float(printed[name])
+        except ValueError:
+            raise ModelError(f"the unit noise run printed {name} as {printed[name]!r}, not a number")
+        if not 0 < flicker[name] < 100:
+            raise ModelError(f"the unit noise run printed {name} = {flicker[name]:g} nA, outside 0 to 100 nA")
+    return flicker
+
+
 def run_spectrum(folder, name, text, steered, expected_ua, tolerance_ua):
     """Run one noise deck and read its spectrum, after checking how its units are steered."""
     deck = folder / f"{name}.sp"
@@ -398,6 +425,7 @@ def block_runs(weights_path, edges_path):
                                       "unit_steered_ua", 16.0, 8.0)
     floor, corner = fit_noise(frequency, density)
     weights.update(noise_floor_pa=floor * 1e12, noise_corner_hz=corner)
+    flicker = unit_flicker((folder / "blocks_noise.log").read_text())
 
     # Run the bias noise bench's deck and shape the difference of its spectra
     print("model_blocks: bias noise run at full scale and mid code", file=sys.stderr)
@@ -425,7 +453,7 @@ def block_runs(weights_path, edges_path):
     murdac_model.write_edges(edges_path, edges, [written])
     murdac_model.read_edges(edges_path)
     return figures(weights, floor, corner, band_rms(frequency, density, *AUDIO_HZ),
-                   band_rms(bias_frequency, bias, *AUDIO_HZ)) | edges
+                   band_rms(bias_frequency, bias, *AUDIO_HZ)) | flicker | edges
 
 
 def main(argv=None):
