@@ -33,6 +33,12 @@ SOURCES = {
     "array": "{array} array alone",
     "model": "model, with block runs on the schematic blocks and the {array} array",
     "agree": "model against the schematic blocks with the {array} array",
+    "agree_rotate": "model against the schematic blocks with the {array} array, rotate mode",
+    "agree_dwa": "model against the schematic blocks with the {array} array, dwa mode",
+    "headroom": "schematic bias and unit",
+    "startup": "schematic bias and unit",
+    "bias_noise": "schematic bias and 32 units",
+    "switching": "schematic blocks, {array} array",
     "logic": "RTL in Icarus",
     "flow": "routed logic, OpenROAD",
 }
@@ -68,9 +74,26 @@ FIGURES = [
     ("murdac_diff_array", "array", "na_msb_ua", "DIFF-DAC MSB sink current, element a", "uA", CORNERS),
     ("murdac", "model", "obn_main_dbfs", "OBN of the main path alone", "dBFS", CORNERS),
     ("murdac", "model", "obn_ideal_dbfs", "Combined OBN with ideal weights", "dBFS", CORNERS),
-    ("murdac", "model", "bias_noise_fs_na", "Bias noise at full scale, 20 Hz to 20 kHz, range over the seeds", "nA",
-     CORNERS),
     ("murdac", "agree", "agree_edge_fc", "Rms difference of the edge charges, model against transistors", "fC", ("tt",)),
+    ("murdac", "agree_rotate", "agree_edge_fc", "Rms difference of the edge charges, rotate mode", "fC", ("tt",)),
+    ("murdac", "agree_dwa", "agree_edge_fc", "Rms difference of the edge charges, dwa mode", "fC", ("tt",)),
+    ("murdac", "model", "thdn_fixed_db", "THD+N at -6 dBFS, fixed mode, range over the seeds", "dB", CORNERS),
+    ("murdac", "model", "thdn_dwa_db", "THD+N at -6 dBFS, dwa mode, range over the seeds", "dB", CORNERS),
+    ("murdac", "model", "obn_fixed_dbfs", "OBN at -60 dBFS, fixed mode, range over the seeds", "dBFS", CORNERS),
+    ("murdac", "model", "obn_rotate_dbfs", "OBN at -60 dBFS, rotate mode, range over the seeds", "dBFS", CORNERS),
+    ("murdac", "model", "obn_dwa_dbfs", "OBN at -60 dBFS, dwa mode, range over the seeds", "dBFS", CORNERS),
+    ("murdac", "model", "am_band_fixed_dbfs", "Noise from 520 to 1710 kHz at -60 dBFS, fixed mode", "dBFS", CORNERS),
+    ("murdac", "model", "am_band_rotate_dbfs", "Noise from 520 to 1710 kHz at -60 dBFS, rotate mode", "dBFS", CORNERS),
+    ("murdac", "model", "am_band_dwa_dbfs", "Noise from 520 to 1710 kHz at -60 dBFS, dwa mode", "dBFS", CORNERS),
+    ("murdac", "model", "am_spur_fixed_dbfs", "Largest tone from 520 to 1710 kHz at -60 dBFS, fixed mode", "dBFS",
+     CORNERS),
+    ("murdac", "model", "am_spur_rotate_dbfs", "Largest tone from 520 to 1710 kHz at -60 dBFS, rotate mode", "dBFS",
+     CORNERS),
+    ("murdac", "model", "am_spur_dwa_dbfs", "Largest tone from 520 to 1710 kHz at -60 dBFS, dwa mode", "dBFS",
+     CORNERS),
+    ("murdac", "startup", "startup_settle_us", "Settling of the unit current after the supply ramp", "us", CORNERS),
+    ("murdac", "startup", "release_step_pct", "Step of the unit current when the bias filters are released", "%",
+     CORNERS),
 ]
 
 # plots committed in doc/
@@ -80,6 +103,8 @@ PLOTS = {
     "AGREE_PLOT": ("agree_record.png", "100-code record, transistors against the model, tt"),
     "NOISE_PLOT": ("noise_density.png", "Output noise density at mid code, a .noise estimate for a clocked circuit"),
     "LAYOUT_PLOT": ("murdac_diff_array.png", "DIFF-DAC array, murdac_diff_array"),
+    "MODE_PLOT": ("mode_spectra.png", "Combined-output spectra at -60 dBFS in each mode, AM band shaded, model"),
+    "SWEEP_PLOT": ("thdn_sweep.png", "THD+N against level in each mode, tt, two seeds, model"),
 }
 
 # published 180 nm dual-path DAC, its comparison table (Figure 6) and its OBN reduction (Figure 4)
@@ -259,6 +284,7 @@ class Run:
     def __init__(self, name, folder, limits, config=None):
         self.name = name
         self.folder = Path(folder)
+        self.locked = {row["name"] for row in read_rows(limits)}
         self.rows = read_rows(limits) + (read_rows(config) if config else [])
         self.values = read_values(self.folder / "spec/values.csv")
         unknown = {row for row, _ in self.values} - {row["name"] for row in self.rows}
@@ -341,6 +367,8 @@ def rows_table(runs, stretch):
             cells = [fmt(run.row_value(row, corner)) if corner in corners_of(row) else "" for corner in CORNERS]
             label = f"`{row['name']}`: {row.get('about', row['figure'])}"
             notes = run.row_notes(row)
+            if row["name"] not in run.locked:
+                notes = ["a row of the project's own", *notes]
             if notes:
                 label += f" ({', '.join(notes)})"
             source = run.source(bench)
