@@ -157,88 +157,144 @@ xb2_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb2_neg nb2_neg outn_neg outp_ne
 xb1_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb1_neg nb1_neg outn_neg outp_neg murdac_diff_switch
 xb0_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pb0_neg nb0_neg outn_neg outp_neg murdac_diff_switch
 
-* Cap the step at 1 ns and tighten the truncation and relative tolerances
+* Cap the step at 2 ns and tighten the truncation and relative tolerances
 * instead of capping at 10 ps. With two extracted arrays a 10 ps cap runs for
-* tens of minutes, while these settings keep the one-cell figures within 1 %
-* of the 10 ps run (skew_ps within 0.2 ps). KLU is faster on this many devices.
-.tran 10p 1290n 0 1n
+* tens of minutes. A 1 ns cap kept the one-cell figures within 1 % of the
+* 10 ps run (skew_ps within 0.2 ps), and a 2 ns cap keeps them and the quads'
+* loss, margin and excursion within 2 % of the 1 ns run. KLU is faster on
+* this many devices.
+.tran 10p 1290n 0 2n
 .options trtol=1 reltol=1e-4 klu
+
+* save the measured nodes and the thresholds of the source-side switches
+.save v(vdda) v(vddd) v(clk) v(q) v(qb) v(sw) v(swb) v(outp) v(outn) v(xunit.a) v(xunit.b)
+.save @m.xunit.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xunit.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save v(outp_pos) v(outn_pos)
+.save v(sw_main_pos) v(swb_main_pos) v(xmain_pos.a)
+.save @m.xmain_pos.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmain_pos.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save v(sw_msb_pos) v(swb_msb_pos) v(xmsb_pos.a)
+.save @m.xmsb_pos.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmsb_pos.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save v(sw_lsb_pos) v(swb_lsb_pos) v(xlsb_pos.a)
+.save @m.xlsb_pos.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xlsb_pos.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save v(outp_neg) v(outn_neg)
+.save v(sw_main_neg) v(swb_main_neg) v(xmain_neg.a)
+.save @m.xmain_neg.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmain_neg.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save v(sw_msb_neg) v(swb_msb_neg) v(xmsb_neg.a)
+.save @m.xmsb_neg.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmsb_neg.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save v(sw_lsb_neg) v(swb_lsb_neg) v(xlsb_neg.a)
+.save @m.xlsb_neg.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xlsb_neg.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
+
+.control
+
+* run the edges that no figure reads at loose tolerances
+* The first two clock periods write every latch twice, and the rising clock
+* edges between the quads' windows only load their data. They run at
+* ngspice's default trtol and a chgtol of 1 pC, and everything else at the
+* tolerances above: 5 ns before to 70 ns after every measured falling edge,
+* and from 325 to 640 ns, since the one cell's latch skew at ss_cold moves by
+* 1 ps after a rising edge run loose. Both warm-up periods stay, because with
+* only one the main quad's charge at ss_cold moves by about 0.008 fC. The
+* measures follow the run in this block, because ngspice takes dot measures
+* when a run first stops.
+option trtol=7 chgtol=1e-12
+stop when time > 325n
+run
+let tight = 1
+foreach stop_time 640n 725n 800n 885n 960n 1045n 1120n 1205n
+  delete all
+  if tight > 0
+    option trtol=1 chgtol=1e-14
+  else
+    option trtol=7 chgtol=1e-12
+  end
+  stop when time > $stop_time
+  resume
+  let tight = 1 - tight
+end
+delete all
+option trtol=1 chgtol=1e-14
+resume
+
+* levels for the measures
+let out_diff = v(outp) - v(outn)
+let half_vddd = v(vddd)[0]/2
+let half_vdd = v(vdda)[0]/2
+let gate_low = 0.1*v(vdda)[0]
+let gate_high = 0.9*v(vdda)[0]
 
 * settled values before and after both switching edges
 * The edges at 410 ns (sw rising) and 570 ns (sw falling) are used, so the
 * bias has settled and the latch has been written twice before.
-.meas tran a_pre1 find v(xunit.a) at=405n
-.meas tran a_post1 find v(xunit.a) at=480n
-.meas tran a_pre2 find v(xunit.a) at=565n
-.meas tran a_post2 find v(xunit.a) at=640n
-.meas tran b_pre1 find v(xunit.b) at=405n
-.meas tran b_post1 find v(xunit.b) at=480n
-.meas tran b_pre2 find v(xunit.b) at=565n
-.meas tran b_post2 find v(xunit.b) at=640n
-.meas tran out_pre1 find par('v(outp)-v(outn)') at=405n
-.meas tran out_post1 find par('v(outp)-v(outn)') at=480n
+meas tran a_pre1 find v(xunit.a) at=405n
+meas tran a_post1 find v(xunit.a) at=480n
+meas tran a_pre2 find v(xunit.a) at=565n
+meas tran a_post2 find v(xunit.a) at=640n
+meas tran b_pre1 find v(xunit.b) at=405n
+meas tran b_post1 find v(xunit.b) at=480n
+meas tran b_pre2 find v(xunit.b) at=565n
+meas tran b_post2 find v(xunit.b) at=640n
+meas tran out_pre1 find out_diff at=405n
+meas tran out_post1 find out_diff at=480n
 
 * extremes around each edge
-.meas tran a_max1 max v(xunit.a) from=405n to=450n
-.meas tran a_min1 min v(xunit.a) from=405n to=450n
-.meas tran a_max2 max v(xunit.a) from=565n to=610n
-.meas tran a_min2 min v(xunit.a) from=565n to=610n
-.meas tran b_max1 max v(xunit.b) from=405n to=450n
-.meas tran b_min1 min v(xunit.b) from=405n to=450n
-.meas tran b_max2 max v(xunit.b) from=565n to=610n
-.meas tran b_min2 min v(xunit.b) from=565n to=610n
+meas tran a_max1 max v(xunit.a) from=405n to=450n
+meas tran a_min1 min v(xunit.a) from=405n to=450n
+meas tran a_max2 max v(xunit.a) from=565n to=610n
+meas tran a_min2 min v(xunit.a) from=565n to=610n
+meas tran b_max1 max v(xunit.b) from=405n to=450n
+meas tran b_min1 min v(xunit.b) from=405n to=450n
+meas tran b_max2 max v(xunit.b) from=565n to=610n
+meas tran b_min2 min v(xunit.b) from=565n to=610n
 
 * peak excursions beyond the settled band
-.meas tran a_peak1 param='max(a_max1-max(a_pre1,a_post1), min(a_pre1,a_post1)-a_min1)'
-.meas tran a_peak2 param='max(a_max2-max(a_pre2,a_post2), min(a_pre2,a_post2)-a_min2)'
-.meas tran b_peak1 param='max(b_max1-max(b_pre1,b_post1), min(b_pre1,b_post1)-b_min1)'
-.meas tran b_peak2 param='max(b_max2-max(b_pre2,b_post2), min(b_pre2,b_post2)-b_min2)'
-.meas tran a_peak_mv param='1000*max(a_peak1,a_peak2)'
-.meas tran b_peak_mv param='1000*max(b_peak1,b_peak2)'
+foreach node a b
+  foreach edge 1 2
+    let high = ({$node}_pre$edge + {$node}_post$edge + abs({$node}_pre$edge - {$node}_post$edge))/2
+    let low = ({$node}_pre$edge + {$node}_post$edge - abs({$node}_pre$edge - {$node}_post$edge))/2
+    let above = {$node}_max$edge - high
+    let below = low - {$node}_min$edge
+    let {$node}_peak$edge = (above + below + abs(above - below))/2
+  end
+  let {$node}_peak_mv = 1000*({$node}_peak1 + {$node}_peak2 + abs({$node}_peak1 - {$node}_peak2))/2
+end
+print a_peak1 a_peak2 b_peak1 b_peak2 a_peak_mv b_peak_mv
 
 * gate crossing
 * From here on, every when and trig measure fails if the cell does not switch,
 * and cross1 and cross2 also fail if sw and swb never cross.
-.meas tran cross1 find v(sw) when v(sw)=v(swb) td=405n cross=1
-.meas tran cross2 find v(sw) when v(sw)=v(swb) td=565n cross=1
-.meas tran cross_v param='min(cross1,cross2)'
+meas tran cross1 find v(sw) when v(sw)=v(swb) td=405n cross=1
+meas tran cross2 find v(sw) when v(sw)=v(swb) td=565n cross=1
+let cross_v = (cross1 + cross2 - abs(cross1 - cross2))/2
+print cross_v
 
 * output step and settling
 * The settling error is read 5 ns after the clock source's falling edge.
-.meas tran out_step_mv param='1000*(out_post1-out_pre1)'
-.meas tran t_clk1 when v(clk)='vddd/2' td=405n fall=1
-.meas tran t_out1 when par('v(outp)-v(outn)')=0 td=405n cross=1
-.meas tran delay_ns param='1e9*(t_out1-t_clk1)'
-.meas tran out_late1 find par('v(outp)-v(outn)') at=415n
-.meas tran settle_pct param='100*abs(out_late1-out_post1)/abs(out_post1-out_pre1)'
+meas tran t_clk1 when v(clk)=$&half_vddd td=405n fall=1
+meas tran t_out1 when out_diff=0 td=405n cross=1
+meas tran out_late1 find out_diff at=415n
+let out_step_mv = 1000*(out_post1 - out_pre1)
+let delay_ns = 1e9*(t_out1 - t_clk1)
+let settle_pct = 100*abs(out_late1 - out_post1)/abs(out_post1 - out_pre1)
+print out_step_mv delay_ns settle_pct
 
 * latch output skew
-.meas tran t_q1 when v(q)='vdd/2' td=405n cross=1
-.meas tran t_qb1 when v(qb)='vdd/2' td=405n cross=1
-.meas tran t_q2 when v(q)='vdd/2' td=565n cross=1
-.meas tran t_qb2 when v(qb)='vdd/2' td=565n cross=1
-.meas tran skew_ps param='1e12*max(abs(t_q1-t_qb1),abs(t_q2-t_qb2))'
+* A measure keeps 7 digits, so each skew is measured as one interval
+* rather than as the difference of two rounded instants.
+meas tran t_q1 when v(q)=$&half_vdd td=405n cross=1
+meas tran t_qb1 when v(qb)=$&half_vdd td=405n cross=1
+meas tran t_q2 when v(q)=$&half_vdd td=565n cross=1
+meas tran t_qb2 when v(qb)=$&half_vdd td=565n cross=1
+meas tran skew1 trig v(q) val=$&half_vdd td=405n cross=1 targ v(qb) val=$&half_vdd td=405n cross=1
+meas tran skew2 trig v(q) val=$&half_vdd td=565n cross=1 targ v(qb) val=$&half_vdd td=565n cross=1
+let skew_ps = 1e12*(abs(skew1) + abs(skew2) + abs(abs(skew1) - abs(skew2)))/2
+print skew_ps
 
 * switch gate edges, 10 to 90 %
-.meas tran sw_rise trig v(sw) val='0.1*vdd' td=405n rise=1 targ v(sw) val='0.9*vdd' td=405n rise=1
-.meas tran sw_fall trig v(sw) val='0.9*vdd' td=565n fall=1 targ v(sw) val='0.1*vdd' td=565n fall=1
-.meas tran rise_ns param='1e9*sw_rise'
-.meas tran fall_ns param='1e9*sw_fall'
-
-* save the nodes and the thresholds of the source-side switches
-.save all @m.xunit.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xunit.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xmain_pos.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmain_pos.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xmsb_pos.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmsb_pos.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xlsb_pos.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xlsb_pos.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xmain_neg.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmain_neg.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xmsb_neg.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmsb_neg.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xlsb_neg.xsap.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xlsb_neg.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
-
-* The overlap needs each edge's threshold as a number, so it is measured in
-* a control block, which also runs the transient and the measures above.
-.control
-run
+meas tran sw_rise trig v(sw) val=$&gate_low td=405n rise=1 targ v(sw) val=$&gate_high td=405n rise=1
+meas tran sw_fall trig v(sw) val=$&gate_high td=565n fall=1 targ v(sw) val=$&gate_low td=565n fall=1
+let rise_ns = 1e9*sw_rise
+let fall_ns = 1e9*sw_fall
+print rise_ns fall_ns
 
 * switch threshold
 * A switch turns on when its gate passes its output by the model's own
