@@ -193,7 +193,7 @@ xb0_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pb0_neg nb0_neg outn_neg outp_ne
 * tolerances above: 5 ns before to 70 ns after every measured falling edge,
 * and from 325 to 640 ns, since the one cell's latch skew at ss_cold moves by
 * 1 ps after a rising edge run loose. Both warm-up periods stay, because with
-* only one the main quad's charge at ss_cold moves by about 0.008 fC. The
+* only one the main quad's charge at ss_cold moves by about 0.01 fC. The
 * measures follow the run in this block, because ngspice takes dot measures
 * when a run first stops.
 option trtol=7 chgtol=1e-12

@@ -390,6 +390,91 @@ step limit and ``trtol=1 reltol=1e-4``, and the one-cell figures lie within
 behind the ``par()`` measures, so the bench saves everything again, which is
 affordable with fewer time points.
 
+Switching deck CPU time
+-----------------------
+
+The switching deck runs about 24 times in a CI run: in the ``switching``
+bench at three corners, for the edge terms of every model bench seed and
+corner (with and without the planted MSB fault), and in every agreement
+bench. With ngspice's ``rusage`` and the start-up file of ``signoff sim``
+(``ngbehavior=hsa``), the landed deck at tt took 88 s, of which 6 s went to
+reading and expanding the netlist and 2 s to the operating point (100 Newton
+iterations that do not converge, then dynamic gmin stepping). The other 81 s
+were the transient, and 71 % of that was device evaluation on the two
+extracted arrays and their cells. Each 80 ns half clock period cost about the
+same 5 to 6 s whether a figure read it or not. At ``trtol=1 reltol=1e-4`` a
+rising clock edge took about 80 steps through the kit clock buffers and the
+seven latches, a falling edge about 120, and the 1 ns step cap added 80 more
+to each quiet stretch (1,218 of the 2,951 accepted steps sat on the cap).
+
+Two warm-up clock periods, and the rising edges at 650, 810, 970 and 1130 ns
+that only load the next quad's data, now run at ngspice's default ``trtol``
+and a ``chgtol`` of 1 pC. The control block switches the options between
+``stop`` and ``resume``, so every measure moved into the block after the
+run. The measured windows (5 ns before to 70 ns after each falling edge) and
+the one cell's rising edges at 330 and 490 ns keep the tight tolerances. The
+step cap is 2 ns, and only the measured vectors are saved. The circuit, the
+edges and the printed names are unchanged. A measure result keeps 7 digits,
+so the latch skew is now measured as one interval per edge (``skew1``,
+``skew2``) rather than as the difference of two rounded instants.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Newton iterations, landed / now
+     - CPU, landed / now (s)
+     - Peak memory, landed / now (GB)
+   * - tt
+     - 11,580 / 7,604
+     - 150.3 / 101.5
+     - 1.64 / 1.49
+   * - ss_cold
+     - 12,726 / 8,603
+     - 116.2 / 81.9
+     - 1.64 / 1.49
+   * - ff_hot
+     - 11,604 / 7,334
+     - 106.6 / 66.8
+     - 1.64 / 1.49
+
+The CPU columns are user and system time of ``signoff sim --out
+build/runs/switching_CORNER signoff/murdac.toml switching --corner CORNER``,
+run side by side with the landed deck from a copy of the configuration
+(schematic blocks with the extracted array, 2026-12-23). The shared machine
+changed speed by up to 50 % between such pairs, and two earlier pairs, of a
+version that skipped the Newton attempt and printed the same figures, gave
+cuts of 35 to 48 %. The iteration counts (``rusage`` of the same decks) are
+the steadier measure. The model bench at tt with three seeds (``signoff
+sim --out build/runs/model_tt signoff/murdac.toml model --corner tt
+--samples 3 -j 2``) took 636 s before and 557 s after, back to back. Its
+OBN and THD+N rows moved by at most 0.0002 dB and its per-mode figures by at
+most 0.021 dB.
+
+A shorter run was tried and not kept. With the quads two periods earlier,
+their first measured edge came right after the operating point, and the main
+quad's charge at tt, sample 3, moved by 0.016 fC. With one period earlier it
+moved by 0.009 to 0.013 fC at ss_cold in three variants. Running the one
+cell's rising edges loose moved its latch skew at ss_cold from 6.71 to
+5.51 ps. Looser tolerances throughout (``trtol=2`` or ``reltol=2e-4``), a
+5 ns cap, ``bypass=1`` and Gear integration each moved the quad charge by
+0.01 fC or more, the skew by 3 % or the loss by 5 %. ``noopiter`` saves 100
+iterations but settled the noise bench's latches wrongly at tt, and node sets
+on the latches and bias lines do not spare the gmin stepping.
+
+Every printed figure stayed within 2 % (or 0.0002 ns, 0.5 mV) of the landed
+deck at tt, ss_cold and ff_hot except two kinds. ``settle_pct`` reads 0.0002
+to 0.0018 %, a difference of tens of nanovolts. The charges
+``quad_charge_main_fc``, ``quad_charge_msb_fc`` and ``quad_charge_lsb_fc``
+moved by up to 0.0064 fC, and their worst-of ``quad_charge_fc`` changes sign.
+In the model bench's seeds they moved by up to 0.010 fC (sample 3, main
+quad), while the losses moved by at most 0.00002 ns. These charges are not
+resolved below about 0.005 fC. The landed deck itself moves them by up to
+0.0064 fC at ss_cold and 0.0074 fC under mismatch (sample 3) when only its
+step cap goes from 1 ns to 0.9, 0.8 or 0.5 ns. Part of that is the 7 digits
+of each measure result, which leave a 38 pC window charge to 0.01 fC and a
+512 uA level to 0.05 nA, and part is the pattern of steps through the edge.
+
 Worst-of figures that took the first candidate
 ----------------------------------------------
 
