@@ -31,7 +31,7 @@ OBN_RUN := $(BUILD)/obn
 THDN_RUN := $(BUILD)/thdn_sweep
 
 .PHONY: all tools typ corners mc noise noise-png headroom switching startup bias-noise test signoff ntf core-check \
-        crossings crossing-dac tied-bit quad-mismatch gds layout layout-png logic flow model obn thdn-sweep overload agree agree-png datasheet clean
+        crossings crossing-dac tied-bit quad-mismatch gds layout layout-png logic flow model obn thdn-sweep overload agree agree-modes agree-png datasheet clean
 
 all: $(RECORD) $(STIMULUS) $(SHORT_RECORD) $(MODE_STIMULI)
 
@@ -206,6 +206,11 @@ overload: tools
 # run the model against the transistors on the 100-code record at tt
 agree: all gds
 	$(SIGNOFF_SIM) agree --corner tt
+
+# run the model against the transistors in the rotate and dwa modes on the 50-code record at tt
+agree-modes: all gds
+	$(SIGNOFF_SIM) agree_rotate --corner tt
+	$(SIGNOFF_SIM) agree_dwa --corner tt
 
 # plot the newest agree run's record
 agree-png:
