@@ -593,6 +593,39 @@ The three sign-off corners converge without it, and the ss_hot figure in the
 README is from a copy of the bench with the option. Holding the latch states
 by construction rather than by node sets would remove the hazard.
 
+The bench now does that. A short loading run (``benches/noise_load.sp``)
+clocks the mid code into every latch with one falling edge in a 240 ns
+transient and writes every node voltage, and ``tools/noise_bench.py`` gives
+all of them to the noise deck as node sets. The deck prints the states that
+its operating point holds (``main_units_on``, ``diffa_code``, ``diffb_code``,
+``latch_errors``) and ``mid_current_ua``, and fails on a wrong state. At the
+ss_hot crossing it reads 16 units on, codes 64 and 63, no latch error and
+1.380 nA with no option (``signoff sim --out build/runs/noise_ss_hot
+crossings/crossings.toml noise --corner ss_hot``, schematic blocks with the
+extracted array, 2026-12-23), and 1.588, 1.557 and 1.345 nA at ff_low,
+ss_passive_low and ff_passive_high. The check that it replaced, the mid-code
+current alone, could not see latches that settled half way: a latch whose two
+outputs sit near mid supply steers about half a unit each way and leaves the
+current near zero.
+
+Noise bench run time
+--------------------
+
+A clean-clone CI run spent about 12 minutes and 2.6 GB a corner on the
+``noise`` bench, and the resistor fault ran it again at every corner. At tt,
+on its own, the deck took 222 s of CPU and 3.9 GB (``/usr/bin/time`` of
+``signoff sim --out build/runs/noise_tt_base signoff/murdac.toml noise
+--corner tt``). About 115 s went to the operating point: node sets on the
+latches and the bias lines alone left Newton's method to fail and gmin
+stepping to settle the rest of the deck's 1,601 nodes. Most of the memory held the
+per-device noise summary, which no figure read. With every node's state from
+the loading run, Newton converges from its first iterate, and the summary is
+not printed. The bench takes 167 s and 2.7 GB at tt with the same 1.4462 nA
+(``build/runs/noise_tt_2stage``). The resistor fault is now aimed at the
+headroom bench's ``unit_sink_error`` row, a DC run, so it runs no noise deck.
+The unit source and sink flicker figures that the deck printed from its
+summary come from the model's unit noise run.
+
 Model bench time with three modes
 ---------------------------------
 
