@@ -262,6 +262,37 @@ bias noise and -78.9 to -79.3 dB without it, and its settled samples -103.7
 to -104.2 dB, because in dwa the number of main quads that switch at each
 sample follows the code, and each loses about 0.0065 ns of the output level.
 
+With the quiet bias (the bias line filters, see "Cascode gate lines past the
+bias filter" and the notes after it) the rotate mode meets the row at every
+corner and seed: -91.37 to -91.88 dB at tt, -93.23 to -94.03 dB at ss_cold
+and -89.85 to -90.33 dB at ff_hot (model bench of the clean-clone sign-off
+run of 2026-12-23, ``build/signoff/murdac/spec/model``). The dwa mode reads
+-77.5 to -82.9 dB and the fixed mode -67.9 to -75.0 dB there.
+
+OBN stretch row missed by one seed in the rotate and dwa modes
+--------------------------------------------------------------
+
+The same run reads the combined OBN at -60 dBFS in the fixed mode at -62.2
+to -64.7 dBFS, inside the -60 dBFS stretch row at every corner and seed, but
+seed 1 reads -59.34 to -59.75 dBFS in the rotate and dwa modes at the three
+corners. Seeds 2 and 3 meet the row in every mode. Both modes move the
+units' mismatch out of the audio band, and the DIFF-DAC does not cancel it,
+because it is no part of the shaper's error. At -60 dBFS the main code stays
+near 16, where a run of 16 units out of the ring of 32 passes the ring's odd
+spatial harmonics, and most of all the first, into tones at multiples of
+6.25 MHz / 32, inside the OBN band. It is that harmonic, not the spread, that
+sets seed 1 apart. From the unit weights of the tt block runs of that run
+(``weights.txt``, source plus sink current of each unit) the first harmonic is
+0.065 % of a unit for seed 1 against 0.007 and 0.024 % for seeds 2 and 3,
+while the spread (sigma over mean) is 0.184 % against 0.147 and 0.217 %. A
+gradient across the units in ring order would add to that harmonic, so the
+drawn main array must not place the units in ring order along a line.
+
+The binding row (-55 dBFS) holds with 4.3 dB to spare. No change has been
+tried. A smaller mismatch needs larger units, and the drawn main array will
+set the weights that the model then uses. The stretch row stays in
+``signoff/pending``.
+
 Planted layout built in the wrong folder
 ----------------------------------------
 

@@ -41,7 +41,9 @@ severity, what was changed, and the test or run that now covers it.
        extracted array at every corner, and the ``model`` bench, whose block
        runs read every bit of the extracted array. The planted fault
        ``tests/faults/diff_msb_32_devices.patch`` (each MSB of 32 devices,
-       drawn and in the schematic) must fail ``obn_reduction``.
+       drawn and in the schematic) must fail ``msb_ratio`` of the array's
+       configuration. It failed ``obn_reduction`` too, until that nine-run
+       model fault was moved to the array's bench of seconds.
    * - 3
      - The kit's nfet flicker noise is strong. A 10 um2 sink with g_m R of 3
        gives 0.54 nA at the output, and 32 of them exceed 1.9 nA.
@@ -380,5 +382,6 @@ are not built yet, so rows L, T, U and V are open and stand in
      - The resistor fault is aimed at the ``headroom`` bench. The noise
        bench loads its code instead of stepping gmin through 46 node sets,
        and asks for no per-device summary, which held 1.2 GB. The mode
-       benches play 50 codes.
+       benches play 50 codes. The half-MSB fault runs the array's bench,
+       not the model bench in series at three corners and three seeds.
      - The README's CPU table from one clean-clone run.

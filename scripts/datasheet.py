@@ -98,13 +98,13 @@ FIGURES = [
 
 # plots committed in doc/
 PLOTS = {
-    "OBN_PLOT": ("obn_spectrum.png", "OBN spectra of the main path alone and of the combined output, model"),
-    "INBAND_PLOT": ("inband_spectrum.png", "In-band spectra at -6 and -60 dBFS, model"),
-    "AGREE_PLOT": ("agree_record.png", "100-code record, transistors against the model, tt"),
-    "NOISE_PLOT": ("noise_density.png", "Output noise density at mid code, a .noise estimate for a clocked circuit"),
-    "LAYOUT_PLOT": ("murdac_diff_array.png", "DIFF-DAC array, murdac_diff_array"),
-    "MODE_PLOT": ("mode_spectra.png", "Combined-output spectra at -60 dBFS in each mode, AM band shaded, model"),
-    "SWEEP_PLOT": ("thdn_sweep.png", "THD+N against level in each mode, tt, two seeds, model"),
+    "OBN_PLOT": ("obn_spectrum.png", "OBN spectra of the main path alone and of the combined output, model, tt, seed 1 (make obn)"),
+    "INBAND_PLOT": ("inband_spectrum.png", "In-band spectra at -6 and -60 dBFS, model, tt, seed 1 (make obn)"),
+    "AGREE_PLOT": ("agree_record.png", "100-code record, transistors against the model, tt (make agree, then make agree-png)"),
+    "NOISE_PLOT": ("noise_density.png", "Output noise density at mid code, a .noise estimate for a clocked circuit, tt (make noise-png)"),
+    "LAYOUT_PLOT": ("murdac_diff_array.png", "DIFF-DAC array, murdac_diff_array, from the built GDS (make layout-png)"),
+    "MODE_PLOT": ("mode_spectra.png", "Combined-output spectra at -60 dBFS in each mode, AM band shaded, model, tt, seed 1 (make obn)"),
+    "SWEEP_PLOT": ("thdn_sweep.png", "THD+N against level in each mode, tt, two seeds, model (make thdn-sweep)"),
 }
 
 # published 180 nm dual-path DAC, its comparison table (Figure 6) and its OBN reduction (Figure 4)

@@ -226,7 +226,7 @@ class RenderTest(WorkFolder):
         print("linking the plots that exist", file=sys.stderr)
         (self.work / "murdac_diff_array.png").write_bytes(b"")
         text = self.render()
-        self.assertIn("![DIFF-DAC array, murdac_diff_array](murdac_diff_array.png)", text)
+        self.assertIn("![DIFF-DAC array, murdac_diff_array, from the built GDS (make layout-png)](murdac_diff_array.png)", text)
         self.assertIn("not yet run (no obn_spectrum.png in doc/)", text)
         self.assertIn("not yet run (no agree_record.png in doc/)", text)
 
