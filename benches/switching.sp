@@ -280,10 +280,6 @@ print out_step_mv delay_ns settle_pct
 * latch output skew
 * A measure keeps 7 digits, so each skew is measured as one interval
 * rather than as the difference of two rounded instants.
-meas tran t_q1 when v(q)=$&half_vdd td=405n cross=1
-meas tran t_qb1 when v(qb)=$&half_vdd td=405n cross=1
-meas tran t_q2 when v(q)=$&half_vdd td=565n cross=1
-meas tran t_qb2 when v(qb)=$&half_vdd td=565n cross=1
 meas tran skew1 trig v(q) val=$&half_vdd td=405n cross=1 targ v(qb) val=$&half_vdd td=405n cross=1
 meas tran skew2 trig v(q) val=$&half_vdd td=565n cross=1 targ v(qb) val=$&half_vdd td=565n cross=1
 let skew_ps = 1e12*(abs(skew1) + abs(skew2) + abs(abs(skew1) - abs(skew2)))/2
