@@ -280,13 +280,23 @@ units' mismatch out of the audio band, and the DIFF-DAC does not cancel it,
 because it is no part of the shaper's error. At -60 dBFS the main code stays
 near 16, where a run of 16 units out of the ring of 32 passes the ring's odd
 spatial harmonics, and most of all the first, into tones at multiples of
-6.25 MHz / 32, inside the OBN band. It is that harmonic, not the spread, that
-sets seed 1 apart. From the unit weights of the tt block runs of that run
-(``weights.txt``, source plus sink current of each unit) the first harmonic is
-0.065 % of a unit for seed 1 against 0.007 and 0.024 % for seeds 2 and 3,
-while the spread (sigma over mean) is 0.184 % against 0.147 and 0.217 %. A
-gradient across the units in ring order would add to that harmonic, so the
-drawn main array must not place the units in ring order along a line.
+6.25 MHz / 32, inside the OBN band.
+
+A held case isolates it. The model bench's seven records were played on seed
+1's tt weights from that run, once as they are (``build/runs/obn_harmonic_drawn``,
+which gives the run's figures to the last digit: -63.69, -59.54 and -59.62
+dBFS in the fixed, rotate and dwa modes) and once with the first harmonic
+around the ring subtracted from the 32 source currents and from the 32 sink
+currents, every other weight, noise and edge term unchanged
+(``build/runs/obn_harmonic_removed``, model, 2026-12-23). The rotate mode then
+reads -63.49 dBFS and the dwa mode -63.51, while the fixed mode stays at
+-63.69 and the rotate mode's THD+N at -91.4 dB. The first harmonic of the
+units' source-plus-sink current is 0.129 % of a unit for seed 1 against
+0.015 and 0.049 % for seeds 2 and 3 (amplitude, from ``weights.txt`` of the
+same run), while their spread (sigma over mean) is 0.184 % against 0.147 and
+0.217 %, so it is that harmonic, not the spread, that sets seed 1 apart. A
+gradient across the units in ring order adds to it, so the drawn main array
+must not place the units in ring order along a line.
 
 The binding row (-55 dBFS) holds with 4.3 dB to spare. No change has been
 tried. A smaller mismatch needs larger units, and the drawn main array will

@@ -181,7 +181,7 @@ The figures below are from the model bench of the clean-clone sign-off run of 20
 
 The rotate mode meets the THD+N stretch row at every corner and seed with 9.9 dB to spare at the worst (ff_hot, seed 1). Before the quiet bias the same bench read -77.0 to -78.5 dB in the rotate mode, set by the common bias noise of 71 to 83 nA (design notes, "THD+N short of its stretch row"). What is left is the edge loss of the main quads that change, about 4 dB, and the units' and the bias's noise: the settled samples, without the edge terms, read 94 to 97 dB below the tone. In the dwa mode the number of main quads that switch follows the code, so the edge loss sets THD+N at -77.5 to -82.9 dB, while its settled samples read -97.2 dB at tt, seed 1. The fixed mode is unchanged: 0.19 to 0.22 % unit mismatch is a fixed nonlinearity there.
 
-The OBN stretch row (-60 dBFS) is met in the fixed mode at every corner and seed, and in every mode by seeds 2 and 3, but seed 1 reads -59.34 to -59.75 dBFS in the rotate and dwa modes. Both modes move the units' mismatch out of the audio band, where the DIFF-DAC cannot cancel it, because it is no part of the shaper's error. Near mid code they pass the first spatial harmonic of the unit errors around the ring of 32 into a tone at 195.3 kHz, and seed 1 draws the largest such harmonic of the three (design notes, "OBN stretch row missed by one seed in the rotate and dwa modes"). The binding row (-55 dBFS) holds with 4.3 dB to spare, and `signoff/pending` lists the stretch row.
+The OBN stretch row (-60 dBFS) is met in the fixed mode at every corner and seed, and in every mode by seeds 2 and 3, but seed 1 reads -59.34 to -59.75 dBFS in the rotate and dwa modes. Both modes move the units' mismatch out of the audio band, where the DIFF-DAC cannot cancel it, because it is no part of the shaper's error. Near mid code they pass the first spatial harmonic of the unit errors around the ring of 32 into a tone at 195.3 kHz, and seed 1 draws the largest such harmonic of the three. With that harmonic alone removed from seed 1's tt weights, a held model run reads -63.49 dBFS in the rotate mode and -63.51 in the dwa mode (design notes, "OBN stretch row missed by one seed in the rotate and dwa modes"). The binding row (-55 dBFS) holds with 4.3 dB to spare, and `signoff/pending` lists the stretch row.
 
 Rotation moves the mismatch to tones at multiples of 6.25 MHz / 32 = 195.3 kHz, and the third of them, at 585.9 kHz, lies in the AM band at -76.8 to -80.7 dBFS. The fixed and dwa modes put no tone there above -93 dBFS. The datasheet therefore recommends the rotate mode while receiving FM and the fixed or dwa mode while receiving AM.
 
