@@ -20,7 +20,7 @@ make test
 
 ## Results
 
-From the clean-clone CI run of 2026-12-23 (`signoff run signoff/murdac.toml` and `signoff run signoff/murdac_diff_array.toml`, both SIGNOFF PASS, run folders `build/signoff/murdac` and `build/signoff/murdac_diff_array` of that clone). "Extracted array" means every block from its schematic with the drawn DIFF-DAC array's extracted netlist (capacitance only); "model" means the real-number model with weights, noise and edge terms from block runs on those netlists. A model figure is the worst of three fixed seeds.
+From the clean-clone CI run of 2026-12-23 at commit 5bca9a0 (`signoff run signoff/murdac.toml` and `signoff run signoff/murdac_diff_array.toml`, both SIGNOFF PASS, run folders `build/signoff/murdac` and `build/signoff/murdac_diff_array` of that clone). "Extracted array" means every block from its schematic with the drawn DIFF-DAC array's extracted netlist (capacitance only); "model" means the real-number model with weights, noise and edge terms from block runs on those netlists. A model figure is the worst of three fixed seeds.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -97,27 +97,28 @@ murdac_select registers its outputs at the rising clock edge. Every retiming lat
 
 ## Run cost
 
-The clean-clone CI run of 2026-12-23 (`.ci/run` with an empty HOME, on this machine's 8 cores) took 28.6 minutes of wall time (1,717 s) and 148.6 minutes of CPU, user and system of the script and its children (`times` at its end): 146.1 minutes of user and 2.4 of system time. The aims are 45 minutes and 160 minutes. `signoff run signoff/murdac.toml` spent 1,461 s of wall time on its rows and 10 s on its five faults, and the tests 228 s.
+The clean-clone CI run of 2026-12-23 (`.ci/run` at commit 5bca9a0 with an empty HOME, in a clone beside this folder, on this machine's 8 cores) took 24.4 minutes of wall time (1,466 s) and 124.4 minutes of CPU, user and system of the script and its children (`times` at its end): 122.1 minutes of user and 2.2 of system time. The aims are 45 minutes and 160 minutes. `signoff run signoff/murdac.toml` spent 1,244 s of wall time on its rows and 10 s on its five faults, and the tests 195 s. The results table above is from the same run.
 
 The CPU time of each bench below is the user and system time of its processes in that run, sampled every 3 s from `/proc` by their run folders. A process that ended within 3 s of its start can be missed, so the short benches are given as an upper bound.
 
 | Bench, configuration `signoff/murdac.toml` unless named | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `dac`, 100-code transient (extracted array) | 17.4 min (1,042 s) | 19.4 min (1,165 s) | 18.3 min (1,097 s) |
-| `agree`, block runs, the 100-code transient and the model | 16.4 min (985 s) | | |
-| `agree_rotate`, `agree_dwa`, 50-code transients | 9.5 min (572 s), 9.8 min (589 s) | | |
-| `model`, three seeds each (block runs with the switching deck, seven records) | 624 s (192, 210, 223) | 680 s (230, 235, 215) | 572 s (198, 188, 186) |
-| `noise`, load run and `.noise` | 204 s | 141 s | 156 s |
-| `switching` | 86 s | 99 s | 78 s |
-| `flow`, the OpenROAD flow and its timing | 170 s | | |
-| `mismatch`, 10 samples | 43 s | | |
-| `logic` | 5 s | | |
-| `headroom`, `startup`, `bias_noise` | under 6 s each | under 6 s each | under 6 s each |
-| Five faults of `signoff/murdac.toml` (three logic patches, the stuck bypass on `bias_noise`, the shorted resistor on `unit_sink_error`) | under 5 s each | | |
-| `signoff run signoff/murdac_diff_array.toml`: DRC, LVS, extraction, `array` at three corners, two faults | about 15 s in all | | |
-| `make test` (297 tests, each simulator run of a test included) | 228 s of wall time | | |
+| `dac`, 100-code transient (extracted array) | 14.4 min (863 s) | 16.2 min (969 s) | 14.7 min (882 s) |
+| `agree`, block runs, the 100-code transient and the model | 14.6 min (875 s) | | |
+| `agree_rotate`, `agree_dwa`, 50-code transients | 8.4 min (502 s), 8.2 min (492 s) | | |
+| `model`, three seeds each (block runs with the switching deck, seven records) | 527 s (182, 172, 174) | 538 s (183, 186, 169) | 480 s (162, 159, 160) |
+| `noise`, load run and `.noise` | 139 s | 121 s | 124 s |
+| `switching` | 77 s | 90 s | 63 s |
+| `flow`, the OpenROAD flow and its timing | 155 s | | |
+| `mismatch`, 10 samples | 23 s | | |
+| `logic`, `headroom`, `startup`, `bias_noise` | under 6 s each | under 6 s each | under 6 s each |
+| Faults of `signoff/murdac.toml`: the three logic patches on `logic`, the stuck bypass on `bias_noise`, the shorted resistor on `headroom` | under 4 s each | | |
+| `signoff run signoff/murdac_diff_array.toml`: DRC, LVS, extraction, `array` at three corners, and its two faults (missing contact on LVS, half MSB on `array` at three corners) | about 15 s in all, each fault under 10 s | | |
+| `make test`, 297 tests, each simulator run of a test included | 195 s of wall time | | |
 
-The dac transient holds the extracted array and runs on one thread with KLU. At 17.4 to 19.4 minutes a corner, with the run's other benches side by side, it is over its budget of 15 minutes a corner. Run at tt with one other bench beside it, the same deck took 14.2 min (852 s), and 13.6 min (816 s) on the design before the bias filters (`signoff sim --out build/runs/dac_tt_now signoff/murdac.toml dac --corner tt` on each, side by side, 2026-12-23), so the filters cost the deck 4 % and the sharing of memory and caches among eight runs in CI the rest. The dac, agreement and model benches make up 122 of the 149 minutes. On a machine of two cores the same work would take about 75 minutes at the least.
+The dac transient holds the extracted array and runs on one thread with KLU. At 14.4 to 16.2 minutes a corner in this run, with the run's other benches side by side, it is over its budget of 15 minutes a corner at ss_cold. Run at tt with one other bench beside it, the same deck took 14.2 min (852 s), and 13.6 min (816 s) on the design before the bias filters (`signoff sim --out build/runs/dac_tt_now signoff/murdac.toml dac --corner tt` on each, side by side, 2026-12-23), so the filters cost the deck 4 %. The dac, agreement and model benches make up 102 of the 124 minutes. On a machine of two cores the same work would take about 62 minutes at the least.
+
+An earlier clean-clone run of the same day (commit ee1769f, the same figures) took 28.6 minutes of wall time and 148.6 of CPU, the machine being busier; the first, before the half-MSB fault was moved to the array's bench, took 59.2 minutes and 176.9 (Planted faults in `doc/verification.md`).
 
 Runs outside CI: `make tied-bit` took 907 s of CPU (dac bench at ss_cold, 2026-12-23), `make mc SAMPLES=100 JOBS=2` 4.5 min (272 s, 2026-12-22), and `make thdn-sweep` 575 and 554 s for its two seeds (2026-12-23).
 

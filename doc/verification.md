@@ -219,7 +219,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and e
 | `tests/faults/diff_msb_32_devices.patch`: every DIFF-DAC MSB of 32 devices, in the schematic and the layout script, rebuilt by `make gds` | `msb_ratio` of `signoff/murdac_diff_array.toml` | caught, 0.812 to 0.942 |
 | `tests/faults/layout_missing_contact.patch`: one contact left out of the array | LVS of `signoff/murdac_diff_array.toml` | caught |
 
-With 32 devices the MSB carries 6.81 uA (source) and 7.52 uA (sink) at tt instead of 8.10 and 8.08 uA, and LVS still matches. The fault was first aimed at `obn_reduction`, which the model bench reads from the block runs on the extracted array. A sign-off run applies each fault with one job, and with the three modes the model bench's nine corners and seeds took 30 minutes of wall time in series in the clean-clone run of 2026-12-23 (26 minutes of CPU), about half of the run, where `msb_ratio` catches the same patch in seconds. On that run it failed `obn_reduction` as before; on 2026-12-22 the model bench on a patched copy (`signoff sim signoff/murdac.toml model --corner CORNER --samples 3`) gave a reduction of 18.40 dB at tt, 20.01 dB at ss_cold and 17.02 dB at ff_hot, worst of three seeds, and a combined OBN of -48.4, -50.0 and -46.9 dBFS. At ss_cold the MSB loses least, because the resistors are high there and take a larger share of the gate drive, and the reduction stays just above 20 dB.
+With 32 devices the MSB carries 6.81 uA (source) and 7.52 uA (sink) at tt instead of 8.10 and 8.08 uA, and LVS still matches. The fault was first aimed at `obn_reduction`, which the model bench reads from the block runs on the extracted array. A sign-off run applies each fault with one job, and with the three modes the model bench's nine corners and seeds took 30 minutes of wall time in series in the first clean-clone run of 2026-12-23 (26 minutes of CPU), about half of the run, where `msb_ratio` catches the same patch in seconds. On that run it failed `obn_reduction` as before; on 2026-12-22 the model bench on a patched copy (`signoff sim signoff/murdac.toml model --corner CORNER --samples 3`) gave a reduction of 18.40 dB at tt, 20.01 dB at ss_cold and 17.02 dB at ff_hot, worst of three seeds, and a combined OBN of -48.4, -50.0 and -46.9 dBFS. At ss_cold the MSB loses least, because the resistors are high there and take a larger share of the gate drive, and the reduction stays just above 20 dB.
 
 The resistor fault was aimed at `output_noise` until the noise bench was made shorter; the noise bench ran again at every corner under it. With the resistor shorted the sink draws 35 to 42 times a unit's current, which the headroom bench's DC run shows.
 
@@ -321,7 +321,7 @@ Before the cascodes, the sum over two MSBs and twelve LSBs came close to the dac
 
 Most of the loss of a main or MSB quad falls on the edge that moves the output away from mid, while an LSB quad loses about the same on both edges. At tt the main quad's charge error at 496 uA is -17.5 fC on that edge and -1.2 fC on the other one. The fit puts the difference into q0 of opposite signs on the two edges (about 8 fC), which cancel in the mean.
 
-The measured windows run with `trtol=1`, `reltol=1e-4` and KLU, and the clock edges that no figure reads run at ngspice's default `trtol` with a 2 ns step ceiling throughout (design notes, "Switching deck CPU time"). A 10 ps ceiling on the two extracted arrays would take tens of minutes, and the tight settings kept the one-cell figures within 1 % of the 10 ps run. A corner took 78 to 99 s of CPU in the clean-clone CI run of 2026-12-23. Node a is read inside each cell, on its cascode's drain.
+The measured windows run with `trtol=1`, `reltol=1e-4` and KLU, and the clock edges that no figure reads run at ngspice's default `trtol` with a 2 ns step ceiling throughout (design notes, "Switching deck CPU time"). A 10 ps ceiling on the two extracted arrays would take tens of minutes, and the tight settings kept the one-cell figures within 1 % of the 10 ps run. A corner took 63 to 90 s of CPU in the clean-clone CI run of 2026-12-23 at commit 5bca9a0. Node a is read inside each cell, on its cascode's drain.
 
 ## Quad switch mismatch
 
