@@ -9,7 +9,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ss_hot ff_low ss_passive_low ff_passive_high
 CROSSING_BENCHES := headroom switching noise array startup bias_noise
 SAMPLES ?= 10
-DATASHEET_CONFIGS := murdac murdac_diff_array
+DATASHEET_CONFIGS := murdac murdac_diff_array murdac_unit_array
 # cores for a sign-off run that make starts, for example JOBS=2
 SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 
@@ -27,6 +27,10 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY_GDS := $(BUILD)/layout/murdac_diff_array.gds
+UNIT_GDS := $(BUILD)/layout/murdac_unit_array.gds
+UNIT_CONFIG := signoff/murdac_unit_array.toml
+UNIT_FLAT := $(BUILD)/extracted/murdac_unit_array.spice
+UNIT_MERGED := $(BUILD)/extracted/murdac_unit_array_merged.spice
 OBN_RUN := $(BUILD)/obn
 THDN_RUN := $(BUILD)/thdn_sweep
 
@@ -157,27 +161,41 @@ ntf:
 core-check:
 	python3 scripts/core_netlist.py --check
 
-# draw the DIFF-DAC array
+# draw both arrays, then extract the main array and merge its parallel devices
 gds:
-	@command -v magic >/dev/null || { echo "error: magic is not on PATH; it is required to draw the array (see README)" >&2; exit 1; }
+	@for tool in magic signoff python3; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH; it is required to build the arrays (see README)" >&2; exit 1; }; \
+	done
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc || { echo "error: no sky130A kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 	@mkdir -p $(dir $(ARRAY_GDS))
-	@rm -f $(ARRAY_GDS)
+	@rm -f $(ARRAY_GDS) $(UNIT_GDS) $(UNIT_FLAT) $(UNIT_MERGED)
 	@echo "drawing $(ARRAY_GDS), Magic's log in $(BUILD)/layout/magic.log"
 	@MURDAC_ARRAY_GDS=$(ARRAY_GDS) $(MAGIC) layout/murdac_diff_array.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1 \
 	  || { tail -n 20 $(BUILD)/layout/magic.log >&2; echo "error: Magic failed to draw the array" >&2; exit 1; }
 	@grep "^murdac_diff_array:" $(BUILD)/layout/magic.log
 	@grep -q "^murdac_diff_array: wrote" $(BUILD)/layout/magic.log && test -s $(ARRAY_GDS) \
 	  || { echo "error: Magic wrote no $(ARRAY_GDS)" >&2; exit 1; }
+	@echo "drawing $(UNIT_GDS), Magic's log in $(BUILD)/layout/unit_magic.log"
+	@MURDAC_UNIT_ARRAY_GDS=$(UNIT_GDS) $(MAGIC) layout/murdac_unit_array.tcl </dev/null >$(BUILD)/layout/unit_magic.log 2>&1 \
+	  || { tail -n 20 $(BUILD)/layout/unit_magic.log >&2; echo "error: Magic failed to draw the main array" >&2; exit 1; }
+	@grep "^murdac_unit_array:" $(BUILD)/layout/unit_magic.log
+	@grep -q "^murdac_unit_array: wrote" $(BUILD)/layout/unit_magic.log && test -s $(UNIT_GDS) \
+	  || { echo "error: Magic wrote no $(UNIT_GDS)" >&2; exit 1; }
+	@echo "extracting the main array to $(UNIT_FLAT)"
+	@signoff extract -D merged= $(UNIT_CONFIG) murdac_unit_array \
+	  || { echo "error: signoff could not extract the main array" >&2; exit 1; }
+	@python3 scripts/merge_extraction.py --input $(UNIT_FLAT) --output $(UNIT_MERGED)
 
-# draw the DIFF-DAC array, sign it off alone, then run the whole DAC at tt on its extraction
+# draw both arrays, sign each off alone, then run the whole DAC at tt on their extractions
 layout: gds all
 	signoff run signoff/murdac_diff_array.toml
+	signoff run $(UNIT_CONFIG)
 	$(SIGNOFF_SIM) dac --corner tt
 
 # redraw the layout picture from the built GDS
 layout-png: gds
 	$${PYTHON_EXE:-python3} scripts/layout_png.py
+	$${PYTHON_EXE:-python3} scripts/layout_png.py --gds $(UNIT_GDS) --png doc/murdac_unit_array.png
 
 # run the model bench at every corner with its three seeds
 model: all gds

@@ -13,38 +13,43 @@ vsw sw 0 {vdd}
 vswn swn 0 0
 vupper upper 0 {vdd}
 vuppern uppern 0 0
-xunit0 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit1 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit2 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit3 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit4 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit5 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit6 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit7 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit8 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit9 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit10 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit11 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit12 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit13 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit14 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit15 vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
-xunit16 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit17 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit18 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit19 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit20 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit21 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit22 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit23 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit24 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit25 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit26 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit27 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit28 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit29 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit30 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
-xunit31 vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit
+xunits vdda 0 vbp vbn pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 pu8 pu9 pu10 pu11 pu12
++ pu13 pu14 pu15 pu16 pu17 pu18 pu19 pu20 pu21 pu22 pu23 pu24 pu25 pu26 pu27
++ pu28 pu29 pu30 pu31 nu0 nu1 nu2 nu3 nu4 nu5 nu6 nu7 nu8 nu9 nu10 nu11 nu12
++ nu13 nu14 nu15 nu16 nu17 nu18 nu19 nu20 nu21 nu22 nu23 nu24 nu25 nu26 nu27
++ nu28 nu29 nu30 nu31 murdac_unit_array
+xunit0 vdda 0 vbpc vbnc sw swn pu0 nu0 outp outn murdac_unit_switch
+xunit1 vdda 0 vbpc vbnc sw swn pu1 nu1 outp outn murdac_unit_switch
+xunit2 vdda 0 vbpc vbnc sw swn pu2 nu2 outp outn murdac_unit_switch
+xunit3 vdda 0 vbpc vbnc sw swn pu3 nu3 outp outn murdac_unit_switch
+xunit4 vdda 0 vbpc vbnc sw swn pu4 nu4 outp outn murdac_unit_switch
+xunit5 vdda 0 vbpc vbnc sw swn pu5 nu5 outp outn murdac_unit_switch
+xunit6 vdda 0 vbpc vbnc sw swn pu6 nu6 outp outn murdac_unit_switch
+xunit7 vdda 0 vbpc vbnc sw swn pu7 nu7 outp outn murdac_unit_switch
+xunit8 vdda 0 vbpc vbnc sw swn pu8 nu8 outp outn murdac_unit_switch
+xunit9 vdda 0 vbpc vbnc sw swn pu9 nu9 outp outn murdac_unit_switch
+xunit10 vdda 0 vbpc vbnc sw swn pu10 nu10 outp outn murdac_unit_switch
+xunit11 vdda 0 vbpc vbnc sw swn pu11 nu11 outp outn murdac_unit_switch
+xunit12 vdda 0 vbpc vbnc sw swn pu12 nu12 outp outn murdac_unit_switch
+xunit13 vdda 0 vbpc vbnc sw swn pu13 nu13 outp outn murdac_unit_switch
+xunit14 vdda 0 vbpc vbnc sw swn pu14 nu14 outp outn murdac_unit_switch
+xunit15 vdda 0 vbpc vbnc sw swn pu15 nu15 outp outn murdac_unit_switch
+xunit16 vdda 0 vbpc vbnc upper uppern pu16 nu16 outp outn murdac_unit_switch
+xunit17 vdda 0 vbpc vbnc upper uppern pu17 nu17 outp outn murdac_unit_switch
+xunit18 vdda 0 vbpc vbnc upper uppern pu18 nu18 outp outn murdac_unit_switch
+xunit19 vdda 0 vbpc vbnc upper uppern pu19 nu19 outp outn murdac_unit_switch
+xunit20 vdda 0 vbpc vbnc upper uppern pu20 nu20 outp outn murdac_unit_switch
+xunit21 vdda 0 vbpc vbnc upper uppern pu21 nu21 outp outn murdac_unit_switch
+xunit22 vdda 0 vbpc vbnc upper uppern pu22 nu22 outp outn murdac_unit_switch
+xunit23 vdda 0 vbpc vbnc upper uppern pu23 nu23 outp outn murdac_unit_switch
+xunit24 vdda 0 vbpc vbnc upper uppern pu24 nu24 outp outn murdac_unit_switch
+xunit25 vdda 0 vbpc vbnc upper uppern pu25 nu25 outp outn murdac_unit_switch
+xunit26 vdda 0 vbpc vbnc upper uppern pu26 nu26 outp outn murdac_unit_switch
+xunit27 vdda 0 vbpc vbnc upper uppern pu27 nu27 outp outn murdac_unit_switch
+xunit28 vdda 0 vbpc vbnc upper uppern pu28 nu28 outp outn murdac_unit_switch
+xunit29 vdda 0 vbpc vbnc upper uppern pu29 nu29 outp outn murdac_unit_switch
+xunit30 vdda 0 vbpc vbnc upper uppern pu30 nu30 outp outn murdac_unit_switch
+xunit31 vdda 0 vbpc vbnc upper uppern pu31 nu31 outp outn murdac_unit_switch
 rlp outp mid 100 noisy=0
 rln outn mid 100 noisy=0
 

@@ -1,7 +1,8 @@
 Murdac unit headroom
 
 .include ../cells/murdac_bias.spice
-.include ../cells/murdac_unit.spice
+.include ../cells/murdac_unit_array.spice
+.include ../cells/murdac_unit_switch.spice
 
 * supplies and reference
 * The loads return to the levels that the other 31 units and the DIFF-DAC give at
@@ -18,7 +19,16 @@ viref iref_source iref 0
 xbias vdda 0 iref 0 vbp vbn vbpc vbnc murdac_bias
 vsw sw 0 {vdd}
 vswn swn 0 0
-xunit vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit
+* Unit 0 of the array is the cell under test, and the other units' drains are held at mid supply.
+xunits vdda 0 vbp vbn pd prest prest prest prest prest prest prest prest
++ prest prest prest prest prest prest prest prest prest prest prest prest
++ prest prest prest prest prest prest prest prest prest prest prest nd
++ nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest
++ nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest
++ nrest nrest nrest nrest nrest nrest nrest murdac_unit_array
+xunit vdda 0 vbpc vbnc sw swn pd nd outp outn murdac_unit_switch
+vprest prest 0 {vdd/2}
+vnrest nrest 0 {vdd/2}
 
 * loads, sensed
 vip outp lp 0
@@ -37,15 +47,15 @@ let vbpc_v = v(vbpc)
 let vbnc_v = v(vbnc)
 let unit_p_ua = i(vip)*1e6
 let unit_n_ua = -i(vin)*1e6
-let p_vsd_v = v(xunit.sp) - v(xunit.a)
-let n_vds_v = v(xunit.b) - v(xunit.sn)
+let p_vsd_v = v(xunits.sp0) - v(xunit.a)
+let n_vds_v = v(xunit.b) - v(xunits.sn0)
 print vbp_v vbn_v vbpc_v vbnc_v unit_p_ua unit_n_ua p_vsd_v n_vds_v
 
 * saturation margins, V_DS beyond the model's own V_DSAT
-let p_margin_v = v(xunit.sp) - v(xunit.pd) - abs(@m.xunit.xmp.msky130_fd_pr__pfet_01v8[vdsat])
-let pc_margin_v = v(xunit.pd) - v(xunit.a) - abs(@m.xunit.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let n_margin_v = v(xunit.nd) - v(xunit.sn) - @m.xunit.xmn.msky130_fd_pr__nfet_01v8[vdsat]
-let nc_margin_v = v(xunit.b) - v(xunit.nd) - @m.xunit.xmnc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let p_margin_v = v(xunits.sp0) - v(pd) - abs(@m.xunits.xmp0.msky130_fd_pr__pfet_01v8[vdsat])
+let pc_margin_v = v(pd) - v(xunit.a) - abs(@m.xunit.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let n_margin_v = v(nd) - v(xunits.sn0) - @m.xunits.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
+let nc_margin_v = v(xunit.b) - v(nd) - @m.xunit.xmnc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let margin_v = p_margin_v
 foreach side pc_margin_v n_margin_v nc_margin_v
   if $side < margin_v

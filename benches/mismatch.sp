@@ -1,9 +1,9 @@
 Murdac unit mismatch
 
 .include ../cells/murdac_bias.spice
-.include ../cells/murdac_unit.spice
+.include ../cells/murdac_unit_array.spice
 .include ../cells/murdac_diff_array.spice
-.include ../cells/murdac_diff_switch.spice
+.include ../cells/murdac_unit_switch.spice
 
 * supplies and reference
 vvdda vdda 0 {vdd}
@@ -14,100 +14,105 @@ xbias vdda 0 iref 0 vbp vbn vbpc vbnc murdac_bias
 * every unit steered one way, its outputs held at mid supply and sensed
 vsw sw 0 {vdd}
 vswn swn 0 0
-xunit0 vdda 0 vbp vbn vbpc vbnc sw swn op0 on0 murdac_unit
+xunits vdda 0 vbp vbn pu0 pu1 pu2 pu3 pu4 pu5 pu6 pu7 pu8 pu9 pu10 pu11 pu12
++ pu13 pu14 pu15 pu16 pu17 pu18 pu19 pu20 pu21 pu22 pu23 pu24 pu25 pu26 pu27
++ pu28 pu29 pu30 pu31 nu0 nu1 nu2 nu3 nu4 nu5 nu6 nu7 nu8 nu9 nu10 nu11 nu12
++ nu13 nu14 nu15 nu16 nu17 nu18 nu19 nu20 nu21 nu22 nu23 nu24 nu25 nu26 nu27
++ nu28 nu29 nu30 nu31 murdac_unit_array
+xunit0 vdda 0 vbpc vbnc sw swn pu0 nu0 op0 on0 murdac_unit_switch
 vp0 op0 mid 0
 vn0 on0 mid 0
-xunit1 vdda 0 vbp vbn vbpc vbnc sw swn op1 on1 murdac_unit
+xunit1 vdda 0 vbpc vbnc sw swn pu1 nu1 op1 on1 murdac_unit_switch
 vp1 op1 mid 0
 vn1 on1 mid 0
-xunit2 vdda 0 vbp vbn vbpc vbnc sw swn op2 on2 murdac_unit
+xunit2 vdda 0 vbpc vbnc sw swn pu2 nu2 op2 on2 murdac_unit_switch
 vp2 op2 mid 0
 vn2 on2 mid 0
-xunit3 vdda 0 vbp vbn vbpc vbnc sw swn op3 on3 murdac_unit
+xunit3 vdda 0 vbpc vbnc sw swn pu3 nu3 op3 on3 murdac_unit_switch
 vp3 op3 mid 0
 vn3 on3 mid 0
-xunit4 vdda 0 vbp vbn vbpc vbnc sw swn op4 on4 murdac_unit
+xunit4 vdda 0 vbpc vbnc sw swn pu4 nu4 op4 on4 murdac_unit_switch
 vp4 op4 mid 0
 vn4 on4 mid 0
-xunit5 vdda 0 vbp vbn vbpc vbnc sw swn op5 on5 murdac_unit
+xunit5 vdda 0 vbpc vbnc sw swn pu5 nu5 op5 on5 murdac_unit_switch
 vp5 op5 mid 0
 vn5 on5 mid 0
-xunit6 vdda 0 vbp vbn vbpc vbnc sw swn op6 on6 murdac_unit
+xunit6 vdda 0 vbpc vbnc sw swn pu6 nu6 op6 on6 murdac_unit_switch
 vp6 op6 mid 0
 vn6 on6 mid 0
-xunit7 vdda 0 vbp vbn vbpc vbnc sw swn op7 on7 murdac_unit
+xunit7 vdda 0 vbpc vbnc sw swn pu7 nu7 op7 on7 murdac_unit_switch
 vp7 op7 mid 0
 vn7 on7 mid 0
-xunit8 vdda 0 vbp vbn vbpc vbnc sw swn op8 on8 murdac_unit
+xunit8 vdda 0 vbpc vbnc sw swn pu8 nu8 op8 on8 murdac_unit_switch
 vp8 op8 mid 0
 vn8 on8 mid 0
-xunit9 vdda 0 vbp vbn vbpc vbnc sw swn op9 on9 murdac_unit
+xunit9 vdda 0 vbpc vbnc sw swn pu9 nu9 op9 on9 murdac_unit_switch
 vp9 op9 mid 0
 vn9 on9 mid 0
-xunit10 vdda 0 vbp vbn vbpc vbnc sw swn op10 on10 murdac_unit
+xunit10 vdda 0 vbpc vbnc sw swn pu10 nu10 op10 on10 murdac_unit_switch
 vp10 op10 mid 0
 vn10 on10 mid 0
-xunit11 vdda 0 vbp vbn vbpc vbnc sw swn op11 on11 murdac_unit
+xunit11 vdda 0 vbpc vbnc sw swn pu11 nu11 op11 on11 murdac_unit_switch
 vp11 op11 mid 0
 vn11 on11 mid 0
-xunit12 vdda 0 vbp vbn vbpc vbnc sw swn op12 on12 murdac_unit
+xunit12 vdda 0 vbpc vbnc sw swn pu12 nu12 op12 on12 murdac_unit_switch
 vp12 op12 mid 0
 vn12 on12 mid 0
-xunit13 vdda 0 vbp vbn vbpc vbnc sw swn op13 on13 murdac_unit
+xunit13 vdda 0 vbpc vbnc sw swn pu13 nu13 op13 on13 murdac_unit_switch
 vp13 op13 mid 0
 vn13 on13 mid 0
-xunit14 vdda 0 vbp vbn vbpc vbnc sw swn op14 on14 murdac_unit
+xunit14 vdda 0 vbpc vbnc sw swn pu14 nu14 op14 on14 murdac_unit_switch
 vp14 op14 mid 0
 vn14 on14 mid 0
-xunit15 vdda 0 vbp vbn vbpc vbnc sw swn op15 on15 murdac_unit
+xunit15 vdda 0 vbpc vbnc sw swn pu15 nu15 op15 on15 murdac_unit_switch
 vp15 op15 mid 0
 vn15 on15 mid 0
-xunit16 vdda 0 vbp vbn vbpc vbnc sw swn op16 on16 murdac_unit
+xunit16 vdda 0 vbpc vbnc sw swn pu16 nu16 op16 on16 murdac_unit_switch
 vp16 op16 mid 0
 vn16 on16 mid 0
-xunit17 vdda 0 vbp vbn vbpc vbnc sw swn op17 on17 murdac_unit
+xunit17 vdda 0 vbpc vbnc sw swn pu17 nu17 op17 on17 murdac_unit_switch
 vp17 op17 mid 0
 vn17 on17 mid 0
-xunit18 vdda 0 vbp vbn vbpc vbnc sw swn op18 on18 murdac_unit
+xunit18 vdda 0 vbpc vbnc sw swn pu18 nu18 op18 on18 murdac_unit_switch
 vp18 op18 mid 0
 vn18 on18 mid 0
-xunit19 vdda 0 vbp vbn vbpc vbnc sw swn op19 on19 murdac_unit
+xunit19 vdda 0 vbpc vbnc sw swn pu19 nu19 op19 on19 murdac_unit_switch
 vp19 op19 mid 0
 vn19 on19 mid 0
-xunit20 vdda 0 vbp vbn vbpc vbnc sw swn op20 on20 murdac_unit
+xunit20 vdda 0 vbpc vbnc sw swn pu20 nu20 op20 on20 murdac_unit_switch
 vp20 op20 mid 0
 vn20 on20 mid 0
-xunit21 vdda 0 vbp vbn vbpc vbnc sw swn op21 on21 murdac_unit
+xunit21 vdda 0 vbpc vbnc sw swn pu21 nu21 op21 on21 murdac_unit_switch
 vp21 op21 mid 0
 vn21 on21 mid 0
-xunit22 vdda 0 vbp vbn vbpc vbnc sw swn op22 on22 murdac_unit
+xunit22 vdda 0 vbpc vbnc sw swn pu22 nu22 op22 on22 murdac_unit_switch
 vp22 op22 mid 0
 vn22 on22 mid 0
-xunit23 vdda 0 vbp vbn vbpc vbnc sw swn op23 on23 murdac_unit
+xunit23 vdda 0 vbpc vbnc sw swn pu23 nu23 op23 on23 murdac_unit_switch
 vp23 op23 mid 0
 vn23 on23 mid 0
-xunit24 vdda 0 vbp vbn vbpc vbnc sw swn op24 on24 murdac_unit
+xunit24 vdda 0 vbpc vbnc sw swn pu24 nu24 op24 on24 murdac_unit_switch
 vp24 op24 mid 0
 vn24 on24 mid 0
-xunit25 vdda 0 vbp vbn vbpc vbnc sw swn op25 on25 murdac_unit
+xunit25 vdda 0 vbpc vbnc sw swn pu25 nu25 op25 on25 murdac_unit_switch
 vp25 op25 mid 0
 vn25 on25 mid 0
-xunit26 vdda 0 vbp vbn vbpc vbnc sw swn op26 on26 murdac_unit
+xunit26 vdda 0 vbpc vbnc sw swn pu26 nu26 op26 on26 murdac_unit_switch
 vp26 op26 mid 0
 vn26 on26 mid 0
-xunit27 vdda 0 vbp vbn vbpc vbnc sw swn op27 on27 murdac_unit
+xunit27 vdda 0 vbpc vbnc sw swn pu27 nu27 op27 on27 murdac_unit_switch
 vp27 op27 mid 0
 vn27 on27 mid 0
-xunit28 vdda 0 vbp vbn vbpc vbnc sw swn op28 on28 murdac_unit
+xunit28 vdda 0 vbpc vbnc sw swn pu28 nu28 op28 on28 murdac_unit_switch
 vp28 op28 mid 0
 vn28 on28 mid 0
-xunit29 vdda 0 vbp vbn vbpc vbnc sw swn op29 on29 murdac_unit
+xunit29 vdda 0 vbpc vbnc sw swn pu29 nu29 op29 on29 murdac_unit_switch
 vp29 op29 mid 0
 vn29 on29 mid 0
-xunit30 vdda 0 vbp vbn vbpc vbnc sw swn op30 on30 murdac_unit
+xunit30 vdda 0 vbpc vbnc sw swn pu30 nu30 op30 on30 murdac_unit_switch
 vp30 op30 mid 0
 vn30 on30 mid 0
-xunit31 vdda 0 vbp vbn vbpc vbnc sw swn op31 on31 murdac_unit
+xunit31 vdda 0 vbpc vbnc sw swn pu31 nu31 op31 on31 murdac_unit_switch
 vp31 op31 mid 0
 vn31 on31 mid 0
 
@@ -117,8 +122,8 @@ xarray vdda 0 vbp vbn mid
 + pa6 mid mid mid mid mid mid na6 mid mid mid mid mid mid
 + pb6 mid mid mid mid mid mid nb6 mid mid mid mid mid mid
 + murdac_diff_array
-xswa6 vdda 0 vbpc vbnc sw swn pa6 na6 opa6 ona6 murdac_diff_switch
-xswb6 vdda 0 vbpc vbnc sw swn pb6 nb6 opb6 onb6 murdac_diff_switch
+xswa6 vdda 0 vbpc vbnc sw swn pa6 na6 opa6 ona6 murdac_unit_switch
+xswb6 vdda 0 vbpc vbnc sw swn pb6 nb6 opb6 onb6 murdac_unit_switch
 vpa6 opa6 mid 0
 vna6 ona6 mid 0
 vpb6 opb6 mid 0

@@ -10,7 +10,16 @@ xbias vdda 0 iref 0 vbp vbn vbpc vbnc murdac_bias
 * Both switches of each pair conduct, as at the gate crossing, so they share
 * their source and body voltages and only mismatch parts their thresholds.
 vgate gate 0 {vdd}
-xunit vdda 0 vbp vbn vbpc vbnc gate gate outp outn murdac_unit
+* Unit 0 of the array is the cell under test, and the other units' drains are held at mid supply.
+xunits vdda 0 vbp vbn pd prest prest prest prest prest prest prest prest
++ prest prest prest prest prest prest prest prest prest prest prest prest
++ prest prest prest prest prest prest prest prest prest prest prest nd
++ nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest
++ nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest
++ nrest nrest nrest nrest nrest nrest nrest murdac_unit_array
+xunit vdda 0 vbpc vbnc gate gate pd nd outp outn murdac_unit_switch
+vprest prest 0 {vdd/2}
+vnrest nrest 0 {vdd/2}
 vop outp mid 0
 von outn mid 0
 

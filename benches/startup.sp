@@ -1,7 +1,8 @@
 Murdac bias start-up
 
 .include ../cells/murdac_bias.spice
-.include ../cells/murdac_unit.spice
+.include ../cells/murdac_unit_array.spice
+.include ../cells/murdac_unit_switch.spice
 
 * supply ramp from zero, reference present throughout
 vvdda vdda 0 pwl(0 0 10u {vdd} 1 {vdd})
@@ -18,7 +19,14 @@ rsettle settle_source settle 1k
 * The switch gates and the load midpoint follow the ramp, so that no junction
 * is forward biased while vdda is low.
 xbias vdda 0 iref settle vbp vbn vbpc vbnc murdac_bias
-xunit vdda 0 vbp vbn vbpc vbnc vdda 0 outp outn murdac_unit
+* Unit 0 of the array is the cell under test, and the other units' drains follow mid.
+xunits vdda 0 vbp vbn pd mid mid mid mid mid mid mid mid
++ mid mid mid mid mid mid mid mid mid mid mid mid
++ mid mid mid mid mid mid mid mid mid mid mid nd
++ mid mid mid mid mid mid mid mid mid mid mid mid
++ mid mid mid mid mid mid mid mid mid mid mid mid
++ mid mid mid mid mid mid mid murdac_unit_array
+xunit vdda 0 vbpc vbnc vdda 0 pd nd outp outn murdac_unit_switch
 emid mid 0 vdda 0 0.5
 
 * loads, sensed

@@ -23,7 +23,15 @@ rdata datasrc d 1k
 xbias vdda vssa iref vssa vbp vbn vbpc vbnc murdac_bias
 xlatch vdda vssa clk d q qb murdac_latch
 xdriver vdda vssa q qb sw swb murdac_driver
-xunit vdda vssa vbp vbn vbpc vbnc sw swb outp outn murdac_unit
+xunit_units vdda vssa vbp vbn pd prest prest prest prest prest prest prest
++ prest prest prest prest prest prest prest prest prest prest prest prest
++ prest prest prest prest prest prest prest prest prest prest prest prest nd
++ nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest
++ nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest nrest
++ nrest nrest nrest nrest nrest nrest nrest murdac_unit_array
+xunit vdda vssa vbpc vbnc sw swb pd nd outp outn murdac_unit_switch
+vprest prest vssa {vdd/2}
+vnrest nrest vssa {vdd/2}
 
 * switch gate wiring
 csw sw 0 10f
@@ -90,27 +98,39 @@ xlatch_lsb_pos vdda vssa clk_pos d_lsb q_lsb_pos qb_lsb_pos murdac_latch
 xdriver_lsb_pos vdda vssa q_lsb_pos qb_lsb_pos sw_lsb_pos swb_lsb_pos murdac_driver
 csw_lsb_pos sw_lsb_pos 0 10f
 cswb_lsb_pos swb_lsb_pos 0 10f
-xmain_pos vdda vssa vbp_pos vbn_pos vbpc_pos vbnc_pos sw_main_pos swb_main_pos outp_pos outn_pos murdac_unit
+xmain_pos_units vdda vssa vbp_pos vbn_pos pd_pos prest_pos prest_pos prest_pos
++ prest_pos prest_pos prest_pos prest_pos prest_pos prest_pos prest_pos
++ prest_pos prest_pos prest_pos prest_pos prest_pos prest_pos prest_pos
++ prest_pos prest_pos prest_pos prest_pos prest_pos prest_pos prest_pos
++ prest_pos prest_pos prest_pos prest_pos prest_pos prest_pos prest_pos nd_pos
++ nrest_pos nrest_pos nrest_pos nrest_pos nrest_pos nrest_pos nrest_pos
++ nrest_pos nrest_pos nrest_pos nrest_pos nrest_pos nrest_pos nrest_pos
++ nrest_pos nrest_pos nrest_pos nrest_pos nrest_pos nrest_pos nrest_pos
++ nrest_pos nrest_pos nrest_pos nrest_pos nrest_pos nrest_pos nrest_pos
++ nrest_pos nrest_pos nrest_pos murdac_unit_array
+xmain_pos vdda vssa vbpc_pos vbnc_pos sw_main_pos swb_main_pos pd_pos nd_pos outp_pos outn_pos murdac_unit_switch
+vprest_pos prest_pos vssa {vdd/2}
+vnrest_pos nrest_pos vssa {vdd/2}
 xarray_pos vdda vssa vbp_pos vbn_pos outp_pos
 + pa6_pos pa5_pos pa4_pos pa3_pos pa2_pos pa1_pos pa0_pos
 + na6_pos na5_pos na4_pos na3_pos na2_pos na1_pos na0_pos
 + pb6_pos pb5_pos pb4_pos pb3_pos pb2_pos pb1_pos pb0_pos
 + nb6_pos nb5_pos nb4_pos nb3_pos nb2_pos nb1_pos nb0_pos
 + murdac_diff_array
-xmsb_pos vdda vssa vbpc_pos vbnc_pos sw_msb_pos swb_msb_pos pa6_pos na6_pos outn_pos outp_pos murdac_diff_switch
-xlsb_pos vdda vssa vbpc_pos vbnc_pos sw_lsb_pos swb_lsb_pos pa0_pos na0_pos outn_pos outp_pos murdac_diff_switch
-xa5_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa5_pos na5_pos outn_pos outp_pos murdac_diff_switch
-xa4_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa4_pos na4_pos outn_pos outp_pos murdac_diff_switch
-xa3_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa3_pos na3_pos outn_pos outp_pos murdac_diff_switch
-xa2_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa2_pos na2_pos outn_pos outp_pos murdac_diff_switch
-xa1_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa1_pos na1_pos outn_pos outp_pos murdac_diff_switch
-xb6_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb6_pos nb6_pos outn_pos outp_pos murdac_diff_switch
-xb5_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb5_pos nb5_pos outn_pos outp_pos murdac_diff_switch
-xb4_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb4_pos nb4_pos outn_pos outp_pos murdac_diff_switch
-xb3_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb3_pos nb3_pos outn_pos outp_pos murdac_diff_switch
-xb2_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb2_pos nb2_pos outn_pos outp_pos murdac_diff_switch
-xb1_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb1_pos nb1_pos outn_pos outp_pos murdac_diff_switch
-xb0_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pb0_pos nb0_pos outn_pos outp_pos murdac_diff_switch
+xmsb_pos vdda vssa vbpc_pos vbnc_pos sw_msb_pos swb_msb_pos pa6_pos na6_pos outn_pos outp_pos murdac_unit_switch
+xlsb_pos vdda vssa vbpc_pos vbnc_pos sw_lsb_pos swb_lsb_pos pa0_pos na0_pos outn_pos outp_pos murdac_unit_switch
+xa5_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa5_pos na5_pos outn_pos outp_pos murdac_unit_switch
+xa4_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa4_pos na4_pos outn_pos outp_pos murdac_unit_switch
+xa3_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa3_pos na3_pos outn_pos outp_pos murdac_unit_switch
+xa2_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa2_pos na2_pos outn_pos outp_pos murdac_unit_switch
+xa1_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pa1_pos na1_pos outn_pos outp_pos murdac_unit_switch
+xb6_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb6_pos nb6_pos outn_pos outp_pos murdac_unit_switch
+xb5_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb5_pos nb5_pos outn_pos outp_pos murdac_unit_switch
+xb4_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb4_pos nb4_pos outn_pos outp_pos murdac_unit_switch
+xb3_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb3_pos nb3_pos outn_pos outp_pos murdac_unit_switch
+xb2_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb2_pos nb2_pos outn_pos outp_pos murdac_unit_switch
+xb1_pos vdda vssa vbpc_pos vbnc_pos hold_high 0 pb1_pos nb1_pos outn_pos outp_pos murdac_unit_switch
+xb0_pos vdda vssa vbpc_pos vbnc_pos 0 hold_high pb0_pos nb0_pos outn_pos outp_pos murdac_unit_switch
 
 * -full-scale copy: bias, clock buffer and loads
 iref_neg vdda iref_neg 8u
@@ -135,27 +155,39 @@ xlatch_lsb_neg vdda vssa clk_neg d_lsb q_lsb_neg qb_lsb_neg murdac_latch
 xdriver_lsb_neg vdda vssa q_lsb_neg qb_lsb_neg sw_lsb_neg swb_lsb_neg murdac_driver
 csw_lsb_neg sw_lsb_neg 0 10f
 cswb_lsb_neg swb_lsb_neg 0 10f
-xmain_neg vdda vssa vbp_neg vbn_neg vbpc_neg vbnc_neg sw_main_neg swb_main_neg outp_neg outn_neg murdac_unit
+xmain_neg_units vdda vssa vbp_neg vbn_neg pd_neg prest_neg prest_neg prest_neg
++ prest_neg prest_neg prest_neg prest_neg prest_neg prest_neg prest_neg
++ prest_neg prest_neg prest_neg prest_neg prest_neg prest_neg prest_neg
++ prest_neg prest_neg prest_neg prest_neg prest_neg prest_neg prest_neg
++ prest_neg prest_neg prest_neg prest_neg prest_neg prest_neg prest_neg nd_neg
++ nrest_neg nrest_neg nrest_neg nrest_neg nrest_neg nrest_neg nrest_neg
++ nrest_neg nrest_neg nrest_neg nrest_neg nrest_neg nrest_neg nrest_neg
++ nrest_neg nrest_neg nrest_neg nrest_neg nrest_neg nrest_neg nrest_neg
++ nrest_neg nrest_neg nrest_neg nrest_neg nrest_neg nrest_neg nrest_neg
++ nrest_neg nrest_neg nrest_neg murdac_unit_array
+xmain_neg vdda vssa vbpc_neg vbnc_neg sw_main_neg swb_main_neg pd_neg nd_neg outp_neg outn_neg murdac_unit_switch
+vprest_neg prest_neg vssa {vdd/2}
+vnrest_neg nrest_neg vssa {vdd/2}
 xarray_neg vdda vssa vbp_neg vbn_neg outp_neg
 + pa6_neg pa5_neg pa4_neg pa3_neg pa2_neg pa1_neg pa0_neg
 + na6_neg na5_neg na4_neg na3_neg na2_neg na1_neg na0_neg
 + pb6_neg pb5_neg pb4_neg pb3_neg pb2_neg pb1_neg pb0_neg
 + nb6_neg nb5_neg nb4_neg nb3_neg nb2_neg nb1_neg nb0_neg
 + murdac_diff_array
-xmsb_neg vdda vssa vbpc_neg vbnc_neg sw_msb_neg swb_msb_neg pa6_neg na6_neg outn_neg outp_neg murdac_diff_switch
-xlsb_neg vdda vssa vbpc_neg vbnc_neg sw_lsb_neg swb_lsb_neg pa0_neg na0_neg outn_neg outp_neg murdac_diff_switch
-xa5_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa5_neg na5_neg outn_neg outp_neg murdac_diff_switch
-xa4_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa4_neg na4_neg outn_neg outp_neg murdac_diff_switch
-xa3_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa3_neg na3_neg outn_neg outp_neg murdac_diff_switch
-xa2_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa2_neg na2_neg outn_neg outp_neg murdac_diff_switch
-xa1_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa1_neg na1_neg outn_neg outp_neg murdac_diff_switch
-xb6_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb6_neg nb6_neg outn_neg outp_neg murdac_diff_switch
-xb5_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb5_neg nb5_neg outn_neg outp_neg murdac_diff_switch
-xb4_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb4_neg nb4_neg outn_neg outp_neg murdac_diff_switch
-xb3_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb3_neg nb3_neg outn_neg outp_neg murdac_diff_switch
-xb2_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb2_neg nb2_neg outn_neg outp_neg murdac_diff_switch
-xb1_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb1_neg nb1_neg outn_neg outp_neg murdac_diff_switch
-xb0_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pb0_neg nb0_neg outn_neg outp_neg murdac_diff_switch
+xmsb_neg vdda vssa vbpc_neg vbnc_neg sw_msb_neg swb_msb_neg pa6_neg na6_neg outn_neg outp_neg murdac_unit_switch
+xlsb_neg vdda vssa vbpc_neg vbnc_neg sw_lsb_neg swb_lsb_neg pa0_neg na0_neg outn_neg outp_neg murdac_unit_switch
+xa5_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa5_neg na5_neg outn_neg outp_neg murdac_unit_switch
+xa4_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa4_neg na4_neg outn_neg outp_neg murdac_unit_switch
+xa3_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa3_neg na3_neg outn_neg outp_neg murdac_unit_switch
+xa2_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa2_neg na2_neg outn_neg outp_neg murdac_unit_switch
+xa1_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pa1_neg na1_neg outn_neg outp_neg murdac_unit_switch
+xb6_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb6_neg nb6_neg outn_neg outp_neg murdac_unit_switch
+xb5_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb5_neg nb5_neg outn_neg outp_neg murdac_unit_switch
+xb4_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb4_neg nb4_neg outn_neg outp_neg murdac_unit_switch
+xb3_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb3_neg nb3_neg outn_neg outp_neg murdac_unit_switch
+xb2_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb2_neg nb2_neg outn_neg outp_neg murdac_unit_switch
+xb1_neg vdda vssa vbpc_neg vbnc_neg hold_high 0 pb1_neg nb1_neg outn_neg outp_neg murdac_unit_switch
+xb0_neg vdda vssa vbpc_neg vbnc_neg 0 hold_high pb0_neg nb0_neg outn_neg outp_neg murdac_unit_switch
 
 * Cap the step at 2 ns and tighten the truncation and relative tolerances
 * instead of capping at 10 ps. With two extracted arrays a 10 ps cap runs for
@@ -295,7 +327,7 @@ print rise_ns fall_ns
 * switch threshold
 * A switch turns on when its gate passes its output by the model's own
 * threshold (vth) at the settled bias before each edge, with V_SB near VDDA/2.
-* The devices are read by name, so murdac_unit must be a schematic here.
+* The devices are read by name, so murdac_unit_switch must be a schematic here.
 let vt_outp = @m.xunit.xsap.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vt_outn = @m.xunit.xsan.msky130_fd_pr__nfet_01v8_lvt[vth]
 let on_outp = v(outp) + vt_outp

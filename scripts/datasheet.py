@@ -6,6 +6,7 @@ import csv
 import datetime
 import json
 import math
+import os
 import re
 import sys
 import tomllib
@@ -19,31 +20,41 @@ TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
 
-# configurations, each with its locked limits
+# configurations, each with its locked limits (None where every row is the project's own)
 CONFIGS = {
     "murdac": ("signoff/murdac.toml", "signoff/murdac.limits.toml"),
     "murdac_diff_array": ("signoff/murdac_diff_array.toml", "signoff/murdac_diff_array.limits.toml"),
+    "murdac_unit_array": ("signoff/murdac_unit_array.toml", None),
 }
+MAIN_ARRAY = "murdac_unit_array"
+DIFF_ARRAY = "murdac_diff_array"
+NO_CORNER = "no corner"
 
-# what each bench simulates; {array} is "extracted" or "schematic"
+# What each bench simulates. {arrays} says which of the two arrays are extracted,
+# {main} and {diff} give one array's netlist, "extracted" or "schematic".
 SOURCES = {
-    "dac": "schematic blocks, {array} array",
-    "noise": "schematic blocks, {array} array",
-    "mismatch": "schematic units and bias, {array} array",
-    "array": "{array} array alone",
-    "model": "model, with block runs on the schematic blocks and the {array} array",
-    "agree": "model against the schematic blocks with the {array} array",
-    "agree_rotate": "model against the schematic blocks with the {array} array, rotate mode",
-    "agree_dwa": "model against the schematic blocks with the {array} array, dwa mode",
-    "headroom": "schematic bias and unit",
-    "startup": "schematic bias and unit",
-    "bias_noise": "schematic bias and 32 units",
-    "switching": "schematic blocks, {array} array",
+    "dac": "schematic blocks, {arrays}",
+    "noise": "schematic blocks, {arrays}",
+    "mismatch": "schematic bias and switch cells, {arrays}",
+    "array": "{diff} DIFF-DAC array alone",
+    "units": "{arrays}, alone on the schematic bias",
+    "gradient": "placement read from both arrays' GDS",
+    "model": "model, with block runs on the schematic blocks, {arrays}",
+    "thdn_sweep": "model, with block runs on the schematic blocks, {arrays}",
+    "agree": "model against the schematic blocks, {arrays}",
+    "agree_rotate": "model against the schematic blocks, {arrays}, rotate mode",
+    "agree_dwa": "model against the schematic blocks, {arrays}, dwa mode",
+    "headroom": "schematic bias and switch cells, {main} main array",
+    "startup": "schematic bias and switch cells, {main} main array",
+    "bias_noise": "schematic bias and switch cells, {main} main array",
+    "quad_mismatch": "schematic bias and switch cells, {main} main array",
+    "switching": "schematic blocks, {arrays}",
     "logic": "RTL in Icarus",
     "flow": "routed logic, OpenROAD",
 }
 
-# figures that no row holds: (configuration, bench, name, description, unit, corners)
+# Figures that no row holds: (configuration, bench, name, description, unit, corners).
+# NO_CORNER marks a bench without corners, whose figure is the largest over its run folders.
 FIGURES = [
     ("murdac", "dac", "fullscale_ua", "Full-scale current before the fit", "uA", CORNERS),
     ("murdac", "dac", "gain", "Fitted gain", "", CORNERS),
@@ -72,6 +83,14 @@ FIGURES = [
      ("tt",)),
     ("murdac_diff_array", "array", "pa_msb_ua", "DIFF-DAC MSB source current, element a", "uA", CORNERS),
     ("murdac_diff_array", "array", "na_msb_ua", "DIFF-DAC MSB sink current, element a", "uA", CORNERS),
+    ("murdac_unit_array", "gradient", "diff_centroid_offset_um",
+     "Distance of a DIFF-DAC bit's centroid from the centre of its array, largest over the bits", "um", NO_CORNER),
+    ("murdac_unit_array", "gradient", "diff_gradient_linear_lsb",
+     "A DIFF-DAC bit's error under a linear gradient of 1 %/mm in its worst direction, largest over the bits",
+     "DIFF-DAC LSB", NO_CORNER),
+    ("murdac_unit_array", "gradient", "diff_gradient_quadratic_lsb",
+     "A DIFF-DAC bit's error under a radial gradient of 1 % at the array's corner, less the array's mean, "
+     "largest over the bits", "DIFF-DAC LSB", NO_CORNER),
     ("murdac", "model", "obn_main_dbfs", "OBN of the main path alone", "dBFS", CORNERS),
     ("murdac", "model", "obn_ideal_dbfs", "Combined OBN with ideal weights", "dBFS", CORNERS),
     ("murdac", "agree", "agree_edge_fc", "Rms difference of the edge charges, model against transistors", "fC", ("tt",)),
@@ -103,6 +122,8 @@ PLOTS = {
     "AGREE_PLOT": ("agree_record.png", "100-code record, transistors against the model, tt (make agree, then make agree-png)"),
     "NOISE_PLOT": ("noise_density.png", "Output noise density at mid code, a .noise estimate for a clocked circuit, tt (make noise-png)"),
     "LAYOUT_PLOT": ("murdac_diff_array.png", "DIFF-DAC array, murdac_diff_array, from the built GDS (make layout-png)"),
+    "UNIT_LAYOUT_PLOT": ("murdac_unit_array.png",
+                         "Main current-source array, murdac_unit_array, from the built GDS (make layout-png)"),
     "MODE_PLOT": ("mode_spectra.png", "Combined-output spectra at -60 dBFS in each mode, AM band shaded, model, tt, seed 1 (make obn)"),
     "SWEEP_PLOT": ("thdn_sweep.png", "THD+N against level in each mode, tt, two seeds, model (make thdn-sweep)"),
 }
@@ -178,19 +199,26 @@ def split_cells(line):
     return [cell.strip() for cell in line[1:-1].split("|")]
 
 
-def read_rows(path):
+def read_toml(path):
     try:
         with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
         raise DatasheetError(f"cannot read {path}: {error.strerror}")
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"cannot parse {path}: {error}")
-    rows = limits.get("spec", [])
+
+
+def read_rows(path):
+    rows = read_toml(path).get("spec", [])
     for row in rows:
         if "name" not in row or "figure" not in row or "." not in row["figure"]:
             raise DatasheetError(f"{path} holds a row without a name or a BENCH.NAME figure")
     return rows
+
+
+def read_benches_without_corners(path):
+    return {bench["name"] for bench in read_toml(path).get("bench", []) if "no_corners" in bench}
 
 
 def read_figures(run):
@@ -233,6 +261,13 @@ def worst(values, minimum=None, maximum=None):
     raise DatasheetError("a row with neither a minimum nor a maximum")
 
 
+def largest(values):
+    """Return the value of largest magnitude, the first of them on a tie."""
+    if not values:
+        raise DatasheetError("no value to take the largest of")
+    return max(values, key=abs)
+
+
 def fmt(value):
     """Give a figure to four significant digits, and a missing one as not yet run."""
     if value is None:
@@ -272,6 +307,20 @@ def read_netlists(run):
     return extracted, schematic
 
 
+def run_label(folder):
+    """Name a run folder relative to the project, else to the current folder, else by its last two parts."""
+    folder = Path(folder)
+    absolute = folder.resolve()
+    if absolute.is_relative_to(ROOT):
+        return absolute.relative_to(ROOT).as_posix()
+    if not folder.is_absolute():
+        return Path(os.path.normpath(folder)).as_posix()
+    here = Path.cwd().resolve()
+    if absolute.is_relative_to(here):
+        return absolute.relative_to(here).as_posix()
+    return f"a folder outside the project ending in {'/'.join(absolute.parts[-2:])}"
+
+
 def split_where(where):
     """Split a values.csv place such as "tt, mean of 10 samples" or "tt sample 2" into its corner and its note."""
     corner, _, note = where.strip().replace(",", " ", 1).partition(" ")
@@ -284,8 +333,14 @@ class Run:
     def __init__(self, name, folder, limits, config=None):
         self.name = name
         self.folder = Path(folder)
-        self.locked = {row["name"] for row in read_rows(limits)}
-        self.rows = read_rows(limits) + (read_rows(config) if config else [])
+        self.label = run_label(self.folder)
+        if not self.folder.is_dir():
+            raise DatasheetError(f"there is no run of {name} in {self.label}; sign it off with "
+                                 f"`signoff run --out {self.folder} signoff/{name}.toml` or `make datasheet`")
+        locked = read_rows(limits) if limits else []
+        self.locked = {row["name"] for row in locked}
+        self.rows = locked + (read_rows(config) if config else [])
+        self.without_corners = read_benches_without_corners(config) if config else set()
         self.values = read_values(self.folder / "spec/values.csv")
         unknown = {row for row, _ in self.values} - {row["name"] for row in self.rows}
         if unknown:
@@ -304,9 +359,10 @@ class Run:
         stamp = (self.folder / "spec/values.csv").stat().st_mtime
         self.date = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).date().isoformat()
 
-    def row_value(self, row, corner):
+    def row_value(self, row, corner=None):
+        """Return a row's worst value at a corner, or over every place for corner None."""
         found = [value for (name, where), entries in self.values.items()
-                 if name == row["name"] and split_where(where)[0] == corner for value, _, _ in entries]
+                 if name == row["name"] and corner in (None, split_where(where)[0]) for value, _, _ in entries]
         if not found:
             return None
         return worst(found, row.get("min"), row.get("max"))
@@ -319,12 +375,18 @@ class Run:
             notes.append(f"worst of {len(samples)} samples")
         return notes
 
+    def netlist_of(self, cell):
+        return "extracted" if cell in self.extracted and cell not in self.schematic else "schematic"
+
     def source(self, bench):
         if bench not in SOURCES:
             return "see the run folder"
-        if "murdac_diff_array" in self.extracted and "murdac_diff_array" not in self.schematic:
-            return SOURCES[bench].format(array="extracted")
-        return SOURCES[bench].format(array="schematic")
+        main, diff = self.netlist_of(MAIN_ARRAY), self.netlist_of(DIFF_ARRAY)
+        if main == diff:
+            arrays = f"both arrays {main}"
+        else:
+            arrays = f"main array {main}, DIFF-DAC array {diff}"
+        return SOURCES[bench].format(arrays=arrays, main=main, diff=diff)
 
     def status(self, row):
         entry = self.table.get(row.get("about", ""))
@@ -340,11 +402,34 @@ class Run:
             return found[0]
         return (min(found), max(found))
 
+    def over_folders(self, bench, name):
+        return [value for (folder_bench, _), names in self.figures.items() if folder_bench == bench
+                for value in names.get(name, [])]
+
     def highest(self, bench, name):
         """Return the highest value of a figure over every run folder of a bench, for a bench without corners."""
-        found = [value for (folder_bench, _), names in self.figures.items() if folder_bench == bench
-                 for value in names.get(name, [])]
+        found = self.over_folders(bench, name)
         return max(found) if found else None
+
+    def largest(self, bench, name):
+        """Return the value of largest magnitude over every run folder of a bench, for a bench without corners."""
+        found = self.over_folders(bench, name)
+        return largest(found) if found else None
+
+    def check(self, check, cell):
+        """Give a layout check's status for a cell from report.json, with the text of its first failing item."""
+        entry = self.report.get("checks", {}).get(check)
+        if not entry:
+            return NOT_RUN
+        items = [item for item in entry.get("items", [])
+                 if item.get("name") == cell or item.get("name", "").startswith(cell + "/")]
+        if not items:
+            return NOT_RUN
+        failed = [item for item in items if item.get("status") != "pass"]
+        if failed:
+            item = failed[0]
+            return f"{item.get('status', 'unknown')}, {item.get('name')}: {item.get('text', '')}"
+        return f"pass, {items[0].get('text', '')}"
 
     def verdict(self):
         return self.report.get("verdict", "unknown")
@@ -364,9 +449,13 @@ def rows_table(runs, stretch):
             if bool(row.get("stretch")) != stretch:
                 continue
             bench = row["figure"].split(".")[0]
-            cells = [fmt(run.row_value(row, corner)) if corner in corners_of(row) else "" for corner in CORNERS]
-            label = f"`{row['name']}`: {row.get('about', row['figure'])}"
             notes = run.row_notes(row)
+            if bench in run.without_corners:
+                cells = [fmt(run.row_value(row)), *[NO_CORNER] * (len(CORNERS) - 1)]
+                notes = ["a bench without corners", *notes]
+            else:
+                cells = [fmt(run.row_value(row, corner)) if corner in corners_of(row) else "" for corner in CORNERS]
+            label = f"`{row['name']}`: {row.get('about', row['figure'])}"
             if row["name"] not in run.locked:
                 notes = ["a row of the project's own", *notes]
             if notes:
@@ -381,7 +470,10 @@ def figures_table(runs):
     lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " | Bench |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for config, bench, name, description, unit, corners in FIGURES:
         run = by_name[config]
-        cells = [figure_text(run.figure(bench, name, corner)) if corner in corners else "" for corner in CORNERS]
+        if corners == NO_CORNER:
+            cells = [fmt(run.largest(bench, name)), *[NO_CORNER] * (len(CORNERS) - 1)]
+        else:
+            cells = [figure_text(run.figure(bench, name, corner)) if corner in corners else "" for corner in CORNERS]
         lines.append(f"| {description} (`{name}`) | {unit} | " + " | ".join(cells) + f" | {bench} |")
     return "\n".join(lines)
 
@@ -418,12 +510,20 @@ def worst_over_corners(run, name):
     return worst(values, row.get("min"), row.get("max"))
 
 
-def comparison_table(main, array):
+def array_area(run, cell):
+    return run.report.get("figures", {}).get(f"{cell}.area_um2")
+
+
+def comparison_table(main, diff, unit):
     power = main.figure("dac", "power_mw", "tt")
     if isinstance(power, tuple):
         raise DatasheetError("the dac bench printed power_mw more than once at tt")
-    area = array.report.get("figures", {}).get("murdac_diff_array.area_um2")
-    area_text = NOT_RUN if area is None else f"{area / 1e6:.4f} (DIFF-DAC array only)"
+    areas = [array_area(unit, MAIN_ARRAY), array_area(diff, DIFF_ARRAY)]
+    if None in areas:
+        area_text = NOT_RUN
+    else:
+        area_text = (f"{sum(areas) / 1e6:.4f} (the main and DIFF-DAC arrays only, because the switch cells, "
+                     f"latches, drivers and bias are not drawn)")
     published_area = f"{PUBLISHED['area_mm2']} (DIFF-DAC 12 %, about {0.12 * float(PUBLISHED['area_mm2']):.4f})"
 
     def model(name):
@@ -449,29 +549,32 @@ def mismatch_sentence(main):
             f"a 3-sigma mismatch of {fmt(3 * value)} % against the published 1 %.")
 
 
-def layout_figures(array):
-    figures = array.report.get("figures", {})
-    area = figures.get("murdac_diff_array.area_um2")
-    wiring = figures.get("murdac_diff_array.wiring_fF")
-    if area is None:
-        return f"Its area is {NOT_RUN}."
-    text = f"It covers {area:,.0f} um2"
-    if wiring is not None:
-        text += f", and its extracted wiring holds {wiring / 1e3:.2f} pF"
-    return text + "."
+def layout_table(diff, unit):
+    lines = ["| Array | Cell | Area (um2) | Extracted wiring (pF) | DRC | LVS | Run |", "|---|---|---|---|---|---|---|"]
+    for title, cell, run in (("Main current sources", MAIN_ARRAY, unit), ("DIFF-DAC element pair", DIFF_ARRAY, diff)):
+        figures = run.report.get("figures", {})
+        area = figures.get(f"{cell}.area_um2")
+        wiring = figures.get(f"{cell}.wiring_fF")
+        area_text = NOT_RUN if area is None else f"{area:,.0f}"
+        wiring_text = "not reported" if wiring is None else fmt(wiring / 1e3)
+        lines.append(f"| {title} | `{cell}` | {area_text} | {wiring_text} | {run.check('drc', cell)} | "
+                     f"{run.check('lvs', cell)} | {run.label} |")
+    return "\n".join(lines)
 
 
 def generated_line(runs, script):
-    parts = []
-    for run in runs:
-        folder = run.folder.relative_to(ROOT) if run.folder.is_relative_to(ROOT) else run.folder
-        parts.append(f"`signoff run {CONFIGS[run.name][0]}` of {run.date} ({run.verdict()}, {folder})")
-    return (f"This file is generated by `{script}` from {' and '.join(parts)}. "
+    parts = [f"`signoff run {CONFIGS[run.name][0]}` of {run.date} ({run.verdict()}, {run.label})" for run in runs]
+    listed = parts[0] if len(parts) == 1 else f"{', '.join(parts[:-1])} and {parts[-1]}"
+    return (f"This file is generated by `{script}` from {listed}. "
             f"Edit `doc/datasheet.md.in` and run `make datasheet` instead of editing it.")
 
 
 def render(template, runs, doc, script="scripts/datasheet.py"):
-    main, array = runs
+    by_name = {run.name: run for run in runs}
+    missing = set(CONFIGS) - set(by_name)
+    if missing:
+        raise DatasheetError(f"no run of {', '.join(sorted(missing))} is given")
+    main, diff, unit = by_name["murdac"], by_name[DIFF_ARRAY], by_name[MAIN_ARRAY]
     fills = {
         "GENERATED": generated_line(runs, script),
         "ROWS": rows_table(runs, stretch=False),
@@ -479,8 +582,8 @@ def render(template, runs, doc, script="scripts/datasheet.py"):
         "FIGURES": figures_table(runs),
         "POWER": power_table(main),
         "MISMATCH_SENTENCE": mismatch_sentence(main),
-        "LAYOUT_FIGURES": layout_figures(array),
-        "COMPARISON": comparison_table(main, array),
+        "LAYOUT_TABLE": layout_table(diff, unit),
+        "COMPARISON": comparison_table(main, diff, unit),
     }
     for key in PLOTS:
         fills[key] = plot_text(doc, key)
@@ -500,12 +603,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        # read both runs
+        # read every run
         runs = []
         for name, (config, limits) in CONFIGS.items():
             folder = Path(args.runs) / name
-            print(f"datasheet: reading {folder}")
-            runs.append(Run(name, folder, Path(args.root) / limits, Path(args.root) / config))
+            print(f"datasheet: reading {run_label(folder)}")
+            runs.append(Run(name, folder, limits and Path(args.root) / limits, Path(args.root) / config))
 
         # fill the template
         print(f"datasheet: filling {args.template}")

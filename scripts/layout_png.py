@@ -1,4 +1,4 @@
-"""Murdac DIFF-DAC array picture"""
+"""Murdac array layout picture"""
 
 import argparse
 import os

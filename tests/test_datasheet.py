@@ -1,5 +1,9 @@
 """Tests of the datasheet writer"""
 
+import contextlib
+import io
+import json
+import os
 import shutil
 import sys
 import tempfile
@@ -14,8 +18,15 @@ import datasheet  # noqa: E402
 
 
 def fixture_runs(runs=CASES / "runs"):
-    return [datasheet.Run(name, runs / name, ROOT / limits, ROOT / config)
+    return [datasheet.Run(name, runs / name, limits and ROOT / limits, ROOT / config)
             for name, (config, limits) in datasheet.CONFIGS.items()]
+
+
+def run_main(runs, doc, output):
+    errors = io.StringIO()
+    with contextlib.redirect_stderr(errors), contextlib.redirect_stdout(io.StringIO()):
+        code = datasheet.main(["--runs", str(runs), "--doc", str(doc), "--output", str(output)])
+    return code, errors.getvalue()
 
 
 def table_row(text, name):
@@ -111,8 +122,20 @@ class ReadTest(WorkFolder):
     def test_netlists(self):
         print("reading which cells were extracted", file=sys.stderr)
         extracted, schematic = datasheet.read_netlists(CASES / "runs/murdac")
-        self.assertEqual(extracted, {"murdac_diff_array"})
-        self.assertEqual(schematic, {"murdac_bias"})
+        self.assertEqual(extracted, {"murdac_diff_array", "murdac_unit_array"})
+        self.assertEqual(schematic, {"murdac_bias", "murdac_unit_switch"})
+
+    def test_benches_without_corners(self):
+        print("reading which benches have no corners", file=sys.stderr)
+        self.assertEqual(datasheet.read_benches_without_corners(ROOT / "signoff/murdac_unit_array.toml"), {"gradient"})
+        self.assertEqual(datasheet.read_benches_without_corners(ROOT / "signoff/murdac.toml"), {"logic", "flow"})
+
+    def test_run_without_limits_file(self):
+        print("reading the main array's run, which has no locked limits", file=sys.stderr)
+        run = {run.name: run for run in fixture_runs()}["murdac_unit_array"]
+        self.assertEqual(run.locked, set())
+        self.assertEqual([row["name"] for row in run.rows],
+                         ["unit_spread_pct", "main_over_msb", "centroid_offset", "gradient_linear", "gradient_quadratic"])
 
 
 class WorstTest(unittest.TestCase):
@@ -139,6 +162,15 @@ class WorstTest(unittest.TestCase):
         with self.assertRaises(datasheet.DatasheetError):
             datasheet.worst([], maximum=1)
 
+    def test_largest_magnitude(self):
+        print("picking the largest magnitude, both orders and both signs", file=sys.stderr)
+        self.assertEqual(datasheet.largest([0.0377, 3.384]), 3.384)
+        self.assertEqual(datasheet.largest([3.384, 0.0377]), 3.384)
+        self.assertEqual(datasheet.largest([0.3, -0.5]), -0.5)
+        self.assertEqual(datasheet.largest([-0.5, 0.3]), -0.5)
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.largest([])
+
     def test_format(self):
         print("formatting figures", file=sys.stderr)
         self.assertEqual(datasheet.fmt(None), "not yet run")
@@ -159,7 +191,7 @@ class RenderTest(WorkFolder):
         print("writing a row with one corner missing", file=sys.stderr)
         cells = table_row(self.render(), "error_every_corner")
         self.assertEqual(cells[2:5], ["0.01200", "0.009946", "not yet run"])
-        self.assertEqual(cells[5], "schematic blocks, extracted array")
+        self.assertEqual(cells[5], "schematic blocks, both arrays extracted")
 
     def test_missing_figure_is_not_yet_run(self):
         print("writing a row whose figure is missing", file=sys.stderr)
@@ -182,7 +214,40 @@ class RenderTest(WorkFolder):
         print("writing the array's row", file=sys.stderr)
         cells = table_row(self.render(), "msb_ratio")
         self.assertEqual(cells[2:5], ["0.9950", "1.002", "1.000"])
-        self.assertEqual(cells[5], "extracted array alone")
+        self.assertEqual(cells[5], "extracted DIFF-DAC array alone")
+
+    def test_rows_of_the_main_array(self):
+        print("writing the main array's rows, every one the project's own", file=sys.stderr)
+        text = self.render()
+        cells = table_row(text, "unit_spread_pct")
+        self.assertEqual(cells[2:5], ["0.0000000005831", "0.000000001468", "not yet run"])
+        self.assertIn("a row of the project's own", cells[0])
+        self.assertEqual(cells[5], "both arrays extracted, alone on the schematic bias")
+        self.assertEqual(cells[6], "met")
+        cells = table_row(text, "main_over_msb")
+        self.assertEqual(cells[2:5], ["0.9998", "0.9999", "0.9998"])
+
+    def test_rows_without_corners(self):
+        print("writing the gradient rows, whose bench has no corners", file=sys.stderr)
+        cells = table_row(self.render(), "gradient_quadratic")
+        self.assertEqual(cells[2:5], ["0.003520", "no corner", "no corner"])
+        self.assertIn("a bench without corners", cells[0])
+        self.assertEqual(cells[5], "placement read from both arrays' GDS")
+        cells = table_row(self.render(), "logic_balance")
+        self.assertEqual(cells[2:5], ["not yet run", "no corner", "no corner"])
+
+    def test_sources_name_a_schematic_array(self):
+        print("naming the main array as schematic when its run simulated it so", file=sys.stderr)
+        runs = self.copy_runs()
+        netlists = runs / "murdac/netlists"
+        (netlists / "murdac_unit_array.spice").rename(netlists / "murdac_unit_array.schematic.spice")
+        main = fixture_runs(runs)[0]
+        self.assertEqual(main.source("dac"), "schematic blocks, main array schematic, DIFF-DAC array extracted")
+        self.assertEqual(main.source("headroom"), "schematic bias and switch cells, schematic main array")
+        (netlists / "murdac_diff_array.spice").unlink()
+        self.assertEqual(fixture_runs(runs)[0].source("mismatch"),
+                         "schematic bias and switch cells, both arrays schematic")
+        self.assertEqual(main.source("units_of_another_kind"), "see the run folder")
 
     def test_power_sum(self):
         print("adding the analog and the logic power", file=sys.stderr)
@@ -206,6 +271,30 @@ class RenderTest(WorkFolder):
         self.assertIn("(`unit_mean_ua`) | uA | 7.990 to 8.198 |  |  | mismatch |", text)
         self.assertIn("(`obn_main_dbfs`) | dBFS | not yet run | not yet run | not yet run | model |", text)
 
+    def test_figures_without_corners(self):
+        print("writing the DIFF-DAC bits' gradient figures, largest over the bits and folders", file=sys.stderr)
+        text = self.render()
+        self.assertIn("(`diff_centroid_offset_um`) | um | 3.384 | no corner | no corner | gradient |", text)
+        self.assertIn("(`diff_gradient_linear_lsb`) | DIFF-DAC LSB | 0.00003366 | no corner | no corner | gradient |",
+                      text)
+        self.assertIn("(`diff_gradient_quadratic_lsb`) | DIFF-DAC LSB | 0.03715 | no corner | no corner | gradient |",
+                      text)
+
+    def test_figures_without_a_gradient_run(self):
+        print("writing the gradient figures without a gradient run", file=sys.stderr)
+        runs = self.copy_runs()
+        shutil.rmtree(runs / "murdac_unit_array/spec/gradient")
+        text = self.render(fixture_runs(runs))
+        self.assertIn("(`diff_centroid_offset_um`) | um | not yet run | no corner | no corner | gradient |", text)
+
+    def test_garbled_gradient_figure_fails(self):
+        print("reading a gradient log that prints a figure with its unit glued on", file=sys.stderr)
+        runs = self.copy_runs()
+        log = runs / "murdac_unit_array/spec/gradient/tt/command.log"
+        log.write_text(log.read_text().replace("diff_centroid_offset_um = 3.38378", "diff_centroid_offset_um = 3.38um"))
+        with self.assertRaisesRegex(datasheet.DatasheetError, "diff_centroid_offset_um"):
+            datasheet.read_figures(runs / "murdac_unit_array")
+
     def test_audio_figures(self):
         print("writing the A-weighted noise, the dynamic range, INL and DNL", file=sys.stderr)
         text = self.render()
@@ -225,10 +314,55 @@ class RenderTest(WorkFolder):
     def test_plots(self):
         print("linking the plots that exist", file=sys.stderr)
         (self.work / "murdac_diff_array.png").write_bytes(b"")
+        (self.work / "murdac_unit_array.png").write_bytes(b"")
         text = self.render()
         self.assertIn("![DIFF-DAC array, murdac_diff_array, from the built GDS (make layout-png)](murdac_diff_array.png)", text)
+        self.assertIn("![Main current-source array, murdac_unit_array, from the built GDS (make layout-png)]"
+                      "(murdac_unit_array.png)", text)
         self.assertIn("not yet run (no obn_spectrum.png in doc/)", text)
         self.assertIn("not yet run (no agree_record.png in doc/)", text)
+
+    def test_layout_table(self):
+        print("writing each array's area, wiring, DRC and LVS with its run", file=sys.stderr)
+        text = self.render()
+        self.assertIn("| Main current sources | `murdac_unit_array` | 136,297 | 34.92 | pass, no violation | "
+                      "pass, 128 devices and 68 ports match | tests/cases/datasheet/runs/murdac_unit_array |", text)
+        self.assertIn("| DIFF-DAC element pair | `murdac_diff_array` | 15,395 | 2.564 | pass, no violation | "
+                      "pass, 40 devices and 33 ports match | tests/cases/datasheet/runs/murdac_diff_array |", text)
+
+    def test_layout_table_failed_and_missing_checks(self):
+        print("writing a failed LVS item, and a run without layout checks", file=sys.stderr)
+        runs = self.copy_runs()
+        path = runs / "murdac_unit_array/report.json"
+        report = json.loads(path.read_text())
+        report["checks"]["lvs"]["items"][3].update(status="fail", text="n0 and n1 swapped")
+        del report["figures"]["murdac_unit_array.wiring_fF"]
+        path.write_text(json.dumps(report))
+        path = runs / "murdac_diff_array/report.json"
+        path.write_text(json.dumps({"verdict": "PASS", "figures": {}}))
+        text = self.render(fixture_runs(runs))
+        line = next(line for line in text.splitlines() if line.startswith("| Main current sources"))
+        self.assertIn("| 136,297 | not reported | pass, no violation | fail, murdac_unit_array/port_order: "
+                      "n0 and n1 swapped |", line)
+        line = next(line for line in text.splitlines() if line.startswith("| DIFF-DAC element pair"))
+        self.assertIn("| not yet run | not reported | not yet run | not yet run |", line)
+
+    def test_analog_area_of_both_arrays(self):
+        print("adding both arrays' area for the comparison", file=sys.stderr)
+        self.assertIn("| Analog area (mm2) | 0.08 (DIFF-DAC 12 %, about 0.0096) | 0.1517 (the main and DIFF-DAC "
+                      "arrays only, because the switch cells, latches, drivers and bias are not drawn) |", self.render())
+        runs = self.copy_runs()
+        path = runs / "murdac_unit_array/report.json"
+        report = json.loads(path.read_text())
+        del report["figures"]["murdac_unit_array.area_um2"]
+        path.write_text(json.dumps(report))
+        self.assertIn("| Analog area (mm2) | 0.08 (DIFF-DAC 12 %, about 0.0096) | not yet run |",
+                      self.render(fixture_runs(runs)))
+
+    def test_missing_run_in_render_fails(self):
+        print("filling the template with two runs of three", file=sys.stderr)
+        with self.assertRaisesRegex(datasheet.DatasheetError, "murdac_unit_array"):
+            self.render(fixture_runs()[:2])
 
     def test_every_placeholder_filled(self):
         print("filling every placeholder of the template", file=sys.stderr)
@@ -274,6 +408,73 @@ class MainTest(WorkFolder):
         code = datasheet.main(["--runs", str(self.work / "none"), "--doc", str(self.work), "--output", str(output)])
         self.assertNotEqual(code, 0)
         self.assertFalse(output.exists())
+
+    def test_missing_main_array_run_fails(self):
+        print("writing a datasheet without the main array's run", file=sys.stderr)
+        runs = self.copy_runs()
+        shutil.rmtree(runs / "murdac_unit_array")
+        output = self.work / "datasheet.md"
+        code, errors = run_main(runs, self.work, output)
+        self.assertNotEqual(code, 0)
+        self.assertFalse(output.exists())
+        self.assertIn("there is no run of murdac_unit_array in", errors)
+        self.assertIn("signoff/murdac_unit_array.toml", errors)
+
+
+class RunNameTest(unittest.TestCase):
+
+    def setUp(self):
+        self.here = Path.cwd()
+        self.outside = tempfile.TemporaryDirectory()
+        self.work = Path(self.outside.name)
+        shutil.copytree(CASES / "runs", self.work / "runs")
+
+    def tearDown(self):
+        os.chdir(self.here)
+        self.outside.cleanup()
+
+    def generated(self, runs):
+        output = self.work / "datasheet.md"
+        code, errors = run_main(runs, self.work, output)
+        self.assertEqual(code, 0, errors)
+        return output.read_text().splitlines()[2]
+
+    def test_absolute_path_inside_the_project(self):
+        print("naming runs given by an absolute path inside the project", file=sys.stderr)
+        os.chdir("/")
+        line = self.generated(CASES / "runs")
+        self.assertIn("(PASS, tests/cases/datasheet/runs/murdac_unit_array)", line)
+        self.assertIn("(OPEN, tests/cases/datasheet/runs/murdac)", line)
+        self.assertIn("`signoff run signoff/murdac_unit_array.toml`", line)
+        self.assertNotIn(str(ROOT), line)
+
+    def test_relative_path_inside_the_project(self):
+        print("naming runs given by a path relative to a folder of the project", file=sys.stderr)
+        os.chdir(ROOT / "tests")
+        line = self.generated(Path("cases/datasheet/runs"))
+        self.assertIn("(PASS, tests/cases/datasheet/runs/murdac_diff_array)", line)
+
+    def test_outside_under_the_current_folder(self):
+        print("naming runs outside the project, under the current folder", file=sys.stderr)
+        os.chdir(self.work)
+        line = self.generated(self.work / "runs")
+        self.assertIn("(PASS, runs/murdac_unit_array)", line)
+        self.assertNotIn(str(self.work), line)
+        line = self.generated(Path("runs"))
+        self.assertIn("(PASS, runs/murdac_unit_array)", line)
+
+    def test_outside_given_relative(self):
+        print("naming runs outside the project given by a relative path", file=sys.stderr)
+        os.chdir(self.work / "runs")
+        line = self.generated(Path("../runs"))
+        self.assertIn("(PASS, ../runs/murdac_unit_array)", line)
+
+    def test_outside_elsewhere(self):
+        print("naming runs outside the project and the current folder", file=sys.stderr)
+        os.chdir(ROOT)
+        line = self.generated(self.work / "runs")
+        self.assertIn("(PASS, a folder outside the project ending in runs/murdac_unit_array)", line)
+        self.assertNotIn(str(self.work), line)
 
 
 class CommittedTest(unittest.TestCase):

@@ -67,7 +67,10 @@ class DcDeckTest(unittest.TestCase):
         self.assertIn('.include "/x/cells.spice"', deck)
         self.assertIn("set num_threads=1", deck)
         self.assertIn("iref vdda iref dc 8u\nxbias vdda 0 iref 0 vbp vbn vbpc vbnc murdac_bias\n", deck)
-        self.assertEqual(len(re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn vbpc vbnc sw swn op\d+ on\d+ murdac_unit$", deck)), 32)
+        self.assertEqual(len(re.findall(r"(?m)^xunit\d+ vdda 0 vbpc vbnc sw swn pu\d+ nu\d+ op\d+ on\d+ murdac_unit_switch$", deck)), 32)
+        self.assertIn("xunit7 vdda 0 vbpc vbnc sw swn pu7 nu7 op7 on7 murdac_unit_switch", deck)
+        units = re.search(r"(?ms)^xunits (.*?) murdac_unit_array$", deck)[1].replace("\n+", " ").split()
+        self.assertEqual(units, ["vdda", "0", "vbp", "vbn", *[f"pu{k}" for k in range(32)], *[f"nu{k}" for k in range(32)]])
         self.assertNotIn("riref", deck)
         for name in model_blocks.DC_NAMES:
             self.assertIn(f"print {name}\n", deck)
@@ -82,7 +85,7 @@ class DcDeckTest(unittest.TestCase):
 
         # Sources and sinks are both sensed so that their currents read positive
         self.assertIn("vsp7 op7 mid 0\nvsn7 mid on7 0", deck)
-        self.assertIn("xswb3 vdda 0 vbpc vbnc sw swn pb3 nb3 spb3 snb3 murdac_diff_switch\nvspb3 spb3 mid 0\nvsnb3 mid snb3 0", deck)
+        self.assertIn("xswb3 vdda 0 vbpc vbnc sw swn pb3 nb3 spb3 snb3 murdac_unit_switch\nvspb3 spb3 mid 0\nvsnb3 mid snb3 0", deck)
         self.assertIn("let unit_sink_7 = i(vsn7)*1e6", deck)
         self.assertIn("let b_source_3 = i(vspb3)*1e6", deck)
 
@@ -90,11 +93,14 @@ class DcDeckTest(unittest.TestCase):
         # Each block's instance line is written in one place, with the ports of its cell
         source = (ROOT / "tools" / "model_blocks.py").read_text()
         self.assertEqual(source.count(' murdac_bias"'), 1)
-        self.assertEqual(source.count(' murdac_unit"'), 1)
+        self.assertEqual(source.count(' murdac_unit_switch"'), 1)
+        self.assertEqual(source.count('"murdac_unit_array"'), 1)
         bias = model_blocks.bias_instance().split()[1:-1]
-        unit = model_blocks.unit_instance("xunit", "sw", "swb", "outp", "outn").split()[1:-1]
+        switch = model_blocks.switch_instance("xunit", "sw", "swb", "p", "n", "outp", "outn").split()[1:-1]
+        array = model_blocks.array_instance(["p"] * 32, ["n"] * 32).replace("\n+", " ").split()[1:-1]
         self.assertEqual(len(bias), len(subckt_ports(ROOT / "cells" / "murdac_bias.spice", "murdac_bias")))
-        self.assertEqual(len(unit), len(subckt_ports(ROOT / "cells" / "murdac_unit.spice", "murdac_unit")))
+        self.assertEqual(len(switch), len(subckt_ports(ROOT / "cells" / "murdac_unit_switch.spice", "murdac_unit_switch")))
+        self.assertEqual(len(array), len(subckt_ports(ROOT / "cells" / "murdac_unit_array.spice", "murdac_unit_array")))
 
     def test_bias_noise_deck(self):
         log("bias noise deck at full scale and mid code")
@@ -113,8 +119,8 @@ class DcDeckTest(unittest.TestCase):
         self.assertIn("print mid_steered_ua", deck)
         for name in model_blocks.BIAS_SPECTRA:
             self.assertIn(f"wrdata {name} onoise_spectrum", deck)
-        fixed = re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn vbpc vbnc sw swn outp outn murdac_unit$", deck)
-        moved = re.findall(r"(?m)^xunit\d+ vdda 0 vbp vbn vbpc vbnc upper uppern outp outn murdac_unit$", deck)
+        fixed = re.findall(r"(?m)^xunit\d+ vdda 0 vbpc vbnc sw swn pu\d+ nu\d+ outp outn murdac_unit_switch$", deck)
+        moved = re.findall(r"(?m)^xunit\d+ vdda 0 vbpc vbnc upper uppern pu\d+ nu\d+ outp outn murdac_unit_switch$", deck)
         self.assertEqual((len(fixed), len(moved)), (16, 16))
         self.assertIn("rlp outp mid 100 noisy=0", deck)
 
@@ -142,7 +148,9 @@ class DcDeckTest(unittest.TestCase):
         self.assertIn("set num_threads=1", deck)
         self.assertIn("rlp outp mid 100 noisy=0", deck)
         self.assertIn("wrdata spectrum.txt onoise_spectrum", deck)
-        self.assertEqual(deck.count("murdac_unit\n"), 1)
+        self.assertEqual(deck.count("murdac_unit_switch\n"), 1)
+        self.assertEqual(deck.count(" murdac_unit_array\n"), 1)
+        self.assertIn("xunit vdda 0 vbpc vbnc sw swn pd nd outp outn murdac_unit_switch", deck)
 
 
 class CurrentParseTest(unittest.TestCase):

@@ -40,8 +40,20 @@ def bias_instance():
     return f"xbias vdda 0 iref 0 {' '.join(BIAS_NETS)} murdac_bias"
 
 
-def unit_instance(name, sw, swb, outp, outn):
-    return f"{name} vdda 0 {' '.join(BIAS_NETS)} {sw} {swb} {outp} {outn} murdac_unit"
+def array_instance(sources, sinks):
+    """The main array, its 32 units' drains on the nets given."""
+    words = ["vdda", "0", "vbp", "vbn", *sources, *sinks, "murdac_unit_array"]
+    lines, line = [], "xunits"
+    for word in words:
+        if len(line) + len(word) + 1 > 78:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return "\n".join(lines + [line])
+
+
+def switch_instance(name, sw, swb, source, sink, outp, outn):
+    return f"{name} vdda 0 vbpc vbnc {sw} {swb} {source} {sink} {outp} {outn} murdac_unit_switch"
 
 
 def supplies(ac=""):
@@ -63,9 +75,10 @@ def dc_deck(header, netlist):
 
     # Steer every unit one way, with its source and sink sensed at mid supply
     lines.append("* 32 units, outputs held at mid supply and sensed")
-    lines += ["vsw sw 0 {vdd}", "vswn swn 0 0"]
+    lines += ["vsw sw 0 {vdd}", "vswn swn 0 0",
+              array_instance([f"pu{unit}" for unit in range(UNITS)], [f"nu{unit}" for unit in range(UNITS)])]
     for unit in range(UNITS):
-        lines += [unit_instance(f"xunit{unit}", "sw", "swn", f"op{unit}", f"on{unit}"),
+        lines += [switch_instance(f"xunit{unit}", "sw", "swn", f"pu{unit}", f"nu{unit}", f"op{unit}", f"on{unit}"),
                   f"vsp{unit} op{unit} mid 0", f"vsn{unit} mid on{unit} 0"]
 
     # Sense every bit of both elements through its cascoded switch, as the core wires it
@@ -77,8 +90,8 @@ def dc_deck(header, netlist):
     lines += ["+ murdac_diff_array", "vsoutp outp mid 0"]
     for element in ELEMENTS:
         for bit in range(BITS):
-            lines += [f"xsw{element}{bit} vdda 0 vbpc vbnc sw swn p{element}{bit} n{element}{bit} "
-                      f"sp{element}{bit} sn{element}{bit} murdac_diff_switch",
+            lines += [switch_instance(f"xsw{element}{bit}", "sw", "swn", f"p{element}{bit}", f"n{element}{bit}",
+                                      f"sp{element}{bit}", f"sn{element}{bit}"),
                       f"vsp{element}{bit} sp{element}{bit} mid 0", f"vsn{element}{bit} mid sn{element}{bit} 0"]
 
     # Print every current in uA
@@ -117,8 +130,8 @@ wrdata {spectrum_path} onoise_spectrum
 FLICKER_CONTROL = """\
 noise v(outp,outn) iref dec 10 20 20k 1
 setplot noise4
-let unit_sink_flicker_na = onoise_total.m.xunit.xmn.msky130_fd_pr__nfet_01v8.1overf/100*1e9
-let unit_source_flicker_na = onoise_total.m.xunit.xmp.msky130_fd_pr__pfet_01v8.1overf/100*1e9
+let unit_sink_flicker_na = onoise_total.m.xunits.xmn0.msky130_fd_pr__nfet_01v8.1overf/100*1e9
+let unit_source_flicker_na = onoise_total.m.xunits.xmp0.msky130_fd_pr__pfet_01v8.1overf/100*1e9
 print unit_sink_flicker_na unit_source_flicker_na
 .endc"""
 FLICKER_NAMES = ("unit_sink_flicker_na", "unit_source_flicker_na")
@@ -134,10 +147,14 @@ def noise_deck(header, netlist, spectrum_path):
 * In the DAC that noise reaches every unit alike and the bias runs take it instead.
 {capacitors}
 
-* one unit steered one way into noiseless loads, which stand for the virtual ground
+* unit 0 steered one way into noiseless loads, which stand for the virtual ground
+* The other units' drains are held at mid supply, so their noise stays off the outputs.
 vsw sw 0 {{vdd}}
 vswn swn 0 0
-{unit_instance("xunit", "sw", "swn", "outp", "outn")}
+{array_instance(["pd"] + ["prest"] * (UNITS - 1), ["nd"] + ["nrest"] * (UNITS - 1))}
+{switch_instance("xunit", "sw", "swn", "pd", "nd", "outp", "outn")}
+vprest prest 0 {{vdd/2}}
+vnrest nrest 0 {{vdd/2}}
 rlp outp mid {LOAD_OHM:g} noisy=0
 rln outn mid {LOAD_OHM:g} noisy=0
 
