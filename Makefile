@@ -31,6 +31,8 @@ UNIT_GDS := $(BUILD)/layout/murdac_unit_array.gds
 UNIT_CONFIG := signoff/murdac_unit_array.toml
 UNIT_FLAT := $(BUILD)/extracted/murdac_unit_array.spice
 UNIT_MERGED := $(BUILD)/extracted/murdac_unit_array_merged.spice
+ARRAY_SOURCES := $(wildcard layout/*.tcl) cells/murdac_unit_array.spice cells/murdac_diff_array.spice \
+                 scripts/merge_extraction.py $(UNIT_CONFIG)
 OBN_RUN := $(BUILD)/obn
 THDN_RUN := $(BUILD)/thdn_sweep
 
@@ -68,52 +70,52 @@ $(MODE_STIMULI): benches/dac_stimulus.sv rtl/murdac_select.sv $(SHORT_RECORD) | 
 	  -o $@ benches/dac_stimulus.sv rtl/murdac_select.sv
 
 # run the whole DAC at the typical corner
-typ: all
+typ: all $(UNIT_MERGED)
 	$(SIGNOFF_SIM) dac --corner tt
 
 # run the whole DAC at every corner
-corners: all
+corners: all $(UNIT_MERGED)
 	@for corner in $(CORNERS); do \
 	  echo "== dac at $$corner"; \
 	  $(SIGNOFF_SIM) dac --corner $$corner || exit 1; \
 	done
 
 # run the fixed-seed unit mismatch (make mc SAMPLES=100 JOBS=2 for the long run on two cores)
-mc:
+mc: $(UNIT_MERGED)
 	$(SIGNOFF_SIM) mismatch --samples $(SAMPLES) $(SIGNOFF_JOBS)
 
-noise:
+noise: $(UNIT_MERGED)
 	@for corner in $(CORNERS); do $(SIGNOFF_SIM) noise --corner $$corner || exit 1; done
 
 # plot the output noise density at tt from the noise bench's own run
-noise-png:
+noise-png: $(UNIT_MERGED)
 	$(SIGNOFF_SIM) noise --corner tt
 	python3 scripts/noise_png.py --run $(BUILD)/signoff/murdac.sim.noise/spec/noise/tt --png doc/noise_density.png
 
-headroom:
+headroom: $(UNIT_MERGED)
 	@for corner in $(CORNERS); do $(SIGNOFF_SIM) headroom --corner $$corner || exit 1; done
 
-switching:
+switching: $(UNIT_MERGED)
 	@for corner in $(CORNERS); do $(SIGNOFF_SIM) switching --corner $$corner || exit 1; done
 
-startup:
+startup: $(UNIT_MERGED)
 	@for corner in $(CORNERS); do $(SIGNOFF_SIM) startup --corner $$corner || exit 1; done
 
-bias-noise:
+bias-noise: $(UNIT_MERGED)
 	@for corner in $(CORNERS); do $(SIGNOFF_SIM) bias_noise --corner $$corner || exit 1; done
 
 # run the once-off 100-seed threshold spread of the quad's switch pairs at ss_cold
-quad-mismatch:
+quad-mismatch: $(UNIT_MERGED)
 	$(SIGNOFF_SIM) quad_mismatch --corner ss_cold --samples 100 -j 2
 
 test: all
 	python3 -m unittest discover -s tests -v
 
-signoff: all
+signoff: all $(UNIT_MERGED)
 	signoff run $(CONFIG)
 
 # run the short benches at the once-off crossing corners
-crossings: all
+crossings: all $(UNIT_MERGED)
 	@for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench at $$corner"; \
@@ -122,7 +124,7 @@ crossings: all
 	done
 
 # run the whole DAC at one crossing corner (make crossing-dac CORNER=ss_hot)
-crossing-dac: all
+crossing-dac: all $(UNIT_MERGED)
 	@test -n "$(CORNER)" || { echo "error: name the corner, for example make crossing-dac CORNER=ss_hot" >&2; exit 2; }
 	signoff sim $(CROSSINGS) dac --corner $(CORNER)
 
@@ -186,6 +188,10 @@ gds:
 	  || { echo "error: signoff could not extract the main array" >&2; exit 1; }
 	@python3 scripts/merge_extraction.py --input $(UNIT_FLAT) --output $(UNIT_MERGED)
 
+# draw the arrays when a source of theirs is newer than the merged netlist
+$(UNIT_MERGED): $(ARRAY_SOURCES)
+	$(MAKE) gds
+
 # draw both arrays, sign each off alone, then run the whole DAC at tt on their extractions
 layout: gds all
 	signoff run signoff/murdac_diff_array.toml
@@ -198,7 +204,7 @@ layout-png: gds
 	$${PYTHON_EXE:-python3} scripts/layout_png.py --gds $(UNIT_GDS) --png doc/murdac_unit_array.png
 
 # run the model bench at every corner with its three seeds
-model: all gds
+model: all $(UNIT_MERGED)
 	@for corner in $(CORNERS); do \
 	  echo "== model at $$corner"; \
 	  $(SIGNOFF_SIM) model --corner $$corner || exit 1; \
@@ -206,13 +212,13 @@ model: all gds
 
 # run the model bench at tt and draw the spectra of its first seed, the three modes' too
 # signoff runs two samples at least, so the second is run and not drawn.
-obn: all gds
+obn: all $(UNIT_MERGED)
 	@python3 -c "import matplotlib" 2>/dev/null || { echo "error: python3 has no matplotlib, which draws the spectra" >&2; exit 1; }
 	signoff sim --out $(OBN_RUN) $(CONFIG) model --corner tt --samples 2 $(SIGNOFF_JOBS)
 	python3 scripts/spectrum_png.py --run $(OBN_RUN)/spec/model/tt_sample_1
 
 # sweep THD+N from -60 to 0 dBFS in every mode at tt with two seeds on two cores, then draw it
-thdn-sweep: all gds
+thdn-sweep: all $(UNIT_MERGED)
 	@python3 -c "import matplotlib" 2>/dev/null || { echo "error: python3 has no matplotlib, which draws the sweep" >&2; exit 1; }
 	signoff sim --out $(THDN_RUN) $(CONFIG) thdn_sweep --corner tt --samples 2 -j 2
 	python3 scripts/thdn_sweep_png.py --run $(THDN_RUN)/spec/thdn_sweep
@@ -222,11 +228,11 @@ overload: tools
 	python3 tools/shaper_overload.py
 
 # run the model against the transistors on the 100-code record at tt
-agree: all gds
+agree: all $(UNIT_MERGED)
 	$(SIGNOFF_SIM) agree --corner tt
 
 # run the model against the transistors in the rotate and dwa modes on the 50-code record at tt
-agree-modes: all gds
+agree-modes: all $(UNIT_MERGED)
 	$(SIGNOFF_SIM) agree_rotate --corner tt
 	$(SIGNOFF_SIM) agree_dwa --corner tt
 
@@ -241,7 +247,7 @@ agree-png:
 datasheet: all
 	@for config in $(DATASHEET_CONFIGS); do \
 	  if [ ! -f $(BUILD)/signoff/$$config/spec/values.csv ] || [ ! -f $(BUILD)/signoff/$$config/spec/table.md ]; then \
-	    test -f $(ARRAY_GDS) || $(MAKE) gds || exit 1; \
+	    test -f $(UNIT_MERGED) || $(MAKE) gds || exit 1; \
 	    echo "datasheet: no tables in $(BUILD)/signoff/$$config, running signoff run signoff/$$config.toml (about 20 minutes for the whole DAC)"; \
 	    env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(SIGNOFF_JOBS) --out $(BUILD)/signoff/$$config signoff/$$config.toml; \
 	    test -f $(BUILD)/signoff/$$config/spec/values.csv || { echo "error: signoff run signoff/$$config.toml left no tables" >&2; exit 1; }; \

@@ -803,3 +803,93 @@ With the block weights, the edge terms and noise, the 0 dBFS point of
 mode, -78.2 and -78.0 dB in the rotate mode and -71.9 and -72.0 dB in the dwa
 mode, with a peak integral of 1.000 LSB and no clipped or overloaded sample
 in any record.
+Main array rows that did not balance the radial gradient
+--------------------------------------------------------
+
+The first placement of the main array put a quadrant's rows into the groups
+{0, 7, 10, 13}, {1, 6, 11, 12}, {2, 5, 8, 15} and {3, 4, 9, 14} by distance
+from the centre, and gave each unit the column quadruple c = (a + 2k) mod 8 in
+its k-th row. With the drawn row and column pitches and the tap gaps, the
+units' mean squared distances from the centre then spread by 2.09 % (P) and
+2.02 % (N) of the array's, because no split of 16 rows into four groups of
+four has both equal sums and equal sums of squares (all 392 splits of equal
+sums were tried). The groups are now {0, 7, 11, 12}, {1, 6, 10, 13},
+{2, 5, 9, 14} and {3, 4, 8, 15}, the best of those splits, and each unit takes
+c from {0, 7, 3, 4} or {1, 6, 2, 5}, whose squared distances pair up. The
+spread is 1.00 % and 0.95 % (layout script's report), and the radial
+gradient of 1 % at the corner moves no unit by more than 0.0035 %
+(``gradient`` bench, 2026-12-23).
+
+Benches lost their probes on the extracted array
+------------------------------------------------
+
+With the main array drawn, the headroom bench failed at tt with "no such
+device or model name m.xunits.xmp0.msky130_fd_pr__pfet_01v8": signoff
+simulates the project's merged netlist as written, and the merge had kept
+Magic's instance names (X0, X1 and so on), so the source and sink of unit 0
+could no longer be read by name. The merge now names each group after the
+schematic device with the same model, nets, width and length, and fails if two
+groups would take one name. The headroom margin on the extracted array is
+0.120781 V at tt, as on the schematic.
+
+Planted resistor faults that the array hides
+--------------------------------------------
+
+A source strip drawn 10 % short was meant to pass LVS and fail
+``unit_spread_pct``. Signoff's extraction compares a resistor's length with
+the schematic's within 1 % and refused it, so ``make gds`` failed and the bench
+never ran. The planted strip is 0.56 % short, inside that tolerance, and the
+bench reads 0.436 % on the unit at ss_cold.
+
+The headroom bench's shorted sink resistor, drawn as metal over the whole
+strip, merged the net sn0 into vssa, so the bench's probe of sn0 failed and
+the row was not measured rather than missed. The planted fault now runs the
+sink's source trunk past its resistor's head to the vssa strap, so the
+resistor stays with one open end on sn0, and the bench reads a sink error of
++3,941 % at tt.
+
+Main quad loss on the drawn drain wiring
+----------------------------------------
+
+On the extracted main array the loss per switching main quad is 0.0102 ns at
+tt against 0.0064 ns on the schematic (``switching`` bench, 2026-12-23), while
+the MSB and LSB quads, whose drains are the DIFF-DAC array's, are unchanged.
+Each unit's drain net now carries 362 fF (P) and 403 fF (N) of wiring: its
+track along eight rows and its trunk over the whole array, against none on the
+schematic. The cascode holds that node, but not perfectly, so the charge that
+it takes as the output moves adds to the quad's loss. No design change has
+been tried. Shorter drain routing (drains leaving at the nearest edge of each
+quadrant) or a cascode of higher gain would reduce it, and the figure stays on
+the stretch row ``quad_loss_main`` in ``signoff/pending``.
+
+Bias noise that moved with the solver's tolerance
+-------------------------------------------------
+
+The split of the unit into the array and its switch cell moved
+``bias_noise_fs_na`` from 2.972 to 2.939 nA at tt on the same circuit, with
+the mid-code noise unchanged to six digits. The full-scale density differed by
+up to 3 % between 200 Hz and 5 kHz, where the filters' pseudo-resistors of
+about 20 GOhm set the noise, and their operating point is what the default
+tolerance leaves loose (the headroom bench already tightens it for the same
+reason). With ``reltol=1e-6`` the two netlists read 2.969 and 2.959 nA. The
+row's limit is 10 nA, so the bench keeps its tolerance, and the figure is
+known to about 1 %.
+
+Couplings between unit nets slowed every transient
+--------------------------------------------------
+
+The first clean-clone CI run with the drawn main array (commit 4a8e462,
+2026-12-23) passed but took 161.2 minutes of CPU against the aim of 160. The
+dac transient took 1,016 to 1,170 s a corner against 863 to 969 s before the
+array was drawn, and the switching bench 118 to 157 s against 63 to 90 s.
+Magic's extraction couples almost every pair of the array's 128 unit nets
+(4,032 capacitors, 21.8 pF of the 34.9 pF), because each row's tracks run
+under trunks of every unit, and that block of couplings fills the circuit
+matrix. The unit nets sit behind their cascodes and barely move, so the merge
+now writes each such coupling as the same capacitance from each of its two
+nets to vssa, and keeps every capacitor to vdda, vssa, vbp and vbn as
+extracted. Side by side at tt, the dac transient took 754 s against 831 s and
+the switching bench 113 s against 133 s, with every figure within 0.2 %
+except the main quad's loss (+1.2 %) and the switching instant (1.004 against
+0.952 ns). ``scripts/merge_extraction.py --keep-couplings`` writes the
+couplings as extracted.

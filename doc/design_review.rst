@@ -249,9 +249,8 @@ The plan's section beyond the specification was read against the landed
 cascoded design, and the cascoded landing itself was reviewed with a
 clean-clone CI run. Findings J to L concern the modes and the drawn main
 array, M to R the cascoded landing, and S to W the plan for a quiet bias, the
-main array and the output stage. The drawn main array and the output stage
-are not built yet, so rows L, T, U and V are open and stand in
-``signoff/pending``.
+main array and the output stage. The output stage is not built yet, so rows
+U and V are open and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -270,11 +269,13 @@ are not built yet, so rows L, T, U and V are open and stand in
      - Serious
      - The model bench runs every mode, and ``obn_dbfs`` and
        ``reduction_db`` are the worst mode's, so the locked OBN rows hold in
-       every mode. The spread limit of a drawn main array is left to that
-       array.
+       every mode. The drawn main array holds its systematic unit spread to
+       0.1 % and prints its mean unit against the DIFF-DAC MSB, with its
+       supply straps in the bench.
      - ``obn_fixed_dbfs``, ``obn_rotate_dbfs`` and ``obn_dwa_dbfs`` of the
        ``model`` bench at every corner and seed, and the ``obn`` and
-       ``obn_stretch`` rows.
+       ``obn_stretch`` rows; ``unit_spread_pct`` and ``main_over_msb`` of
+       ``signoff/murdac_unit_array.toml`` at every corner.
    * - K
      - Two agreement transients in one bench would run past its time-out
        once the main array is drawn.
@@ -288,8 +289,14 @@ are not built yet, so rows L, T, U and V are open and stand in
      - The extracted netlist cannot see where a unit's devices are placed,
        so a unit drawn in one corner of an array would pass every bench.
      - Serious
-     - Not built. It belongs to the drawn main array.
-     - Open, listed in ``signoff/pending``.
+     - ``tools/gradient.py`` reads every MOS device's place and nets from
+       the GDS and prints each main unit's centroid offset and its error
+       under a linear and a radial gradient, and the DIFF-DAC bits' beside
+       them.
+     - ``centroid_offset``, ``gradient_linear`` and ``gradient_quadratic``
+       of ``signoff/murdac_unit_array.toml``, and the planted fault
+       ``unit_source_clustered.patch``, which both placement rows catch
+       while LVS matches.
    * - M
      - The bias noise common to every unit (76 to 83 nA rms at full scale)
        caps THD+N near -78.6 dB in any mode that moves the unit mismatch
@@ -361,8 +368,12 @@ are not built yet, so rows L, T, U and V are open and stand in
      - A merged extraction of the main array written with ``m`` alone would
        carry one small device's mismatch, eight times the unit's.
      - Serious
-     - Not built. It belongs to the drawn main array.
-     - Open, listed in ``signoff/pending``.
+     - ``scripts/merge_extraction.py`` writes each unit's 64 devices as one
+       instance with ``m = 64`` and ``mult = 64``, named after its schematic
+       device, and signoff takes it with ``extracted``.
+     - The 100-seed mismatch run on the merged netlist against the
+       schematic's (Murdac verification, "Drawn main array") and the
+       ``unit_mismatch`` row on the merged netlist in CI.
    * - U
      - A THD+N row on the output stage would measure the DAC's record, not
        the stage.

@@ -11,6 +11,9 @@ MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$", re.I)
 PASSIVE = re.compile(r"sky130_fd_pr__(res|cap)_\w+$", re.I)
 PARAMETER = re.compile(r"[A-Za-z_]\w*=\S+$")
 DIRECTIVES = (".subckt", ".ends", ".global", ".end")
+# the units' own nets: drains p<k>, n<k> and degenerated sources sp<k>, sn<k>
+UNIT_NET = re.compile(r"s?[pn]\d+$")
+GROUND = "vssa"
 
 
 class MergeError(Exception):
@@ -81,13 +84,17 @@ def schematic_names(text):
     return names
 
 
-def merge(text, names=None):
+def merge(text, names=None, ground_units=False):
     """Return the merged text, the MOS count in and out, and the passives passed through.
 
     A group whose model and nets match a schematic device in names takes that
     device's instance name, so that benches can probe it as on the schematic.
+    With ground_units, a capacitor between two of the units' own nets is
+    written as the same capacitance from each of them to vssa, summed by net.
     """
     names = names or {}
+    grounded = {}
+    couplings = 0
     groups = {}
     lines = []
     mos_in = 0
@@ -120,6 +127,16 @@ def merge(text, names=None):
                 raise MergeError(f"line {number}: neither a MOS, a resistor nor a capacitor: {card}")
         elif head[0] in "rc" and len(card.split()) >= 4:
             kind = head[0]
+            words = card.split()
+            if kind == "c" and ground_units and UNIT_NET.match(words[1]) and UNIT_NET.match(words[2]):
+                try:
+                    value = float(words[3])
+                except ValueError:
+                    raise MergeError(f"line {number}: {words[3]!r} is not a capacitance in farads: {card}") from None
+                for net in words[1:3]:
+                    grounded[net] = grounded.get(net, 0.0) + value
+                couplings += 1
+                continue
         else:
             raise MergeError(f"line {number}: can't read {card}")
         lines.append(card)
@@ -138,7 +155,15 @@ def merge(text, names=None):
         if isinstance(line, tuple):
             name, nodes, model, kept, count = groups[line]
             line = " ".join([name, *nodes, model, *kept, f"m={count}", f"mult={count}"])
+        if isinstance(line, str) and line.lower().startswith(".ends") and grounded:
+            out.append(f"* {couplings} couplings between the units' own nets, written to {GROUND}")
+            out += [f"Cg_{net} {net} {GROUND} {value:.6g}" for net, value in sorted(grounded.items())]
+            passed["capacitors"] += len(grounded)
+            grounded = {}
         out.append(line)
+    if grounded:
+        raise MergeError("no .ends card for the grounded capacitors")
+    passed["couplings"] = couplings
     return "\n".join(out) + "\n", (mos_in, len(groups), passed)
 
 
@@ -148,6 +173,8 @@ def main(argv=None):
     parser.add_argument("--output", default=str(ROOT / f"build/extracted/{CELL}_merged.spice"))
     parser.add_argument("--schematic", default=str(ROOT / f"cells/{CELL}.spice"),
                         help="netlist whose device names the merged groups take")
+    parser.add_argument("--keep-couplings", action="store_true",
+                        help="write the couplings between the units' own nets as extracted")
     args = parser.parse_args(argv)
 
     # read, merge and write
@@ -163,14 +190,15 @@ def main(argv=None):
         return 1
     try:
         names = schematic_names(schematic)
-        text, (mos_in, mos_out, passed) = merge(source.read_text(), names)
+        text, (mos_in, mos_out, passed) = merge(source.read_text(), names, ground_units=not args.keep_couplings)
     except MergeError as error:
         print(f"merge_extraction: error: {args.input}: {error}", file=sys.stderr)
         return 1
     Path(args.output).write_text(text)
     named = sum(1 for line in text.splitlines() if line.split(" ", 1)[0] in names.values())
     print(f"merge_extraction: {mos_in} MOS into {mos_out} instances, {named} named as in {args.schematic}; "
-          f"{passed['resistors']} resistors and {passed['capacitors']} capacitors passed through")
+          f"{passed['resistors']} resistors and {passed['capacitors']} capacitors written, "
+          f"{passed['couplings']} couplings between unit nets grounded")
     print(f"merge_extraction: wrote {args.output}")
     return 0
 

@@ -42,7 +42,7 @@ class MergeTest(unittest.TestCase):
         log("four copies of one source (one with m=2), two of another, one of a longer gate")
         text, (mos_in, mos_out, passed) = merge_extraction.merge(FLAT)
         self.assertEqual((mos_in, mos_out), (7, 3))
-        self.assertEqual(passed, {"resistors": 2, "capacitors": 1})
+        self.assertEqual(passed, {"resistors": 2, "capacitors": 1, "couplings": 0})
         lines = mos_lines(text)
         self.assertEqual(lines[0], "X0 p0 vbp sp0 vdda sky130_fd_pr__pfet_01v8 ad=0.2494 pd=2.3 as=0.2494 ps=2.3 "
                                    "w=0.86 l=1.1 m=4 mult=4")
@@ -73,6 +73,24 @@ class MergeTest(unittest.TestCase):
             log(f"refusing {garbled!r}")
             with self.assertRaises(merge_extraction.MergeError):
                 merge_extraction.merge(FLAT.replace(".ends", garbled + "\n.ends"))
+
+    def test_unit_couplings_grounded(self):
+        log("couplings between unit nets go to vssa, summed by net; others stay")
+        flat = FLAT.replace("Cw0 p0 p1 4.74e-15", "Cw0 p0 p1 4e-15\nCw1 sp0 p1 1e-15\nCw2 p0 vbp 3e-15")
+        text, (_, _, passed) = merge_extraction.merge(flat, ground_units=True)
+        self.assertEqual(passed["couplings"], 2)
+        self.assertIn("Cg_p0 p0 vssa 4e-15\n", text)
+        self.assertIn("Cg_p1 p1 vssa 5e-15\n", text)
+        self.assertIn("Cg_sp0 sp0 vssa 1e-15\n", text)
+        self.assertIn("Cw2 p0 vbp 3e-15\n", text)
+        self.assertNotIn("Cw0 ", text)
+        self.assertLess(text.index("Cg_p0 "), text.index(".ends"))
+        kept, _ = merge_extraction.merge(flat)
+        self.assertIn("Cw0 p0 p1 4e-15\n", kept)
+
+    def test_garbled_coupling_fails(self):
+        with self.assertRaisesRegex(merge_extraction.MergeError, "not a capacitance"):
+            merge_extraction.merge(FLAT.replace("Cw0 p0 p1 4.74e-15", "Cw0 p0 p1 4.7fF"), ground_units=True)
 
     def test_groups_take_schematic_names(self):
         log("groups named after the schematic devices with the same nets and size")

@@ -4,9 +4,9 @@ Murdac is the audio current-steering DAC of an AM/FM radio SoC, on SKY130 at 1.8
 
 ```
  x -> noise shaper (model) -> main code m (0..32) -+   mode[1:0]
-           | error e = y - x                         +-> murdac_select (SV) -> therm[31:0] -> 32 x (latch, driver, murdac_unit) ---+
-           +-> sum e -> 7-bit quantizer -> D -------+                       -> diffa/diffb[6:0] -> 14 x (latch, driver, murdac_diff_switch)
-                                                                                                    murdac_diff_array ----------+
+           | error e = y - x                         +-> murdac_select (SV) -> therm[31:0] -> 32 x (latch, driver, murdac_unit_switch) --+
+           +-> sum e -> 7-bit quantizer -> D -------+                       -> diffa/diffb[6:0] -> 14 x (latch, driver, murdac_unit_switch) |
+                                                                  sources and sinks: murdac_unit_array (32 units), murdac_diff_array ---+
  iref, settle -> murdac_bias (four filtered lines) -> vbp, vbn, vbpc, vbnc ----------------------------------------------------------+
  clk (6.25 MHz) -> kit clock buffers -> 46 retiming latches                              outp/outn -> 100 Ohm each to VDDA/2
 ```
@@ -65,13 +65,13 @@ You need the tools of this machine's image on PATH: ngspice 45, Icarus Verilog 1
 | `make overload` | the shaper alone at and beyond full scale, with an ideal DAC |
 | `make agree`, `make agree-modes`, `make agree-png` | the model against the transistors at tt in the fixed mode, then in the rotate and dwa modes; `doc/agree_record.png` from the newest fixed-mode run |
 | `make logic`, `make flow` | the logic bench and reset test in Icarus; the logic through the stock OpenROAD flow with its timing and power |
-| `make gds`, `make layout`, `make layout-png` | draws the DIFF-DAC array with Magic; runs `signoff run signoff/murdac_diff_array.toml` and the dac bench on it; redraws `doc/murdac_diff_array.png` |
+| `make gds`, `make layout`, `make layout-png` | draws both arrays with Magic, extracts the main array and merges its parallel devices; runs `signoff run` on both array configurations and the dac bench on the extractions; redraws `doc/murdac_diff_array.png` and `doc/murdac_unit_array.png` |
 | `make crossings`, `make crossing-dac CORNER=NAME` | the short benches at the four crossing corners of `crossings/crossings.toml`; the dac bench at one of them |
 | `make tied-bit` | the dac bench at ss_cold on a copy with unit 31's bit tied off, which must fail `error_every_corner` |
 | `make quad-mismatch` | the once-off 100-seed threshold spread of the quad's switch pairs at ss_cold |
 | `make noise-png` | the noise bench at tt, then `doc/noise_density.png` |
 | `make ntf`, `make core-check` | regenerates `model/murdac_ntf.svh` (needs pydsm); checks that `cells/murdac_core.spice` is what its generator writes |
-| `make datasheet` | writes `doc/datasheet.md` from the last `signoff run` of both configurations, running them first if their tables are missing |
+| `make datasheet` | writes `doc/datasheet.md` from the last `signoff run` of the three configurations, running each first if its tables are missing |
 
 ## Ports
 
@@ -130,13 +130,13 @@ Runs outside CI: `make tied-bit` took 907 s of CPU (dac bench at ss_cold, 2026-1
 | `rtl/` | `murdac_select`, the element-selection logic |
 | `model/` | the real-number model: noise shaper, weighted DAC, reference functions of the selection, the record writer and the code player; `murdac_ntf.svh` is written by `scripts/ntf_synth.py` |
 | `benches/` | ngspice testbenches, the code player that the dac bench runs in Icarus, and the logic benches |
-| `tools/` | the command benches (noise, model, agreement, THD+N sweep), the dac bench's post step, the spectrum code and the flow's report reader |
+| `tools/` | the command benches (noise, model, agreement, THD+N sweep, the arrays' gradient reader), the dac bench's post step, the spectrum code and the flow's report reader |
 | `flow/` | the OpenROAD flow configuration, constraints and timing scripts of `murdac_select` |
-| `scripts/` | generators of the core netlist, the NTF, the datasheet and the plots in `doc/` |
-| `layout/` | the Magic script that draws the DIFF-DAC array |
+| `scripts/` | generators of the core and main-array netlists, the merged extraction of the main array, the NTF, the datasheet and the plots in `doc/` |
+| `layout/` | the Magic scripts that draw the main and DIFF-DAC arrays, and their shared drawing procedures |
 | `crossings/` | the configuration of the once-off crossing corners, kept out of `signoff/` so that CI does not run it |
 | `tests/` | unit tests, their inputs under `tests/cases/`, planted faults under `tests/faults/` |
-| `signoff/` | the sign-off configurations of the DAC and of the drawn array, their locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the DAC and of the two drawn arrays, the locked limits and the pending list |
 | `doc/` | the datasheet (written by `make datasheet` from `doc/datasheet.md.in`), its plots, the verification records, the design review and the design notes |
 
 The NTF coefficients come from pydsm's `synthesizeNTF(3, 128, 1, 1.5, 0)`, a Python port of the Schreier delta-sigma toolbox.

@@ -111,9 +111,99 @@ The unit sink and source flicker noise, which the bench printed before, now come
 
 Each polarity is a 16 by 16 array of unit devices inside a ring of dummies. Rows alternate the MSB and LSB groups, columns alternate the two elements, and the lower half is the upper half turned by 180 degrees, so every group and every bit has its centroid at the array's centre. A tap column splits each array at its centre. The eight resistors are straight strips at their full length, placed dummy, a6, a-LSB, b-LSB, b6, dummy, so the elements and the groups share their centroids, but each resistor's own centroid is not at the centre. The extraction holds capacitance only. `msb_ratio` reads 1.0000 at every corner because the corners hold no mismatch and every unit device is drawn alike. The MSB currents are 8.098, 8.081 and 8.131 uA (source) at tt, ss_cold and ff_hot (array run of 2026-12-22), and each LSB group carries 63/64 of its MSB, so the dummy carries one LSB.
 
-![DIFF-DAC array](doc/murdac_diff_array.png)
+![DIFF-DAC array](murdac_diff_array.png)
 
 The picture is written from the built GDS by `make layout-png` (`$PYTHON_EXE scripts/layout_png.py`, which needs KLayout's Python module).
+
+## Drawn main array
+
+The 32 main units' sources and sinks are one cell, `murdac_unit_array`, and each unit's cascodes and quad sit in `murdac_unit_switch`, the cell that the 14 DIFF-DAC bits use as well. `make gds` draws the array from `layout/murdac_unit_array.tcl` in Magic, has signoff extract it (`signoff extract -D merged= signoff/murdac_unit_array.toml murdac_unit_array`, capacitance only), and writes the signed-off netlist with `scripts/merge_extraction.py`. `signoff run signoff/murdac_unit_array.toml` signs the array off alone.
+
+| Figure | Value |
+|---|---|
+| Size | 338.5 um by 402.7 um, 136,297 um2 (`murdac_unit_array.area_um2`) |
+| DRC | zero errors in the kit's KLayout deck and in Magic's full rules |
+| LVS | match, 128 devices and 68 ports against `cells/murdac_unit_array.spice` |
+| Magic's extraction | 4,488 MOS devices (4,096 active, 392 ring dummies), 68 res_high_po (64 active, 4 dummy strips), 4,356 capacitors of 34.92 pF in all |
+| Merged netlist | 68 MOS instances (64 units with m = 64 and mult = 64, named after their schematic devices, and 4 groups of dummies), every resistor, the 324 capacitors that touch vdda, vssa, vbp or vbn as extracted, and the 4,032 couplings between two of the units' own nets (p, n, sp and sn) written as the same capacitance from each net to vssa (128 capacitors), 452 capacitors in all |
+| Supply straps | met3, 15 um wide, fed from the middle: vdda 0.2322 Ohm and vssa 0.2735 Ohm from the middle to either end, a drop of at most 0.059 and 0.070 mV with all 256 uA through one half |
+| Wiring of one unit's drain net (p0, n0) | 362 fF and 403 fF, of which the schematic had none |
+
+Each polarity is 32 rows of 64 unit devices inside a ring of dummies (34 by 66 sites), with tap columns placed symmetrically so that no device lies more than 12.7 um (P) or 14.9 um (N) from a tap. A unit's devices in one quadrant are mirrored into the other three, so its centroid is the array's centre in both axes. In a quadrant the 16 rows fall into four groups ({0, 7, 11, 12}, {1, 6, 10, 13}, {2, 5, 9, 14}, {3, 4, 8, 15} by distance from the centre), each holding eight units, and a unit takes four columns of a row ({c, 15 - c, 16 + c, 31 - c}, with c from {0, 7, 3, 4} or {1, 6, 2, 5} over its four rows), so a unit covers 4 rows and 16 columns of every quadrant and each row carries 16 nets. Every unit's mean squared distance from the centre lies within 1.00 % (P) and 0.95 % (N) of the array's. The resistor strips stand above each array in bit-reversed order (position p holds unit bitrev5(p)), with a shorted dummy strip at each end, so that a gradient along a bank does not fall on the first spatial harmonic of the ring of 32 units that the rotate and dwa modes use.
+
+![Main current-source array](murdac_unit_array.png)
+
+### Rows of the array alone
+
+From `signoff run --out build/ext/ua2 signoff/murdac_unit_array.toml` (2026-12-23, SIGNOFF PASS, 78 s of wall time and 216 s of CPU). The `units` bench holds both drawn arrays on one schematic bias at DC, every drain at mid supply, the supplies through the two strap resistors. The `gradient` bench reads the GDS.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `unit_spread_pct`, worst unit from the mean of the 32, no mismatch (%) | 0.1 | 6e-10 | 1.5e-9 | 7e-10 |
+| `main_over_msb`, mean unit over each DIFF-DAC MSB | 0.995 to 1.005 | 0.9998 | 0.9998 | 0.9998 |
+| `centroid_offset_um`, worst main unit (um) | 1 | 0 | | |
+| `gradient_linear_pct`, 1 %/mm in the worst direction (%) | 0.02 | 0 | | |
+| `gradient_quadratic_pct`, 1 % at the array's corner (%) | 0.05 | 0.0035 | | |
+
+The spread is the solver's noise: the extraction holds no wire resistance, and every unit is drawn alike. The DIFF-DAC's figures from the same bench are 0 um of centroid offset for bits 1 to 6, 3.38 um for bit 0 (a single device beside the centre), a linear error of at most 3.4e-5 LSB and a radial one of at most 0.037 LSB (the MSB, which sits on the even rows, +0.058 % of a device).
+
+| Planted fault | Row | Result |
+|---|---|---|
+| `tests/faults/unit_source_clustered.patch`: unit 0's 64 source devices in the lower left quadrant, LVS still matching | `gradient_linear`, `centroid_offset` | caught, 0.078 % and 78.1 um |
+| `tests/faults/unit_resistor_short.patch`: unit 18's source strip drawn 89.5 um instead of 90 um | `unit_spread_pct` | caught, 0.436 % at ss_cold |
+
+A strip 10 % short does not reach the bench. Signoff's extraction compares each resistor's length with the schematic's within the 1 % it allows any size, and refused the 81 um strip ("xrp18 is res_high_po W=1.41 L=90 in the schematic and W=1.41 L=81 in the layout"), so `make gds` stopped there. The planted strip is therefore 0.56 % short, within that tolerance, and the bench reads 0.44 % on the unit.
+
+### The split on the schematic
+
+Before anything was drawn, the benches ran on the split schematic at tt (`signoff sim --out build/split/BENCH signoff/murdac.toml BENCH --corner tt`, 2026-12-23) against the clean-clone CI run of 2026-12-23 at commit 5bca9a0, before the split.
+
+| Figure | Before | Split schematic |
+|---|---|---|
+| `headroom.margin_v` (V) | 0.120780 | 0.120781 |
+| `headroom.unit_p_err_pct`, `unit_n_err_pct` (%) | -0.04568, -0.07859 | -0.04567, -0.07859 |
+| `startup.startup_ua` (uA) | 7.993895 | 7.993896 |
+| `switching.quad_loss_main_ns`, `msb`, `lsb` (ns) | 0.006355, 0.007468, 0.006142 | 0.006352, 0.007470, 0.006138 |
+| `noise.noise_na` (nA) | 1.4433 | 1.4433 |
+| `dac.error_lsb`, `power_mw` | 0.003452, 0.648322 | 0.003452, 0.648322 |
+| `bias_noise.bias_noise_fs_na` (nA) | 2.972 | 2.939 |
+| `mismatch.unit_sigma_pct`, mean of 10 seeds (%) | 0.1992 | 0.1957 |
+| `model`, worst mode's OBN over three seeds (dBFS) | -59.54 | -61.59 |
+
+The circuit is the same, device for device. Two figures move for reasons of the simulator, not of the circuit. The bias noise at full scale depends on the operating point of the filters' pseudo-resistors, which the default tolerance leaves loose: with `reltol=1e-6` on the same deck the two read 2.969 and 2.959 nA. Mismatch draws follow the order in which the devices are instantiated, so each seed draws other values for each unit once the units are one cell, and the seeded figures (unit sigma, the model's OBN and THD+N) change as a new draw of the same spread does.
+
+### On the extracted array
+
+The same benches at tt with both arrays extracted (`signoff sim --out build/ext/BENCH signoff/murdac.toml BENCH --corner tt`, 2026-12-23):
+
+| Figure | Split schematic | Both arrays extracted |
+|---|---|---|
+| `headroom.margin_v` (V) | 0.120781 | 0.120781 |
+| `startup.startup_ua` (uA) | 7.9939 | 7.9939 |
+| `switching.quad_loss_main_ns`, `msb`, `lsb` (ns) | 0.006352, 0.007470, 0.006138 | 0.010236, 0.007474, 0.006137 |
+| `noise.noise_na` (nA) | 1.4433 | 1.4433 |
+| `dac.error_lsb`, `settle_lsb` (main LSB) | 0.003452, 0.002732 | 0.003623, 0.002842 |
+| `dac.glitch_ns` (ns), `dip_pct` (%) | 0.0654, 29.73 | 0.0671, 29.71 |
+| `dac.power_mw` (mW) | 0.648322 | 0.648381 |
+| `bias_noise.bias_noise_fs_na` (nA) | 2.939 | 3.013 |
+| dac transient CPU at tt, user (s) | 816 to 852 before the split | 824 |
+
+The merge keeps the dac transient's CPU near the schematic's, because the simulator sees 68 MOS instances for the array where the schematic had 64. The figures in this table are from a merged netlist that kept the couplings between unit nets as extracted; writing them to vssa instead moved `error_lsb` from 0.0036226 to 0.0036239, `settle_lsb` from 0.0028422 to 0.0028473, `glitch_ns` from 0.06713 to 0.06725, `dip_pct` from 29.707 to 29.698 and `quad_loss_main_ns` from 0.010236 to 0.010362, and cut the dac transient's CPU at tt from 831 to 754 s and the switching bench's from 133 to 113 s (both netlists side by side, `signoff sim ... --corner tt`, 2026-12-23). Unmerged, the array's 4,488 devices would about double it (the estimate in the review of the plan was 30 minutes a corner). The extracted drain wiring raises the main quad's loss by 61 % (design notes, "Main quad loss on the drawn drain wiring").
+
+### Unit mismatch on the merged netlist
+
+`make mc SAMPLES=100 JOBS=2` on both netlists (`signoff sim --out build/runs/mc100_drawn signoff/murdac.toml mismatch --samples 100 -j 2`, and the same with `--schematic` into `build/runs/mc100_schematic`, tt, 2026-12-23; 262 s and 61 s of wall time):
+
+| Figure | Schematic, mean (range) | Merged extraction, mean (range) |
+|---|---|---|
+| `unit_sigma_pct` (%) | 0.2039 (0.1439 to 0.2544) | 0.2066 (0.1499 to 0.2696) |
+| Mean unit current (uA) | 8.0001 (7.8157 to 8.1602) | 8.0008 (7.8190 to 8.1590) |
+| DIFF-DAC MSB a over mean unit | 1.0001 (0.9956 to 1.0065) | 1.0007 (0.9954 to 1.0065) |
+| DIFF-DAC MSB b over mean unit | 1.0002 (0.9952 to 1.0041) | 1.0004 (0.9954 to 1.0061) |
+| Main DAC INL, `inl_lsb` (main LSB) | 0.0091 (0.0047 to 0.0160) | 0.0090 (0.0042 to 0.0204) |
+| Main DAC DNL, `dnl_lsb` (main LSB) | 0.0048 (0.0029 to 0.0081) | 0.0049 (0.0027 to 0.0084) |
+
+The merged netlist gives the schematic's unit sigma within 1.3 % (0.2066 against 0.2039 %), well within the 10 % that finding T asks. On the merged netlist the worst seed's unit sigma is 0.270 %, the worst INL 0.0204 main LSB and the worst DNL 0.0084 main LSB. The ten seeds of the CI row give a mean of 0.2171 % on the merged netlist against 0.1957 % on the schematic, a difference that the hundred seeds show to be sampling.
 
 ## Model
 
@@ -224,6 +314,8 @@ With 32 devices the MSB carries 6.81 uA (source) and 7.52 uA (sink) at tt instea
 The resistor fault was aimed at `output_noise` until the noise bench was made shorter; the noise bench ran again at every corner under it. With the resistor shorted the sink draws 35 to 42 times a unit's current, which the headroom bench's DC run shows.
 
 ## Long mismatch run
+
+The run below is of 2026-12-22, on the schematic units before the main array was drawn. The same run on the merged netlist of the drawn array is under "Unit mismatch on the merged netlist" above.
 
 `make mc SAMPLES=100 JOBS=2` (here `signoff sim --out build/runs/mc_100 signoff/murdac.toml mismatch --samples 100 -j 2`, tt, seeds fixed by signoff, 2026-12-22, cascoded cells, 8 uA into the iref pin) gives the figures below. The units and the bias are schematics, and the MSB ratios are read on the extracted array through each MSB's own cascoded switch, whose every drawn device takes its own mismatch draw.
 
