@@ -891,5 +891,9 @@ nets to vssa, and keeps every capacitor to vdda, vssa, vbp and vbn as
 extracted. Side by side at tt, the dac transient took 754 s against 831 s and
 the switching bench 113 s against 133 s, with every figure within 0.2 %
 except the main quad's loss (+1.2 %) and the switching instant (1.004 against
-0.952 ns). ``scripts/merge_extraction.py --keep-couplings`` writes the
-couplings as extracted.
+0.952 ns). The next clean-clone run (commit 3112ac7) took 121.9 minutes of
+CPU and 775 to 886 s for the dac transient, so most of the first run's excess
+was the machine's load, as other simulations ran beside it, and the
+couplings' share was the 9 to 15 % measured side by side.
+``scripts/merge_extraction.py --keep-couplings`` writes the couplings as
+extracted.

@@ -20,30 +20,35 @@ make test
 
 ## Results
 
-From the clean-clone CI run of 2026-12-23 at commit 5bca9a0 (`signoff run signoff/murdac.toml` and `signoff run signoff/murdac_diff_array.toml`, both SIGNOFF PASS, run folders `build/signoff/murdac` and `build/signoff/murdac_diff_array` of that clone). "Extracted array" means every block from its schematic with the drawn DIFF-DAC array's extracted netlist (capacitance only); "model" means the real-number model with weights, noise and edge terms from block runs on those netlists. A model figure is the worst of three fixed seeds.
+From the clean-clone CI run of 2026-12-23 at commit 3112ac7 (`signoff run` on `signoff/murdac.toml`, `signoff/murdac_diff_array.toml` and `signoff/murdac_unit_array.toml`, all SIGNOFF PASS, run folders `build/signoff/murdac`, `build/signoff/murdac_diff_array` and `build/signoff/murdac_unit_array` of that clone). "Extracted arrays" means the drawn main and DIFF-DAC arrays from their extracted netlists (capacitance only; the main array's with each unit's devices merged) and every other block from its schematic; "model" means the real-number model with weights, noise and edge terms from block runs on those netlists. A model figure is the worst of three fixed seeds.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Error after gain and offset fit, `error_lsb` (main LSB) | 0.25 at tt, 0.5 | 0.0035 | 0.0034 | 0.0033 | extracted array |
-| Settling at T/2, `settle_lsb` (main LSB) | 0.5 | 0.0027 | 0.0005 | 0.0022 | extracted array |
-| Power over the 100-code record, `power_mw` (mW) | 1.4 at tt | 0.648 | 0.576 | 0.783 | extracted array |
-| Output noise at mid code, `noise_na` (nA rms, 20 Hz to 20 kHz, a .noise estimate) | 1.9 | 1.44 | 1.31 | 1.60 | extracted array |
-| Unit sigma over mean, `unit_sigma_pct` (%, mean of 10 seeds) | 0.5 | 0.199 | | | schematic units |
-| DIFF-DAC MSB over its LSBs, `msb_ratio` | 0.99 to 1.01 | 1.0000 | 1.0000 | 1.0000 | extracted array |
-| Combined OBN at -60 dBFS, worst mode, `obn_dbfs` (dBFS) | -55 (stretch -60) | -59.54 | -59.34 | -59.68 | model |
-| OBN reduction, worst mode, `reduction_db` (dB) | at least 20 | 29.44 | 29.22 | 29.59 | model |
-| THD+N at -6 dBFS, rotate mode, `thdn_db` (dB) | stretch -80 | -91.37 | -93.23 | -89.85 | model |
-| THD+N at -6 dBFS, fixed and dwa modes (dB) | | -68.07, -78.90 | -67.94, -81.78 | -68.16, -77.47 | model |
-| Model against transistors, fixed, rotate, dwa, `agree_lsb` (main LSB) | 0.25 at tt | 0.0037, 0.0047, 0.0047 | | | extracted array and model |
-| Bias noise common to the units at full scale, `bias_noise_fs_na` (nA, a .noise estimate) | 10, own row | 2.97 | 2.75 | 3.65 | schematic |
-| Least saturation margin of the unit at full scale, `margin_v` (V) | 0.05, own row | 0.121 | 0.075 | 0.148 | schematic |
-| Unit current after a supply ramp, `startup_ua` (uA) | 7.92 to 8.08, own row | 7.994 | 7.979 | 8.006 | schematic |
-| Charge missing per edge over the output level, `glitch_ns` (ns) | aim 0.05 | 0.065 | 0.051 | 0.075 | extracted array |
-| Loss per switching main quad, `quad_loss_main_ns` (ns) | stretch 0.001 | 0.0064 | 0.0038 | 0.0076 | extracted array |
+| Error after gain and offset fit, `error_lsb` (main LSB) | 0.25 at tt, 0.5 | 0.0036 | 0.0038 | 0.0036 | extracted arrays |
+| Settling at T/2, `settle_lsb` (main LSB) | 0.5 | 0.0028 | 0.0006 | 0.0021 | extracted arrays |
+| Power over the 100-code record, `power_mw` (mW) | 1.4 at tt | 0.648 | 0.576 | 0.783 | extracted arrays |
+| Output noise at mid code, `noise_na` (nA rms, 20 Hz to 20 kHz, a .noise estimate) | 1.9 | 1.44 | 1.31 | 1.60 | extracted arrays |
+| Unit sigma over mean, `unit_sigma_pct` (%, mean of 10 seeds) | 0.5 | 0.217 | | | extracted main array |
+| DIFF-DAC MSB over its LSBs, `msb_ratio` | 0.99 to 1.01 | 1.0000 | 1.0000 | 1.0000 | extracted DIFF-DAC array |
+| Combined OBN at -60 dBFS, worst mode, `obn_dbfs` (dBFS) | -55 (stretch -60) | -60.07 | -59.58 | -60.41 | model |
+| OBN reduction, worst mode, `reduction_db` (dB) | at least 20 | 30.14 | 29.65 | 30.48 | model |
+| THD+N at -6 dBFS, rotate mode, `thdn_db` (dB) | stretch -80 | -90.07 | -91.79 | -88.98 | model |
+| THD+N at -6 dBFS, fixed and dwa modes (dB) | | -65.14, -74.83 | -64.98, -73.65 | -65.17, -73.95 | model |
+| Model against transistors, fixed, rotate, dwa, `agree_lsb` (main LSB) | 0.25 at tt | 0.0036, 0.0052, 0.0052 | | | extracted arrays and model |
+| Bias noise common to the units at full scale, `bias_noise_fs_na` (nA, a .noise estimate) | 10, own row | 3.01 | 2.80 | 3.80 | extracted main array |
+| Least saturation margin of the unit at full scale, `margin_v` (V) | 0.05, own row | 0.121 | 0.075 | 0.148 | extracted main array |
+| Unit current after a supply ramp, `startup_ua` (uA) | 7.92 to 8.08, own row | 7.994 | 7.979 | 8.006 | extracted main array |
+| Main array's systematic unit spread, `unit_spread_pct` (%) | 0.1, own row | 2e-9 | 1e-9 | 2e-9 | extracted main array alone |
+| Mean main unit over each DIFF-DAC MSB, `main_over_msb` | 0.995 to 1.005, own row | 0.9998 | 0.9998 | 0.9998 | both extracted arrays alone |
+| Worst main unit's centroid offset, linear and radial gradient error (um, %, %) | 1, 0.02, 0.05, own rows | 0, 0, 0.0035 | | | drawn GDS |
+| Charge missing per edge over the output level, `glitch_ns` (ns) | aim 0.05 | 0.067 | 0.054 | 0.077 | extracted arrays |
+| Loss per switching main quad, `quad_loss_main_ns` (ns) | stretch 0.001 | 0.0104 | 0.0088 | 0.0117 | extracted arrays |
 | Logic against its reference in every mode, `mismatches` | 0 | 0 | | | RTL in Icarus |
 | Worst setup and hold slack, slow and fast corners (ns) | 0, 0 | 75.83, 0.195 | | | routed logic |
 
-Every row of the specification is met at every corner. The open items are in `signoff/pending`, which CI prints: the OBN stretch row, missed by seed 1 in the rotate and dwa modes (-59.34 to -59.75 dBFS) and met in the fixed mode; the quad loss stretch rows and the glitch and dip aims; and the drawn main array and the output stage, which are not built. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
+Every row of the specification is met at every corner. The open items are in `signoff/pending`, which CI prints: the OBN stretch row, missed at ss_cold by seed 2 in the rotate and dwa modes (-59.80 and -59.58 dBFS) and met in the fixed mode; the quad loss stretch rows, which the main array's drain wiring raised, and the glitch and dip aims; and the output stage, which is not built. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
+
+The main array is 338.5 by 402.7 um (136,297 um2) and the DIFF-DAC array 152.0 by 100.9 um (15,395 um2). Both pass DRC (the kit's KLayout deck and Magic's full rules) and LVS in their own sign-off runs. Each unit's 64 P and 64 N devices are mirrored into the four quadrants of their array, so every unit's centroid is the centre. `doc/murdac_unit_array.png` shows the layout, and "Drawn main array" in `doc/verification.md` keeps its records, with the 100-seed mismatch run on the merged netlist (unit sigma 0.207 % against the schematic's 0.204 %, worst seed 0.270 %, worst INL 0.020 and DNL 0.008 main LSB).
 
 The datasheet, `doc/datasheet.md`, gives every row and figure with its run, each mode's figures and which mode to use while receiving FM or AM. `doc/verification.md` keeps the records bench by bench, `doc/design_notes.rst` each design failure with its cause and fix, and `doc/design_review.rst` the review's findings with the run or test that covers each.
 
@@ -97,30 +102,33 @@ murdac_select registers its outputs at the rising clock edge. Every retiming lat
 
 ## Run cost
 
-The clean-clone CI run of 2026-12-23 (`.ci/run` at commit 5bca9a0 with an empty HOME, in a clone beside this folder, on this machine's 8 cores) took 24.4 minutes of wall time (1,466 s) and 124.4 minutes of CPU, user and system of the script and its children (`times` at its end): 122.1 minutes of user and 2.2 of system time. The aims are 45 minutes and 160 minutes. `signoff run signoff/murdac.toml` spent 1,244 s of wall time on its rows and 10 s on its five faults, and the tests 195 s. The results table above is from the same run.
+The clean-clone CI run of 2026-12-23 (`.ci/run` at commit 3112ac7 with an empty HOME, in a clone beside this folder, on this machine's 8 cores) took 26.3 minutes of wall time (1,576 s) and 121.9 minutes of CPU, user and system of the script and its children (`times` at its end): 119.6 minutes of user and 2.3 of system time. The aims are 45 minutes and 160 minutes. `signoff run signoff/murdac.toml` spent 1,196 s of wall time on its rows and 52 s on its five faults, `signoff/murdac_unit_array.toml` about 2 minutes in all (56 s on its three faults), and the tests 170 s. The results table above is from the same run.
 
 The CPU time of each bench below is the user and system time of its processes in that run, sampled every 3 s from `/proc` by their run folders. A process that ended within 3 s of its start can be missed, so the short benches are given as an upper bound.
 
 | Bench, configuration `signoff/murdac.toml` unless named | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `dac`, 100-code transient (extracted array) | 14.4 min (863 s) | 16.2 min (969 s) | 14.7 min (882 s) |
-| `agree`, block runs, the 100-code transient and the model | 14.6 min (875 s) | | |
-| `agree_rotate`, `agree_dwa`, 50-code transients | 8.4 min (502 s), 8.2 min (492 s) | | |
-| `model`, three seeds each (block runs with the switching deck, seven records) | 527 s (182, 172, 174) | 538 s (183, 186, 169) | 480 s (162, 159, 160) |
-| `noise`, load run and `.noise` | 139 s | 121 s | 124 s |
-| `switching` | 77 s | 90 s | 63 s |
-| `flow`, the OpenROAD flow and its timing | 155 s | | |
-| `mismatch`, 10 samples | 23 s | | |
-| `logic`, `headroom`, `startup`, `bias_noise` | under 6 s each | under 6 s each | under 6 s each |
-| Faults of `signoff/murdac.toml`: the three logic patches on `logic`, the stuck bypass on `bias_noise`, the shorted resistor on `headroom` | under 4 s each | | |
-| `signoff run signoff/murdac_diff_array.toml`: DRC, LVS, extraction, `array` at three corners, and its two faults (missing contact on LVS, half MSB on `array` at three corners) | about 15 s in all, each fault under 10 s | | |
-| `make test`, 297 tests, each simulator run of a test included | 195 s of wall time | | |
+| `dac`, 100-code transient (extracted arrays) | 12.9 min (775 s) | 14.8 min (886 s) | 13.4 min (803 s) |
+| `agree`, block runs, the 100-code transient and the model | 13.9 min (833 s) | | |
+| `agree_rotate`, `agree_dwa`, 50-code transients | 8.2 min (492 s), 8.1 min (485 s) | | |
+| `model`, three seeds each: block runs (with the switching deck) and seven records in Icarus | 476 s (241 + 235) | 498 s (248 + 250) | 446 s (206 + 240) |
+| `noise`, load run and `.noise` | 127 s | 96 s | 114 s |
+| `switching` | 64 s | 74 s | 59 s |
+| `flow`, the OpenROAD flow and its timing | 127 s | | |
+| `mismatch`, 10 samples | 15 s | | |
+| `logic`, `headroom`, `startup`, `bias_noise` | under 10 s each | under 10 s each | under 10 s each |
+| Faults of `signoff/murdac.toml`: the three logic patches on `logic`, the stuck bypass on `bias_noise`, the bypassed sink resistor on `headroom` (rebuilt by `make gds`) | under 15 s each | | |
+| `signoff/murdac_unit_array.toml`: DRC, LVS, extraction, `units` at three corners, `gradient` | about 65 s in all | | |
+| Its faults: the clustered unit (twice, on `gradient_linear` and `centroid_offset`) and the short strip (`unit_spread_pct`), each rebuilt by `make gds` | 12 to 17 s each | | |
+| `signoff/murdac_diff_array.toml`: DRC, LVS, extraction, `array` at three corners, and its two faults | about 40 s in all | | |
+| `make gds`: both arrays, the main array's extraction and merge | about 30 s of wall time | | |
+| `make test`, 360 tests, each simulator run of a test included | 170 s of wall time | | |
 
-The dac transient holds the extracted array and runs on one thread with KLU. At 14.4 to 16.2 minutes a corner in this run, with the run's other benches side by side, it is over its budget of 15 minutes a corner at ss_cold. Run at tt with one other bench beside it, the same deck took 14.2 min (852 s), and 13.6 min (816 s) on the design before the bias filters (`signoff sim --out build/runs/dac_tt_now signoff/murdac.toml dac --corner tt` on each, side by side, 2026-12-23), so the filters cost the deck 4 %. The dac, agreement and model benches make up 102 of the 124 minutes. On a machine of two cores the same work would take about 62 minutes at the least.
+In the model row the two parts are the block runs' ngspice and the records' Icarus. The dac transient holds both extracted arrays and runs on one thread with KLU. The merged main array keeps it near the schematic's cost (816 to 852 s at tt before the array was drawn), because each unit's 64 devices are one instance and the couplings between the units' own nets are written to vssa (Couplings between unit nets slowed every transient, in the design notes). The dac, agreement and model benches make up 95 of the 122 minutes. On a machine of two cores the same work would take about 61 minutes at the least.
 
-An earlier clean-clone run of the same day (commit ee1769f, the same figures) took 28.6 minutes of wall time and 148.6 of CPU, the machine being busier; the first, before the half-MSB fault was moved to the array's bench, took 59.2 minutes and 176.9 (Planted faults in `doc/verification.md`).
+The first clean-clone run with the drawn array (commit 4a8e462, the couplings as extracted) also passed, with 32.5 minutes of wall time and 161.2 of CPU. Part of that was the couplings (9 % of the dac transient and 15 % of the switching bench, side by side), and the rest the machine's load, since other simulations ran beside it.
 
-Runs outside CI: `make tied-bit` took 907 s of CPU (dac bench at ss_cold, 2026-12-23), `make mc SAMPLES=100 JOBS=2` 4.5 min (272 s, 2026-12-22), and `make thdn-sweep` 575 and 554 s for its two seeds (2026-12-23).
+Runs outside CI: `make tied-bit` took 907 s of CPU (dac bench at ss_cold, 2026-12-23, before the array was drawn), `make mc SAMPLES=100 JOBS=2` 4.4 minutes of wall time on the merged netlist (262 s, 2026-12-23), and `make thdn-sweep` 575 and 554 s for its two seeds (2026-12-23, before the array was drawn).
 
 ## Layout of the repository
 

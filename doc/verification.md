@@ -4,7 +4,7 @@ This chapter keeps the records of the benches, run by run. Each figure names the
 
 ## Cascodes and switched nodes
 
-When a quad changes side, its switched nodes a and b move by 100 Ohm times the output current, and the charge of their capacitance is taken from the output. Each unit therefore has a cascode between its 64 spread source drains and node a (lvt PMOS, 4 / 0.35 um, gate vbpc) and between its spread sink drains and node b (lvt NMOS, 4 / 0.2 um, gate vbnc), so that only the cascodes' drains and the switches' own junctions move with the output. `murdac_diff_switch` holds the same two cascodes with its quad, so every DIFF-DAC bit, the MSB too, is cascoded as a unit is, and the drawn array is unchanged. The source-side switches (2 / 0.15 um lvt) sit in an isolated p-well tied to their output, which removes their body bias, and the sink-side switches are 1 / 0.15 um lvt with their body at vssa. In a layout all source-side switches onto outp can share one such well, and those onto outn another.
+When a quad changes side, its switched nodes a and b move by 100 Ohm times the output current, and the charge of their capacitance is taken from the output. Each unit therefore has a cascode between its 64 spread source drains and node a (lvt PMOS, 4 / 0.35 um, gate vbpc) and between its spread sink drains and node b (lvt NMOS, 4 / 0.2 um, gate vbnc), so that only the cascodes' drains and the switches' own junctions move with the output. The cascodes and the quad are one cell, `murdac_unit_switch`, which every main unit and every DIFF-DAC bit uses, so every bit, the MSB too, is cascoded as a unit is, and the drawn arrays hold only the sources, sinks and their resistors. The source-side switches (2 / 0.15 um lvt) sit in an isolated p-well tied to their output, which removes their body bias, and the sink-side switches are 1 / 0.15 um lvt with their body at vssa. In a layout all source-side switches onto outp can share one such well, and those onto outn another.
 
 `murdac_bias` gives the cascode gates from replicas. vbpc is a copy of the cascode's own V_SG below 8 uA across 56 kOhm from VDDA, so every source cascode holds its spread drains 0.44 to 0.46 V below VDDA. vbnc is a copy of the sink cascode's V_GS above 8 uA in 63 kOhm (68 kOhm in the runs of 2026-12-22 below), fed from an lvt PMOS mirror because vbnc lies within 0.32 V of VDDA at ss_cold. The source and sink replicas that set vbp and vbn carry copies of the same cascodes, so their drains sit at the unit's spread-drain level. The `headroom` bench holds the loads at the full-scale output levels (mid supply plus and minus 24.8 mV) and prints each device's V_DS beyond the model's V_DSAT (`signoff sim signoff/murdac.toml headroom --corner CORNER` and `signoff sim crossings/crossings.toml headroom --corner CORNER`, 2026-12-22, schematic):
 
@@ -124,7 +124,7 @@ The 32 main units' sources and sinks are one cell, `murdac_unit_array`, and each
 | Size | 338.5 um by 402.7 um, 136,297 um2 (`murdac_unit_array.area_um2`) |
 | DRC | zero errors in the kit's KLayout deck and in Magic's full rules |
 | LVS | match, 128 devices and 68 ports against `cells/murdac_unit_array.spice` |
-| Magic's extraction | 4,488 MOS devices (4,096 active, 392 ring dummies), 68 res_high_po (64 active, 4 dummy strips), 4,356 capacitors of 34.92 pF in all |
+| Magic's extraction | 4,488 MOS devices (4,096 active, 392 ring dummies), 68 res_high_po (64 active, 4 dummy strips), 4,356 capacitors of 34.92 pF in all (signoff's `murdac_unit_array.wiring_fF` of the merged netlist reads 56.73 pF, since each coupling written to vssa counts once at each of its nets) |
 | Merged netlist | 68 MOS instances (64 units with m = 64 and mult = 64, named after their schematic devices, and 4 groups of dummies), every resistor, the 324 capacitors that touch vdda, vssa, vbp or vbn as extracted, and the 4,032 couplings between two of the units' own nets (p, n, sp and sn) written as the same capacitance from each net to vssa (128 capacitors), 452 capacitors in all |
 | Supply straps | met3, 15 um wide, fed from the middle: vdda 0.2322 Ohm and vssa 0.2735 Ohm from the middle to either end, a drop of at most 0.059 and 0.070 mV with all 256 uA through one half |
 | Wiring of one unit's drain net (p0, n0) | 362 fF and 403 fF, of which the schematic had none |
@@ -135,11 +135,11 @@ Each polarity is 32 rows of 64 unit devices inside a ring of dummies (34 by 66 s
 
 ### Rows of the array alone
 
-From `signoff run --out build/ext/ua2 signoff/murdac_unit_array.toml` (2026-12-23, SIGNOFF PASS, 78 s of wall time and 216 s of CPU). The `units` bench holds both drawn arrays on one schematic bias at DC, every drain at mid supply, the supplies through the two strap resistors. The `gradient` bench reads the GDS.
+From `signoff run signoff/murdac_unit_array.toml` in the clean-clone CI run of 2026-12-23 at commit 3112ac7 (SIGNOFF PASS). The `units` bench holds both drawn arrays on one schematic bias at DC, every drain at mid supply, the supplies through the two strap resistors. The `gradient` bench reads the GDS.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `unit_spread_pct`, worst unit from the mean of the 32, no mismatch (%) | 0.1 | 6e-10 | 1.5e-9 | 7e-10 |
+| `unit_spread_pct`, worst unit from the mean of the 32, no mismatch (%) | 0.1 | 1.9e-9 | 1.4e-9 | 2.2e-9 |
 | `main_over_msb`, mean unit over each DIFF-DAC MSB | 0.995 to 1.005 | 0.9998 | 0.9998 | 0.9998 |
 | `centroid_offset_um`, worst main unit (um) | 1 | 0 | | |
 | `gradient_linear_pct`, 1 %/mm in the worst direction (%) | 0.02 | 0 | | |
@@ -297,17 +297,19 @@ The `flow` bench (`flow/run.sh`) runs `murdac_select` through the stock OpenROAD
 
 ## Planted faults
 
-Each fault is a patch that `signoff run` applies to a copy of the project, and each must turn a passing row into a failing one. The results are from the clean-clone CI run of 2026-12-23.
+Each fault is a patch that `signoff run` applies to a copy of the project, and each must turn a passing row into a failing one. The results are from the clean-clone CI run of 2026-12-23 at commit 3112ac7.
 
 | Patch | Row that catches it | Result |
 |---|---|---|
-| `tests/faults/unit_resistor_shorted.patch`: the unit sink's degeneration resistor shorted | `unit_sink_error` (headroom bench) | caught, +3,404 to +4,077 % |
+| `tests/faults/unit_resistor_shorted.patch`: unit 0's sink source trunk run past its resistor to the vssa strap, in the layout script and the schematic, rebuilt by `make gds` | `unit_sink_error` (headroom bench on the extracted main array) | caught, +3,404 to +4,077 % |
 | `tests/faults/filter_bypass_stuck.patch`: the bias filters' start-up bypass stuck closed | `bias_noise` | caught, 72.2 to 83.2 nA |
 | `tests/faults/swapper_phase_stuck.patch`: the swapper's phase does not toggle | `logic_bench` | caught, 16,220 mismatches |
 | `tests/faults/dwa_pointer_short.patch`: the dwa pointer advances by m - 1 | `logic_bench` | caught, 5,965 mismatches |
 | `tests/faults/rotate_pointer_stuck.patch`: the rotate pointer never advances | `logic_bench` | caught, 6,573 mismatches |
 | `tests/faults/diff_msb_32_devices.patch`: every DIFF-DAC MSB of 32 devices, in the schematic and the layout script, rebuilt by `make gds` | `msb_ratio` of `signoff/murdac_diff_array.toml` | caught, 0.812 to 0.942 |
 | `tests/faults/layout_missing_contact.patch`: one contact left out of the array | LVS of `signoff/murdac_diff_array.toml` | caught |
+| `tests/faults/unit_source_clustered.patch`: unit 0's 64 source devices in one quadrant of the main array, LVS still matching, rebuilt by `make gds` | `centroid_offset` and `gradient_linear` of `signoff/murdac_unit_array.toml` | caught, 78.1 um and 0.078 % |
+| `tests/faults/unit_resistor_short.patch`: unit 18's source strip drawn 89.5 um instead of 90 um, rebuilt by `make gds` | `unit_spread_pct` of `signoff/murdac_unit_array.toml` | caught, 0.436 % at ss_cold |
 
 With 32 devices the MSB carries 6.81 uA (source) and 7.52 uA (sink) at tt instead of 8.10 and 8.08 uA, and LVS still matches. The fault was first aimed at `obn_reduction`, which the model bench reads from the block runs on the extracted array. A sign-off run applies each fault with one job, and with the three modes the model bench's nine corners and seeds took 30 minutes of wall time in series in the first clean-clone run of 2026-12-23 (26 minutes of CPU), about half of the run, where `msb_ratio` catches the same patch in seconds. On that run it failed `obn_reduction` as before; on 2026-12-22 the model bench on a patched copy (`signoff sim signoff/murdac.toml model --corner CORNER --samples 3`) gave a reduction of 18.40 dB at tt, 20.01 dB at ss_cold and 17.02 dB at ff_hot, worst of three seeds, and a combined OBN of -48.4, -50.0 and -46.9 dBFS. At ss_cold the MSB loses least, because the resistors are high there and take a larger share of the gate drive, and the reduction stays just above 20 dB.
 
@@ -369,7 +371,7 @@ The `switching` bench (`make switching`) runs two cases in one transient. In the
 | ss_cold, before | 1.592 | 1.597 | 0.011 | 42.5, 22.1 | 0.137, 0.078 |
 | ff_hot, before | 1.549 | 1.894 | 0.065 | 25.7, 16.4 | 0.088, 0.062 |
 
-The second case measures what one switching quad costs at full-scale output. Two copies run side by side, one held at +512 uA and one at -512 uA, each with its own bias, kit clock buffer, 100 Ohm loads and 1 pF on each output. In each copy a main unit (`murdac_unit`), the DIFF-DAC MSB (a6) and an LSB (a0) of the extracted array switch in turn through their own latch and driver, at 410 and 570 ns, 730 and 890 ns, and 1050 and 1210 ns. The other DIFF-DAC bits are held through their own `murdac_diff_switch` with fixed gates, and an ideal current between the outputs holds the rest of the code, so that the quad's full-scale state reads 511.9 to 512.0 uA. The held units are ideal, so the kick of a switching quad on vbp and vbn reaches its own source and the array of its copy, but no other unit.
+The second case measures what one switching quad costs at full-scale output. Two copies run side by side, one held at +512 uA and one at -512 uA, each with its own bias, kit clock buffer, 100 Ohm loads and 1 pF on each output. In each copy a main unit (unit 0 of the extracted main array with its `murdac_unit_switch`, the array's other drains held at mid supply), the DIFF-DAC MSB (a6) and an LSB (a0) of the extracted DIFF-DAC array switch in turn through their own latch and driver, at 410 and 570 ns, 730 and 890 ns, and 1050 and 1210 ns. The other DIFF-DAC bits are held through their own `murdac_unit_switch` with fixed gates, and an ideal current between the outputs holds the rest of the code, so that the quad's full-scale state reads 511.9 to 512.0 uA. The held units are ideal, so the kick of a switching quad on vbp and vbn reaches its own source and the array of its copy, but no other unit.
 
 The charge error of an edge is the output charge, i(outp) - i(outn) through the loads, from 5 ns before the clock's falling edge to 70 ns after it, less that of an ideal step at the gate crossing. For each edge the two levels give q = -tau * i_out + q0, where i_out is the mean of the settled levels before and after the edge.
 
