@@ -98,7 +98,7 @@ The differential output is i_d = i(outp) - i(outn), positive into the load. The 
 
 ## Timing
 
-murdac_select registers its outputs at the rising clock edge. Every retiming latch captures at the falling edge, so main and DIFF-DAC outputs switch together, 0.7 to 1.4 ns after it (`switch_delay_ns`). A sample is read 1 ns before the next rising edge. `error_lsb` is the worst difference between that sample and the ideal output after one least-squares gain and offset over the 100 samples, and `settle_lsb` the worst difference between that sample and the same output 1 ns before the next falling edge, both in main LSB (32 uA). `power_mw` is the mean of VDDA times its current, which includes the reference, between the first and the last code.
+murdac_select registers its outputs at the rising clock edge. Every retiming latch captures at the falling edge, so main and DIFF-DAC outputs switch together, from 0.791 ns after it at ff_hot to 1.515 ns at ss_cold (`switch_delay_ns`, 1.004 ns at tt, from the dac bench on the extracted arrays in the clean-clone sign-off run of 2026-12-23), and fast devices at -40 C switch earlier still. A sample is read 1 ns before the next rising edge. `error_lsb` is the worst difference between that sample and the ideal output after one least-squares gain and offset over the 100 samples, and `settle_lsb` the worst difference between that sample and the same output 1 ns before the next falling edge, both in main LSB (32 uA). `power_mw` is the mean of VDDA times its current, which includes the reference, between the first and the last code.
 
 ## Run cost
 
